@@ -1,0 +1,51 @@
+# Leaf cells
+
+One block a file, each an xschem schematic (`NAME.sch`) netlisted by `make netlists` into
+`build/cells/NAME.spice` as `.subckt NAME <ports>`; that netlist is what signoff simulates.
+`spice/oshin_channel.spice` is the hand-written level above them.
+
+## How the schematics are written
+
+- Devices from the kit's library (`sg13g2_pr/sg13_hv_nmos.sym`, `sg13_hv_pmos.sym`, `rppd.sym`,
+  `cap_cmim.sym`), all 3.3 V nets on sg13_hv devices; ideal `capa.sym` only for the estimated
+  wire loads, each marked as such in its comment.
+- Nets are joined by `lab_pin.sym` labels placed exactly on the symbol's pin points (no wires):
+
+  | symbol (origin x, y, no rotation) | pin points |
+  |---|---|
+  | sg13_hv_nmos | D (x+20, y-30), G (x-20, y), S (x+20, y+30), B (x+20, y) |
+  | sg13_hv_pmos | S (x+20, y-30), G (x-20, y), D (x+20, y+30), B (x+20, y) |
+  | rppd, cap_cmim, capa, res | first terminal (x, y-30), second (x, y+30) |
+
+  rppd's body is its `body=` parameter: always `body=vssa`.
+- Port pins (`ipin.sym`, `opin.sym`, `iopin.sym`) stand in the file in the port order given
+  below: xschem writes the subcircuit's ports in their order of appearance.
+- The reason for each size stands in a text (`T {...}`) beside the device: the current, gm/ID,
+  the pole or noise figure that fixed it.
+- Matched devices (R_T1 and R_T2 units, mirror pairs) are separate instances, never `m=`
+  copies: `m` copies share one mismatch draw.
+
+## Interfaces
+
+| cell | ports, in order | notes |
+|---|---|---|
+| `bias` | vdda vssa pwr_en_a ib_csa ib_rt ib_se ib_fd ib_sfp ib_sfn vocm ready | each ib_* sources 10 uA into its block; vocm, the fd_int output common mode; ready (3.3 V logic) high once the reference current is up |
+| `rt_bias` | vdda vssa pwr_en_a ib vg_rt vrefb | replica at the CSA input current density in unity feedback; vg_rt for the R_T gates; vrefb through a PMOS follower matched to se_int's |
+| `csa_core` | in out pz vg_rt rst ib vdda vssa | rst high closes the reset switch (tap to in) |
+| `se_int` | pz se clamp ib vdda vssa | clamp high shorts C_i1 |
+| `fd_int` | se vrefb outp_i outn_i vocm clamp ib vdda vssa | clamp high shorts the feedback capacitors |
+| `sf_buf` | in out pwr_en_a ib vdda vssa | one per output, load 10 pF in parallel with 20 kOhm |
+| `ls_up` | a y vddd vdda vssa | 1.2 V to 3.3 V; no static current |
+| `ls_down` | a y vdda vddd vssa | 3.3 V to 1.2 V, for ready |
+
+Common rules:
+- Bias: every `ib` port receives 10 uA sourced by `bias` (a PMOS mirror output there). The block
+  takes it in a diode-connected NMOS to vssa and mirrors it inside. The pin sits between 0.5 V
+  and vdda - 0.5 V. In standby `ib` carries no current and the block has no other current path.
+- Control inputs (`pwr_en_a`, `rst`, `clamp`) are 3.3 V logic, high active, from `ls_up`.
+- DC levels: the CSA input, its tap, the se_int virtual ground and the replica input all sit at
+  vdda - Vsg of a PMOS common-source input device at the CSA input's current density (about 2.0 V
+  at slow_cold, 2.6 V at tt, 3.0 V at fast_hot); `se` and `vrefb` sit there too (each amplifier's
+  output is a matched PMOS follower inside its own loop).
+- Polarity: positive charge into `in` gives a negative step at `out`, a positive pulse at `se`
+  and outp - outn > 0.
