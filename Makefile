@@ -13,8 +13,20 @@ NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 B ?= pulse
 C ?= tt
 
-.PHONY: all netlists test signoff sim clean
-all: netlists
+.PHONY: all setup netlists test signoff sim clean
+all: setup signoff
+
+# Everything the project uses that a fresh machine of this kind may lack. The EDA tools
+# (ngspice, xschem, Icarus, Verilator) and the IHP kit come with the machine; the script
+# fails, never skips, when one of them is missing.
+setup:
+	@for t in make python3 bash; do command -v $$t >/dev/null || \
+	  { apt-get update -qq && apt-get install -y -qq make python3 bash; break; }; done
+	python3 -m pip install --quiet --disable-pip-version-check 'pytest>=8,<10' numpy
+	@for t in ngspice xschem iverilog vvp verilator signoff; do command -v $$t >/dev/null || \
+	  { echo "missing tool: $$t"; exit 1; }; done
+	@test -d $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice || { echo "missing kit: $(PDK_ROOT)/ihp-sg13g2"; exit 1; }
+	@mkdir -p $(HOME)/.xschem
 
 netlists: $(NETLISTS)
 
@@ -28,6 +40,7 @@ build/cells/%.spice: cells/%.sch
 
 test: netlists
 	python3 -m pytest -q tools/tests
+	bash tb/run.sh
 
 sim: netlists
 	signoff sim signoff/oshin.toml $(B) --corner $(C)

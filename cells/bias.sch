@@ -166,11 +166,11 @@ C {lab_pin.sym} 280 1320 0 0 {name=l96 sig_type=std_logic lab=pen_b}
 C {lab_pin.sym} 320 1290 0 1 {name=l97 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 320 1320 0 1 {name=l98 sig_type=std_logic lab=vdda}
 T {MV: divider switch, on while enabled} 340 1260 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 600 1320 0 0 {name=RV1 w=0.5e-6 l=190u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 1320 0 0 {name=RV1 w=0.5e-6 l=184u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 1290 0 1 {name=l99 sig_type=std_logic lab=vtop}
 C {lab_pin.sym} 600 1350 0 1 {name=l100 sig_type=std_logic lab=vocm}
-T {RV1: ~99 kOhm} 640 1260 0 0 0.15 0.15 {}
+T {RV1: ~96 kOhm} 640 1260 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 900 1320 0 0 {name=RV2 w=0.5e-6 l=105u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 1290 0 1 {name=l101 sig_type=std_logic lab=vocm}
 C {lab_pin.sym} 900 1350 0 1 {name=l102 sig_type=std_logic lab=vssa}
-T {RV2: ~55 kOhm: vocm = 0.357 vdda} 940 1260 0 0 0.15 0.15 {}
+T {RV2: ~55 kOhm: vocm = 0.364 vdda (1.20 V at tt), the sf_buf window (doc/shaper.md)} 940 1260 0 0 0.15 0.15 {}

@@ -1,0 +1,115 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 -800 0 0 {name=p1 lab=pz}
+C {opin.sym} -400 -760 0 0 {name=p2 lab=se}
+C {ipin.sym} -400 -720 0 0 {name=p3 lab=clamp}
+C {ipin.sym} -400 -680 0 0 {name=p4 lab=ib}
+C {iopin.sym} -400 -640 0 0 {name=p5 lab=vdda}
+C {iopin.sym} -400 -600 0 0 {name=p6 lab=vssa}
+T {se_int: differentiator R_s and single-ended integrator R_i1 || C_i1 (CR-RC shaping, tau ~77 ns each, gain 5.5); PMOS common-source input at the CSA input current density, PMOS cascode, compensation on node x; project standard PMOS follower output. clamp high shorts C_i1. Vlp/Ilp: stability probe (Tian), see benches/stab_se.spice} -400 -1000 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=Mnb l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=ib}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vssa}
+T {bias: takes ib (10 uA) in a diode; L=2u unit for mirror accuracy} 70 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=Mn1 l=2u w=100u ng=25 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l5 sig_type=std_logic lab=x}
+C {lab_pin.sym} 580 0 0 0 {name=l6 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 620 30 0 0 {name=l7 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 620 0 0 0 {name=l8 sig_type=std_logic lab=vssa}
+T {input-device sink: 25 units = 250 uA, the CSA input density on 1/8 of its width} 670 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=Mn2 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l9 sig_type=std_logic lab=vpc}
+C {lab_pin.sym} 1180 0 0 0 {name=l10 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 1220 30 0 0 {name=l11 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1220 0 0 0 {name=l12 sig_type=std_logic lab=vssa}
+T {10 uA for the cascode bias diode} 1270 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=Mpc l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 30 0 0 {name=l13 sig_type=std_logic lab=vpc}
+C {lab_pin.sym} 1780 0 0 0 {name=l14 sig_type=std_logic lab=vpc}
+C {lab_pin.sym} 1820 -30 0 0 {name=l15 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1820 0 0 0 {name=l16 sig_type=std_logic lab=vdda}
+T {cascode bias: Vsg about 1.25 V at 10 uA puts M1's drain 0.33 V below vdda (M1 Vdsat ~0.12 V)} 1870 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 0 0 0 {name=Mn3 l=2u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 0 {name=l17 sig_type=std_logic lab=vpf}
+C {lab_pin.sym} 2380 0 0 0 {name=l18 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 2420 30 0 0 {name=l19 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2420 0 0 0 {name=l20 sig_type=std_logic lab=vssa}
+T {20 uA into the follower current-source diode} 2470 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=Mpd l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 330 0 0 {name=l21 sig_type=std_logic lab=vpf}
+C {lab_pin.sym} -20 300 0 0 {name=l22 sig_type=std_logic lab=vpf}
+C {lab_pin.sym} 20 270 0 0 {name=l23 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 20 300 0 0 {name=l24 sig_type=std_logic lab=vdda}
+T {follower current-source diode, 20 uA} 70 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 300 0 0 {name=Mps l=1u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 330 0 0 {name=l25 sig_type=std_logic lab=sfo}
+C {lab_pin.sym} 580 300 0 0 {name=l26 sig_type=std_logic lab=vpf}
+C {lab_pin.sym} 620 270 0 0 {name=l27 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 620 300 0 0 {name=l28 sig_type=std_logic lab=vdda}
+T {follower current source: x10 = 200 uA (project standard follower)} 670 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 300 0 0 {name=M1 l=0.5u w=1000u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 330 0 0 {name=l29 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 1180 300 0 0 {name=l30 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1220 270 0 0 {name=l31 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1220 300 0 0 {name=l32 sig_type=std_logic lab=vdda}
+T {input device: 250 uA, gm/ID 15 (gm 3.9 mS) at L=0.5u, 10 um fingers; vg = vdda - Vsg = the CSA input potential (2.64 V at tt)} 1270 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 300 0 0 {name=M2 l=0.5u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 330 0 0 {name=l33 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1780 300 0 0 {name=l34 sig_type=std_logic lab=vpc}
+C {lab_pin.sym} 1820 270 0 0 {name=l35 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 1820 300 0 0 {name=l36 sig_type=std_logic lab=vdda}
+T {cascode: removes the Miller capacitance of M1 and gives open-loop gain ~55 dB} 1870 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 300 0 0 {name=Cc model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 270 0 0 {name=l37 sig_type=std_logic lab=x}
+C {lab_pin.sym} 2400 330 0 0 {name=l38 sig_type=std_logic lab=vssa}
+T {compensation 5.4 pF on the high-impedance node: loop crossover ~55 MHz at loop factor 0.5-0.75 (DR1), closed-loop pole >= 30 MHz} 2470 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=Mf l=0.45u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 630 0 0 {name=l39 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -20 600 0 0 {name=l40 sig_type=std_logic lab=x}
+C {lab_pin.sym} 20 570 0 0 {name=l41 sig_type=std_logic lab=sfo}
+C {lab_pin.sym} 20 600 0 0 {name=l42 sig_type=std_logic lab=sfo}
+T {project standard PMOS follower (matches rt_bias's vrefb follower), body tied to its source, 200 uA} 70 540 0 0 0.2 0.2 {}
+C {vsource.sym} 600 600 0 0 {name=Vlp value=0}
+C {lab_pin.sym} 600 570 0 0 {name=l43 sig_type=std_logic lab=sfo}
+C {lab_pin.sym} 600 630 0 0 {name=l44 sig_type=std_logic lab=se}
+T {stability probe (0 V): loop break for Tian's method, follower output to the feedback network and the se port} 670 540 0 0 0.2 0.2 {}
+C {isource.sym} 1200 600 0 0 {name=Ilp value=0}
+C {lab_pin.sym} 1200 570 0 0 {name=l45 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1200 630 0 0 {name=l46 sig_type=std_logic lab=se}
+T {stability probe (0 A): Tian current injection into se} 1270 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 600 0 0 {name=Rs w=1e-6 l=12.03u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 570 0 0 {name=l47 sig_type=std_logic lab=pz}
+C {lab_pin.sym} 1800 630 0 0 {name=l48 sig_type=std_logic lab=vg}
+T {R_s 3.18 kOhm: tau_d = C2 R_s = 76 ns, tuned so tpeak = 247 ns at tt with the amplifier delays} 1870 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 600 0 0 {name=Ri1 w=1e-6 l=67.33u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 570 0 0 {name=l49 sig_type=std_logic lab=se}
+C {lab_pin.sym} 2400 630 0 0 {name=l50 sig_type=std_logic lab=vg}
+T {R_i1 17.5 kOhm: gain R_i1/R_s = 5.5} 2470 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=Ci1 model=cap_cmim w=54.19u l=54.19u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 870 0 0 {name=l51 sig_type=std_logic lab=se}
+C {lab_pin.sym} 0 930 0 0 {name=l52 sig_type=std_logic lab=vg}
+T {C_i1 4.42 pF: tau_1 = R_i1 C_i1 = 77 ns} 70 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 900 0 0 {name=Mi1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 930 0 0 {name=l53 sig_type=std_logic lab=clb}
+C {lab_pin.sym} 580 900 0 0 {name=l54 sig_type=std_logic lab=clamp}
+C {lab_pin.sym} 620 870 0 0 {name=l55 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 620 900 0 0 {name=l56 sig_type=std_logic lab=vdda}
+T {clamp inverter (no static current)} 670 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 900 0 0 {name=Mi2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 870 0 0 {name=l57 sig_type=std_logic lab=clb}
+C {lab_pin.sym} 1180 900 0 0 {name=l58 sig_type=std_logic lab=clamp}
+C {lab_pin.sym} 1220 930 0 0 {name=l59 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1220 900 0 0 {name=l60 sig_type=std_logic lab=vssa}
+T {clamp inverter} 1270 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 900 0 0 {name=Msw l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 930 0 0 {name=l61 sig_type=std_logic lab=se}
+C {lab_pin.sym} 1780 900 0 0 {name=l62 sig_type=std_logic lab=clb}
+C {lab_pin.sym} 1820 870 0 0 {name=l63 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1820 900 0 0 {name=l64 sig_type=std_logic lab=vdda}
+T {clamp switch across C_i1: PMOS since se and vg sit 0.3-0.6 V below vdda} 1870 840 0 0 0.2 0.2 {}
