@@ -1,0 +1,113 @@
+# Logic, level shifters and product tools: design notes (release 0.1)
+
+## oshin_seq (rtl/oshin_seq.sv)
+
+Registers: two synchronisers (en_s, rdy_s), a 6-bit count (N_CLAMP = 60), and the two hold
+flops. run = en_s[1] & rdy_s[1]. Next count: 0 while run is low or when the count is above
+N_CLAMP (unreachable, so invalid), else count + 1 saturating at N_CLAMP. The holds are
+registered "less than" decodes of the next count (csa_rst: count_n < N_RST, out_clamp:
+count_n < N_CLAMP): valid for every count value, out_clamp never released while csa_rst is
+held, and no decode glitch reaches the 3.3 V switches. pwr_en is en_s[1].
+
+Timing at 10 MHz (T = 100 ns), r = the first clock edge that samples ready high (en already
+high): run rises at edge r+1, csa_rst falls at edge r+1+N_RST, out_clamp at edge r+1+N_CLAMP,
+i.e. 4.1 to 4.2 us and 6.1 to 6.2 us after ready. pwr_en rises at the second edge after en.
+When en or ready falls the holds are back one clock after run falls (third edge).
+
+With ready at about 2 us (architecture, Wake-up) this puts csa_rst at about 6.2 us and out_clamp
+at about 8.2 us, not the 4 us and 6 us of that table, which hold only for ready near 0: the wake
+bench will show whether the 1.8 us left before 10 us is enough, else N_RST and N_CLAMP (parameters)
+come down.
+
+From any register state: the synchronisers flush in two clocks; an out-of-range count is
+cleared; the hold flops follow the count after one clock. A random state inside the legal range
+with run high is a state the counter can reach, so it may release the holds within the first
+clocks if en and ready are high from the start; with ready low (power-up: the bias is not up)
+the holds are asserted from the third edge on.
+
+Bench (tb/oshin_seq_tb.sv, tb/run.sh): a model written from the specification's wording
+(csa_rst after edge k is 0 only when run was high for each of the last N_RST edges; run(k) =
+en and ready sampled at edge k-1), compared with every output after every edge. Directed part:
+wake-up, ready drops of one and several clocks (also between the releases), en low, ready before
+en. Random part: 2000 trials from random register states (seed 20250101, $urandom), 80 of them
+with out-of-range counts, each followed by 400 clocks of random en/ready activity. From an
+unknown state an output is checked wherever the known history decides it, out_clamp released
+with csa_rst held is a failure at any time, and every output must be decided from edge
+N_CLAMP + 2 on. Result: 3 784 221 checks, failures = 0 (`tb/run.sh`, 10 s). Planted changes
+(scratch copies, not kept): no out-of-range guard 264 failures, N_RST off by one 2525, ready
+through one flop 5708, no clear on ready 518 086, wrong saturation 154 901.
+`verilator --lint-only -Wall` is clean on the RTL and the bench.
+
+## The sequencer in d_cosim (benches/seq_build.sh, benches/seq_cosim.inc)
+
+- `benches/seq_build.sh DIR` writes DIR/oshin_seq_cosim.vvp: Icarus, top = a wrapper generated
+  into DIR that instantiates oshin_seq unchanged, sets its registers once at time 0 to the
+  long-standby state (synchronisers low, count 0, holds high) and sends the two holds out
+  inverted.
+- A deck: `.include .../benches/seq_cosim.inc`, `.param vddd` (signoff gives it),
+  `Xseq clk en ready pwr_en csa_rst out_clamp oshin_seq_cosim`, a clock source such as
+  `Vclk clk 0 PULSE(0 {vddd} 50n 0.2n 0.2n 49.8n 100n)`, and ngspice running in DIR.
+- Bridges: A-to-D threshold vddd/2 (10 ps), d_cosim delay 100 ps, D-to-A 0 / vddd with 100 ps
+  edges; no 1 ns default is left.
+- The DC operating point works: XSPICE digital nodes are 0 there, which gives pwr_en = 0 V and,
+  through the inverted hold lines, csa_rst = out_clamp = vddd: the standby state, no `uic`.
+- Trap: with the .vvp file missing, ngspice prints "Unable to open input file" and "mismatched
+  XSPICE/co-simulator input counts: 3/0", keeps the DC levels for ever and exits 0. The wake
+  bench must stop on seq_build.sh's exit status and check that its csa_rst measurement ran.
+- Shown by a scratch deck (10 MHz clock, en at 0, ready at 2 us, a 0.3 us ready drop at 12 us,
+  en low at 20 us), at vddd 1.2 V and 1.08 V: pwr_en up 0.150 us, csa_rst down 6.150 us,
+  out_clamp down 8.150 us, holds back 12.250 us, re-run 16.450 / 18.450 us, pwr_en down
+  20.150 us, holds back 20.250 us: every edge on its expected clock edge.
+
+## ls_up and ls_down (cells/ls_up.sch, cells/ls_down.sch)
+
+ls_up: input inverter on vddd; Mn1 (a) and Mn2 (not a), 4/0.45, pull x and xb down against the
+weak cross-coupled loads Mp1, Mp2 (0.3/2): W/L ratio 59. xb = not x also through Mn4, y = not x.
+vddd absent (design review DR6): a = 0 and not a = 0, so no input holds the latch. A zero-current
+default is not possible here: with vdda up and vddd down every input is 0 V, and a 1.2 V level
+cannot turn off a PMOS from vdda, so some device that pulls toward the default conducts whenever
+it is not overridden. The chain Mpd1-5 (diode, gates at its bottom) and Mpw1-5 (gates at vddd),
+each 0.3/50 built from five 0.3/10, pulls x up when vddd is 0; Mn4 then pulls xb down and the
+latch rests at y = 0 with no current. Its cost: while vddd is present and y is high (a = 1) the
+chain carries current through Mn1. In standby that is the csa_rst and out_clamp shifters (held
+high): 2 x 13.8 nA at fast_hot. With y low it carries leakage only.
+
+Scratch deck on the netlists (0.5 pF on y, 20 fF on ls_down's output), tt / slow_cold / fast_hot:
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| ls_up a up -> y up (ns) | 1.23 | 1.61 | 0.99 |
+| ls_up a down -> y down (ns) | 4.40 | 5.09 | 4.10 |
+| ls_up vdda current, y high, vddd present (nA) | 5.6 | 0.82 | 13.8 |
+| ls_up vdda current, y low (pA) | 1.4 | 0.1 | 112 |
+| ls_up y during the vdda ramp, vddd absent (max, mV) | 47 | 22 | 53 |
+| ls_up y falls after vddd reaches 0 with a high (ns) | 270 | 550 | 150 |
+| ls_up vdda current, vddd absent (pA) | 1.5 | 0.02 | 112 |
+| ls_down a up -> y up / down -> down (ns) | 0.43 / 0.92 | 1.05 / 1.37 | 0.21 / 0.74 |
+| ls_down vddd current (pA) | 0.4 | 0.5 | 18 |
+
+ls_down's vdda port ties no device (interface only).
+
+## Product tools (tools/)
+
+tools/wrdata.py reads wrdata text: every line must end in a newline (a cut-off last line is
+rejected even when its number still parses), the same even number of numeric, finite columns
+on each line, repeated scale columns equal to the first, a strictly rising scale; the first
+value column is used. No header (do not `set wr_vecnames`).
+
+- enc.py: power-law integration between points (exact for white and 1/f segments). Truncated:
+  data not reaching --fmin/--fmax, or the density not fallen: extrapolating the end octave's
+  log-log slope leaves more than 1e-3 of the mean square outside the range (or the slope does not
+  converge), at the top and at the bottom.
+- tpeak.py, undershoot.py: --t0 and --tstop required (the bench's stop). Truncated: stops before
+  --tstop; maximum at the last sample or in the last 5 % of the time after T0; last sample
+  further than --tail-pct of the peak from the baseline (10 % for tpeak, 0.1 % for undershoot).
+  The maximum is refined by a parabola through the three top samples.
+
+Tests (`python3 -m pytest -q tools/tests`, 134 passed, 17 s): tpeak = n tau and the peak
+amplitude for n = 1 to 4, tau = 20, 82, 300 ns; undershoot of the derivative of CR-RC^n
+(((n + sqrt n)/(n - sqrt n))^(n-1) e^(-2 sqrt n)) and 0 for CR-RC^n; ENC of white noise
+(B(3/2, n - 1/2)/(4 pi tau)), of 1/f (K/(2n)) and of both; failures: missing, empty,
+non-numeric, nan, partial line, odd columns, header, non-rising scale, blank line, last line cut
+off, waveforms cut before/at/after the peak, tails not back, spectra cut below --fmax or not
+fallen at either end.
