@@ -1,0 +1,159 @@
+# csa_core and rt_bias: design notes (release 0.1, first cut)
+
+Cells: `cells/csa_core.sch`, `cells/rt_bias.sch`. Benches: `benches/stab_csa.spice`,
+`benches/stab_rep.spice`. Figures marked "scratch" come from plain ngspice decks outside the
+repository (the same netlists, ideal stand-ins for the other blocks); they are not sign-off figures.
+
+## csa_core: what it is
+
+Folded cascode with a wide PMOS common-source input (source at vdda, gate = `in`), open loop
+about 92 dB (scratch, tt), PMOS follower (body at its source) to `out`.
+
+| block | devices | current (tt) | why |
+|---|---|---|---|
+| input | M1_1..M1_20, each W 500 u, L 0.5 u, ng 20 (25 um fingers): 10 mm | 2.01 mA | gm 32.5 mS tt, 30.2 mS fast_hot (gm/ID 15-18) |
+| input cascode | M1c 2000/0.5 u, ng 200, gate vb1 | (2.01 mA) | holds d1 at vdda - 0.25 V: no Miller gain on Cgd of M1 (1.7 pF) |
+| folding sink | Ms 920/2.5 u + Rs 217 Ohm (0.5 V) | 2.31 mA | gm_eff 3.6 mS, gm_eff/gm_in = 0.11 (DR4); area 2300 um2 for its 1/f |
+| NMOS cascode | Mnc 200/1 u | 0.30 mA | gm+gmb 3.7 mS; folding node 2.5 pF: pole > 200 MHz |
+| PMOS load + cascode | Mpl 300/3 u (Vov 0.33), Mpc 400/1 u | 0.30 mA | low gm (1.2 mS) for noise; gate filtered |
+| dominant pole | Cc 3.0 pF cap_cmim at x | | crossover 31 MHz with C1/Ct = 1/38 |
+| follower | Mf 400/0.4 u, fed by Mfs 600/1 u (0.6 mA) | 0.48 mA | gm 4.8 mS; out = x + 0.73 V |
+| tap | Ra 2.5 kOhm (rppd) from out, Ma + Rsa sink | 0.12 mA | tap = out - 0.30 V at the in potential; 2.5 k < R_T2/50 = 3.7 k |
+| R_T1, R_T2 | PMOS units W 1 u L 13 u, body vdda: R_T1 one unit, R_T2 three | | R_T1 594 kOhm at its operating point (tt) |
+| C1, C2 | cap_cmim 73 x 73 um (8.0 pF) units: C1 one, C2 three | | 1 pC gives -125 mV |
+| reset | Mrs PMOS 1.2/0.45 u tap-in, inverter from rst | | R_on 5.6 k tt (4.35 k fast_hot, 7.3 k slow_cold) |
+| bias | ib 10 uA into Mib + Rr 50 k; 10-20 uA branches; a 50 uA sink reference (Mp7, Mrefs + Rrefs) | 0.17 mA | every current is a ratio of ib |
+| standby detector | Msd, Mhl, inverter, Mxu | ~1 uA | ib = 0: x to vdda, follower off (see wake-up) |
+
+Supply current of csa_core at tt: 3.05 mA (input 2.01, cascode branch 0.30, follower and tap 0.60,
+bias 0.14), 10.1 mW at 3.3 V; budget 2.9 mA (architecture, Budgets): 0.15 mA over. rt_bias:
+0.32 mA (budget 0.5). Both with ib from ideal 10 uA sources (not counted).
+
+Noise-driven choices beyond the plan:
+- The input device is 20 separate instances. The kit's PSP cards put a gate resistance (rgo) and
+  bulk and well resistances (rbulko, rwello scale with ng/w) on each instance; one 10 mm instance
+  with 1000 fingers gave 1.32 nV/rtHz at the input instead of 0.56 (channel alone), 20 units
+  0.69 (scratch, single device, 1 MHz).
+- The sink gate (nbf) and the load gate (pbf) are RC-filtered: NMOS/PMOS in triode (0.3/100 u,
+  about 10 MOhm) and MOS gate caps (5 pF each, plus the mirror's own Cgs). Unfiltered, the 46x and
+  15x mirrors copy their reference noise into the folding node at about the level of M1 itself.
+  Bypass switches close the filters while rst is high, so they settle in the reset time.
+- Cascode gates nbc, pbc, vb1 are bypassed (7.5, 2.5, 10 pF MOS caps). Without them the cascode
+  gates followed their sources through the 50 k bias nodes, the folding node stayed high
+  impedance and the phase margin fell.
+
+## Operating points (scratch; stab_csa's DC point: rt_bias, pz through 3.4 k to a copy of vrefb)
+
+| node (V) | in | d1 | f | x | xp | out | tap | vrefb | vg_rt |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.651 | 3.047 | 0.948 | 2.186 | 2.790 | 2.919 | 2.623 | 2.653 | 1.092 |
+| slow_cold | 2.233 | 2.727 | 0.944 | 1.679 | 2.539 | 2.528 | 2.207 | 2.234 | 0.576 |
+| fast_hot | 3.060 | 3.369 | 0.939 | 2.680 | 3.054 | 3.300 | 3.031 | 3.062 | 1.603 |
+
+Device margins |Vds| - Vdsat (V), tt / slow_cold / fast_hot: M1 0.13 / 0.17 / 0.10;
+Ms 0.14 / 0.11 / 0.16; Mnc 1.06 / 0.57 / 1.55; Mpc 0.41 / 0.69 / 0.16; Mpl 0.19 / 0.18 / 0.21;
+Mfs 0.18 / 0.29 / 0.08 (out = vdda - 0.30 at fast_hot, DR7's limit).
+
+`in` sits at vdda - Vsg(M1): 0.65 V tt, 0.77 V slow_cold, 0.54 V fast_hot. The lift out - in is
+therefore 0.27 V, not the 0.7 V of the plan: with out at most vdda - 0.3 V (DR7), the lift can be
+at most Vsg(M1) - 0.3 V = 0.24 V (fast_hot) to 0.47 V (slow_cold); 0.7 V would put out above
+vdda at tt and fast_hot. DR7's aim is met all the same: x sits at 1.68 V at slow_cold, because
+`in` is 2.23 V there, not 2.0 V (cells/README.md and the architecture's DC level map say 2.0 V).
+in - vrefb: -1.5 mV tt, -1.0 mV slow_cold, -2.1 mV fast_hot (systematic: the sink current comes
+through the 50 uA reference branch, the replica's through ib directly).
+
+## Headroom at slow_cold (ss, 3.0 V, -30 C)
+
+| node | DC (V) | lower limit (V) | room down | upper limit (V) | room up |
+|---|---|---|---|---|---|
+| x | 1.679 | f + Vdsat(Mnc) = 0.944 + 0.166 = 1.110 | 0.569 | xp - Vdsat(Mpc) = 2.368 | 0.689 |
+| out | 2.528 | (follower) | | vdda - Vdsat(Mfs) = 2.819 | 0.291 |
+| f | 0.944 | Rs drop + Vdsat(Ms) = 0.54 + 0.29 | 0.11 | | |
+| d1 | 2.727 | | | vdda - Vdsat(M1) = 2.896 | |
+
+A 1 pC step (-125 mV) plus the leakage shift (50 nA x R_T1 = 28 mV at slow_cold, 31 mV
+budgeted) moves x down by 0.156 V: x = 1.52 V, still 0.41 V above the cascode's edge. The
+remaining 0.41 V is about 3 pC more at the CSA (C1 = 8 pF); the 7.84 pC range needs the later
+low-gain path (architecture, DC level map). f and d1 hardly move with the signal.
+
+## Stability (sign-off benches; loop broken in place at Vlp/Ilp, double injection)
+
+`cd /work/main && signoff sim signoff/oshin.toml stab_csa --corner C` and the same for `stab_rep`:
+
+| bench | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| stab_csa pm_deg / ugf_mhz | 59.3 / 31.5 | 56.2 / 35.2 | 62.6 / 28.4 |
+| stab_rep pm_deg / ugf_mhz | 64.8 / 19.5 | 66.2 / 20.2 | 62.8 / 19.6 |
+
+stab_csa: 280 pF and 50 nA on `in`, rt_bias supplying vg_rt, pz through R_s 3.4 k to an ideal copy
+of vrefb (se_int stand-in), vrefb loaded by 32 k to 1.2 V (fd_int stand-in, ~45 uA), rst low.
+With rst high (reset loop through R_on, scratch): 55.9 / 54.2 / 57.3 deg.
+
+## 1 pC pulse at tt (scratch: 1 ns, 1 mA into `in`, 280 pF, 50 nA, rt_bias, R_s to the vrefb copy)
+
+- out: -124.6 mV at 50 ns after the charge (peak -135.9 mV at 14 ns: 9 % overshoot of the
+  60-degree loop); in moves 3 mV during the charge and is back within 0.02 mV by 10 ns.
+- decay: tau 4.82 us fitted 8-19 us, against C1 x R_T1 = 8.0 pF x 594 kOhm = 4.75 us; 5.03 us
+  over 1.5-12 us (R_T1 conducts less at 125 mV than at 0 V).
+- pz: the R_s current peaks at -36.5 uA (-124 mV across R_s) and decays with 79.8 ns (C2 R_s =
+  82 ns); the tail after it stays within 1.7 nA of the baseline at 2 us and 0.3 nA from 3 us on
+  (0.005 % of the peak): the slow tau_f tail is cancelled by R_T2.
+- vg_rt bounces -14 mV during the step (coupling through the R_T gates); it is common to R_T1
+  and R_T2, so the cancellation holds.
+
+## Reset and wake-up (scratch)
+
+- Reset switch tap-in, R_on above: charge injection into `in` at rst falling: the out step after
+  the edge equals the leakage ramp (50 nA on C1) within 0.05 mV, i.e. |q| < 1 fC (limit 5 fC).
+  While rst is high, out holds its operating point (tap = in through R_on).
+- Standby (ib = 0): no current path; the standby detector pulls x to vdda, so the follower is off
+  and the detector leakage parks `in` high. Wake-up run (ib ramping 0.5-1.5 us, rst falling at
+  4 us, `in` starting at 3.4 V): biases up by 2 us, `in` at its level by 2.5 us, out by 3 us; after
+  rst falls the leakage moves to R_T1 and out shifts by 27 mV with tau_f (6.4 mV left at 10 us,
+  at the CSA output; the channel sees it through the differentiator).
+- With `in` parked low instead (first cut: follower conducting in standby), the PMOS reset switch
+  could not recharge 280 pF before rst fell: the standby detector is the fix.
+- The standby operating point of a bench with `in` floating (leakage only) does not converge in
+  ngspice (gmin and source stepping fail); the wake check started from `.ic v(in)=3.4` with uic.
+
+## Noise (scratch estimate, csa_core alone)
+
+.noise of the CSA with rt_bias and the stand-ins above, out-referred spectrum times an ideal
+pole-zero-cancelled CR-RC^3 ((1 + s tau_f)/(1 + s tau0)^4), signal from the same AC transfer;
+50 nA shot noise (2qI) added. tau0 = tpeak/3 with the architecture's tpeak at each corner.
+This is not the noise bench (whole channel); the shaper's own noise comes on top.
+
+| corner (tau0) | ENC total | M1 white | M1 1/f | Rs (sink degeneration) | Ms | Mpl | R_T1 | shot 50 nA |
+|---|---|---|---|---|---|---|---|---|
+| tt (82.3 ns) | 0.48 fC | 0.41 | 0.075 | 0.16 | 0.09 | 0.09 | 0.06 | 0.045 |
+| fast_hot (67.3 ns) | 0.59 fC | 0.51 | 0.076 | 0.21 | 0.12 | 0.11 | 0.06 | 0.041 |
+| slow_cold (98.8 ns) | 0.39 fC | | | | | | | 0.050 |
+
+Against the budget (architecture, Budgets, at fast_hot): input white 0.51 (budget 0.45: the kit's
+model adds gate-resistance, bulk and induced-gate terms to the channel's 0.43), input 1/f 0.08
+(0.30), rest of the CSA about 0.30 in quadrature (0.25; Rs alone 0.21), R_T1 0.06 (0.10).
+Sum 0.59 fC against the CSA's 0.61 fC share.
+
+## rt_bias
+
+1/40 copy of the csa_core core: Mr1 250/0.5 u ng 10 (the CSA input's 25 um fingers) at 50 uA and
+Vsd 0.25 V, input cascode Mr1c 50/0.5 u, sink Ms 23/2.5 u + 8.7 k (57.5 uA), cascodes 5/1 u and
+10/1 u, load 7.5/3 u (7.5 uA); own dominant pole Cc 5.4 pF (cap_cmim 60 x 60 um) for loop factor 1
+(DR1); the standard follower (W 40 u, L 0.45 u, ng 4, body at its source, 200 uA from Mfs
+200/1 u) in unity feedback to Mr1's gate: vrefb = the CSA input potential (table above).
+vg_rt: ten diode-connected R_T units (each as R_T1's unit) in parallel from vrefb, sunk by
+4 uA (10 of the 25 equal fingers of Mrtd at 10 uA): the density of one unit at I_rt = 0.4 uA, with
+a tenth of its impedance; Crt 1.35 pF. R_T1's saturated current is I_rt = 0.4 uA at every corner
+(> 3 x 85 nA); R_T1 at its operating point 594 k tt, 559 k slow_cold, 618 k fast_hot (>= 500 k).
+pwr_en_a low: PMOS gates to vdda, NMOS gates and vg_rt to vssa, no current path. vg_rt rises from
+0 to its value within 1 us of the bias (wake-up run above). No RC filter in vrefb (DR2).
+
+## Open
+
+- Lift 0.27 V instead of 0.7 V (reason above); cells/README.md's DC levels (in 2.0 V at
+  slow_cold) want 2.23 V slow_cold, 2.65 V tt, 3.06 V fast_hot.
+- Noise: the noise bench on the whole channel is the lead's; input white is 0.51 fC at fast_hot.
+- The stand-ins in stab_csa (se_int's virtual ground, fd_int's reference load, ideal ib) are
+  replaced by the real blocks in the channel benches.
+- in - vrefb = -1 to -2 mV systematic (a current-ratio difference, trimmable by sizes).
+- Mismatch, layout and extraction: release 0.2.

@@ -1,0 +1,47 @@
+# Design failures
+
+Each entry: what failed, its cause, its fix. Newest last within each block.
+
+## bias and start-up
+- **Start-up figure of 6.8 us at tt, 10 us at slow_cold.** The start-up bench first read the
+  terminal current of an ib line (through a 0 V source into a diode load). That current crept by
+  about 1 % for tens of microseconds while every node voltage and the devices' channel current
+  had settled by 1.5 us, and it moved again when an unrelated supply in the same run settled.
+  Cause: the terminal current includes a slow component of the device model that is not the
+  reference current. Fix: the bench reads the channel current (ids) of the reference diode MN1,
+  which is what the specification's row names: 0.46 us at tt.
+- **Scratch runs loaded the wrong kit's OSDI models.** Cause: the shell's PDK variable names
+  another kit by default, and the kit's .spiceinit builds its OSDI paths from it. Fix: the
+  Makefile sets PDK to ihp-sg13g2 itself; scratch runs export it.
+
+## se_int, fd_int, sf_buf (first cut)
+- **A single-stage fd_int gave only 12 dB of differential loop gain.** Cause: the resistor
+  networks (about 33 kOhm, fixed by the 30 to 55 uA common-mode current budget) load a one-stage
+  amplifier's output. Fix: a two-stage Miller amplifier, 44 dB.
+- **The input T-network needed C_x near 79 pF a side.** Cause: R_in near 4 kOhm is pinned by the
+  same current budget. Fix: a multiple-feedback section with C1 between the two sides, 7.25 pF.
+- **Output common mode 80 mV above vocm.** Cause: the fixed output sink was sized away from the
+  CMFB pair's balance point. Fix: a 300 uA fixed sink and a wider CMFB pair: within 5 mV at tt.
+  The CMFB loop gain is still only 12 to 13 dB (open item).
+- **A false 2.6 % undershoot in a scratch chain.** Cause: the CSA stand-in decayed while R_T2
+  hung from a static tap; the real tap carries the signal. Fix: an ideal step stand-in.
+- **Stability benches: a vector name failed after two operating points, and `meas` printed
+  extra `name = value` lines.** Cause: ngspice numbers plots across analysis types, and every
+  `meas` prints its result. Fix: the benches keep the current plot's name, and find crossings
+  with a loop, printing only the figures.
+
+## oshin_seq, d_cosim, level shifters
+- **vvp crashed** on a variable declared with an initialiser inside a loop of an automatic
+  function (Icarus 13). Fix: declare first, then assign.
+- **The holds were released at the DC operating point.** Cause: XSPICE digital nodes are 0 at
+  the operating point, which put csa_rst and out_clamp at 0 V. Fix: the d_cosim wrapper sends the
+  holds inverted and the bridges invert them back, so the operating point holds them.
+- **A missing .vvp is silent in ngspice** ("Unable to open input file", "mismatched XSPICE
+  ... input counts"; exit 0, the bridges keep their DC levels). Fix: the wake bench checks the
+  build's exit status, scans the log for those lines, and requires the csa_rst edge measure.
+- **ls_up's vddd-absent default drew 240 nA** with one 0.3/50 PMOS pull-down. Cause: that
+  device conducts whenever the output is high. Fix: a chain of ten long PMOS with a diode half:
+  13.8 nA at fast_hot while vddd is present and the output high; a three-device chain did not
+  reach the default at slow_cold.
+- **Two tool tests used cuts that do not truncate by the tools' definition** (a 0.8 % tail at
+  12 tau; a CR-RC^3 spectrum cut at 10 fc loses only 2e-5 of its power). Fix: cuts that do.
