@@ -4,7 +4,7 @@
 .include fixture_active.spice
 .control
 set num_threads=1
-save i(vdda) i(vddd)
+save i(vdda) i(vddd) v(vdda) v(vddd)
 tran 10n 20u
 let p = -(i(vdda)*v(vdda) + i(vddd)*v(vddd))
 meas tran pavg avg p from=15u to=20u

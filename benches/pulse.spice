@@ -6,7 +6,7 @@
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 0.5n 6u 0 1n
+tran 0.5n 6u 1u 1n
 let vd = v(outp) - v(outn)
 meas tran vbase avg vd from=1u to=2u
 meas tran vmax max vd from=2u to=6u

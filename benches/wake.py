@@ -6,9 +6,11 @@ A command bench: signoff runs it once a corner from the project's root with SIGN
 SIGNOFF_HEADER (models, temperature, .param vdd and vddd) and SIGNOFF_NETLIST (the leaf cells).
 It builds the sequencer for d_cosim in SIGNOFF_DIR and runs three decks there:
 
-  settled  the channel with its control lines held active by sources, as long after wake-up:
-           the operating point gives the settled baseline (and the CSA output's settled
-           level); a 1 pC pulse gives the reference amplitude A_ref = full scale.
+  settled  the channel with its control lines held active by sources, as long after wake-up
+           (the operating point is taken with the CSA reset closed, released at 0.2 us, as in
+           benches/fixture_active.spice): the output before the pulse is the settled baseline
+           (and the CSA output's settled level); a 1 pC pulse at 2 us gives the reference
+           amplitude A_ref = full scale.
   wake     from long standby (the operating point with en low), en rises at t = 0, the
            sequencer runs from a 10 MHz clock source; the same 1 pC pulse starts at 10 us.
            Baseline error = |output at 10 us - settled baseline| / FS; gain error =
@@ -41,6 +43,7 @@ def env(name):
 
 
 DIR = env("SIGNOFF_DIR")
+VDDD = float(env("SIGNOFF_VDDD"))  # the corner's logic supply (control blocks need a number)
 HEADER = env("SIGNOFF_HEADER")
 NETLIST = env("SIGNOFF_NETLIST")
 
@@ -95,8 +98,10 @@ def main():
 Vdda vdda 0 {{vdd}}
 Vddd vddd 0 {{vddd}}
 Ven  pwr_en 0 {{vddd}}
-Vrst csa_rst 0 0
+Vrst csa_rst 0 PWL(0 {{vddd}} 0.2u {{vddd}} 0.21u 0)
 Vclp out_clamp 0 0
+.nodeset v(in)={{vdd-0.65}} v(xch.csa_out)={{vdd-0.38}}
+.nodeset v(xch.pwr_en_a)={{vdd}} v(xch.rst_a)={{vdd}} v(xch.clamp_a)=0
 Xdet in 0 apd qsig={Q_PULSE} tsig=2u
 Xch  in outp outn pwr_en csa_rst out_clamp ready vdda vddd 0 oshin_channel
 .control
@@ -133,7 +138,7 @@ set num_threads=1
 save v(outp) v(outn) v(xch.csa_out) v(csa_rst) v(out_clamp) v(ready) v(in)
 tran 2n 14u 0 5n
 let vd = v(outp) - v(outn)
-let half = {{vddd}}/2
+let half = {VDDD/2}
 meas tran t_rdy when v(ready)=half rise=1
 meas tran t_rst when v(csa_rst)=half fall=1
 meas tran t_clp when v(out_clamp)=half fall=1
@@ -184,7 +189,7 @@ Xch  in outp outn pwr_en csa_rst out_clamp ready vdda vddd 0 oshin_channel
 .control
 set num_threads=1
 save v(outp) v(outn) v(xch.csa_out)
-tran 5n {t_meas} 0 20n uic
+tran 5n {t_meas + 0.2e-6} 0 20n uic
 let vd = v(outp) - v(outn)
 meas tran r_base find vd at={t_meas}
 meas tran r_csa find v(xch.csa_out) at={t_meas}

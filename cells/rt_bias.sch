@@ -10,7 +10,7 @@ T {Replica: 1/40 copy of the csa_core amplifier core (input at the CSA input cur
 T {cascodes) with its own dominant-pole capacitor for loop factor 1 (DR1), driving the standard PMOS follower (as se_int), in unity} -400 -546 0 0 0.25 0.25 {}
 T {feedback: vrefb = the CSA input potential. No RC filter in the vrefb path (DR2).} -400 -524 0 0 0.25 0.25 {}
 T {vg_rt: diode-connected R_T units (10 x the unit at 10 x I_rt, I_rt = 0.4 uA) from vrefb: the R_T units of csa_core get Vov ~0.4 V and R_T1 ~550 kOhm.} -400 -502 0 0 0.25 0.25 {}
-T {pwr_en_a low: PMOS gates to vdda, NMOS gates and vg_rt to vssa: no current path. Supply current 0.34 mA at tt (follower 200 uA).} -400 -480 0 0 0.25 0.25 {}
+T {pwr_en_a low: PMOS gates and vg_rt to vdda, NMOS gates to vssa: no current path. Supply current 0.34 mA at tt (follower 200 uA).} -400 -480 0 0 0.25 0.25 {}
 T {Stability probe: Vlp (0 V, follower source -> vrefb) and Ilp (0 A into vrefb); benches/stab_rep.spice breaks the loop there.} -400 -458 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -396 0 0 {name=p1 lab=vdda}
 C {iopin.sym} -400 -366 0 0 {name=p2 lab=vssa}
@@ -200,12 +200,12 @@ C {sg13g2_pr/cap_cmim.sym} 520 1204 0 0 {name=Crt model=cap_cmim w=30u l=30u m=1
 C {lab_pin.sym} 520 1174 0 0 {name=l113 sig_type=std_logic lab=vg_rt}
 C {lab_pin.sym} 520 1234 0 0 {name=l114 sig_type=std_logic lab=vssa}
 T {vg_rt capacitor 1.35 pF: holds the gate against coupling from the R_T units} 590 1144 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1204 0 0 {name=Moffv l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1174 0 0 {name=l115 sig_type=std_logic lab=vg_rt}
-C {lab_pin.sym} 1020 1204 0 0 {name=l116 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1060 1234 0 0 {name=l117 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1060 1204 0 0 {name=l118 sig_type=std_logic lab=vssa}
-T {standby: vg_rt to vssa (the diode pulls it up fast at wake-up)} 1110 1144 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1204 0 0 {name=Moffv l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 1174 0 0 {name=l115 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1020 1204 0 0 {name=l116 sig_type=std_logic lab=pwr_en_a}
+C {lab_pin.sym} 1060 1234 0 0 {name=l117 sig_type=std_logic lab=vg_rt}
+C {lab_pin.sym} 1060 1204 0 0 {name=l118 sig_type=std_logic lab=vdda}
+T {standby: vg_rt to vdda, so R_T1 and R_T2 are off and the detector leakage parks in high (architecture, Budgets: Standby); at wake-up the I_rt sink brings vg_rt down in ~0.5 us} 1110 1144 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1204 0 0 {name=Mb1 l=2.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1174 0 0 {name=l119 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1540 1204 0 0 {name=l120 sig_type=std_logic lab=ib}

@@ -53,12 +53,12 @@ C {lab_pin.sym} 580 300 0 0 {name=l26 sig_type=std_logic lab=vpf}
 C {lab_pin.sym} 620 270 0 0 {name=l27 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 620 300 0 0 {name=l28 sig_type=std_logic lab=vdda}
 T {follower current source: x10 = 200 uA (project standard follower)} 670 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 300 0 0 {name=M1 l=0.5u w=1000u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 300 0 0 {name=M1 l=0.5u w=1250u ng=50 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 330 0 0 {name=l29 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 1180 300 0 0 {name=l30 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1220 270 0 0 {name=l31 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1220 300 0 0 {name=l32 sig_type=std_logic lab=vdda}
-T {input device: 250 uA, gm/ID 15 (gm 3.9 mS) at L=0.5u, 10 um fingers; vg = vdda - Vsg = the CSA input potential (2.64 V at tt)} 1270 240 0 0 0.2 0.2 {}
+T {input device: 250 uA in 1250u/0.5u, 50 fingers of 25 um: the CSA input's finger width and current density (0.20 uA/um), so vg = vdda - Vsg = the CSA input potential (2.65 V at tt); gm/ID 15} 1270 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 300 0 0 {name=M2 l=0.5u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 330 0 0 {name=l33 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1780 300 0 0 {name=l34 sig_type=std_logic lab=vpc}

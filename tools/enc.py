@@ -35,6 +35,10 @@ exits 1 with a message on stderr and prints no figure when:
     outside it, or the slope is too shallow for the integral to converge (density squared
     falling no faster than 1/f at the top, rising no faster than 1/f at the bottom).
 Without --fmin/--fmax the whole file is integrated, with the same end checks.
+--band-low F declares the lower edge of the measurement band instead of --fmin: the data must
+reach F and are integrated from F, and the bottom-end check is not made, because what lies
+below F is declared outside the band (for a DC-coupled channel: baseline wander, whose 1/f
+integral has no floor). The bench that passes it states the edge and its reason.
 """
 
 
@@ -88,6 +92,9 @@ def run():
     ap.add_argument("--gain-mv-fc", type=float, required=True, metavar="G",
                     help="small-charge gain of the channel in mV/fC (> 0)")
     ap.add_argument("--fmin", type=float, help="lower integration limit (Hz); the data must reach it")
+    ap.add_argument("--band-low", type=float,
+                    help="declared lower band edge (Hz), in place of --fmin: integrated from "
+                         "there, no bottom-end check (see below)")
     ap.add_argument("--fmax", type=float, help="upper integration limit (Hz); the data must reach it")
     args = ap.parse_args()
     if not (args.gain_mv_fc > 0 and math.isfinite(args.gain_mv_fc)):
@@ -102,7 +109,11 @@ def run():
         raise ToolError(f"{args.spectrum}: negative noise density")
     s2 = s * s
 
+    if args.fmin is not None and args.band_low is not None:
+        raise ToolError("give --fmin or --band-low, not both")
     lo = f[0] if args.fmin is None else args.fmin
+    if args.band_low is not None:
+        lo = args.band_low
     hi = f[-1] if args.fmax is None else args.fmax
     if not (0 < lo < hi):
         raise ToolError(f"integration range {lo:g} to {hi:g} Hz is empty")
@@ -128,7 +139,7 @@ def run():
         raise ToolError(f"truncated: the density has not fallen at the top end ({fr[-1]:g} Hz, "
                         f"density squared ~ f^{k_top:.2f}; the tail beyond would be "
                         f"{tail / ms:.2g} of the integral)")
-    if head > END_FRACTION * ms:
+    if args.band_low is None and head > END_FRACTION * ms:
         raise ToolError(f"truncated: the density has not fallen at the bottom end ({fr[0]:g} Hz, "
                         f"density squared ~ f^{k_bot:.2f}; the part below would be "
                         f"{head / ms:.2g} of the integral)")

@@ -189,6 +189,51 @@ def test_enc_inner_limits(tmp_path):
     assert figures(out)["enc_fc"] == pytest.approx(want, rel=2e-3)
 
 
+def _lf_spectrum(tau, n):
+    """Shaped white noise plus a DC-coupled 1/f^1.07 term (low-passed at 10 kHz), whose
+    integral down to 0 Hz diverges: what a channel with DC-coupled reference paths shows."""
+    f = spectrum_grid(tau)
+    lf = 1e-14 * f ** -1.07 / (1 + (f / 1e4) ** 2)
+    s2 = EN ** 2 * h2(f, n, tau) + lf
+    return f, s2
+
+
+def test_enc_band_low_declared_edge(tmp_path):
+    # a declared lower band edge: integrated from there, no bottom-end check
+    n, tau = 3, 82e-9
+    f, s2 = _lf_spectrum(tau, n)
+    p = write_wrdata(tmp_path / "onoise.txt", f, np.sqrt(s2))
+    edge = f[0] * 1.7
+    code, out, err = run_tool("enc.py", p, "--gain-mv-fc", GAIN, "--band-low", edge,
+                              "--fmax", f[-1])
+    assert code == 0, err
+    # reference: the same density integrated on a much finer log grid from the edge
+    ff = np.logspace(math.log10(edge), math.log10(f[-1]), 400001)
+    ss = EN ** 2 * h2(ff, n, tau) + 1e-14 * ff ** -1.07 / (1 + (ff / 1e4) ** 2)
+    trap = getattr(np, "trapezoid", None) or np.trapz
+    want = math.sqrt(float(trap(ss, ff))) * 1e3 / GAIN
+    assert figures(out)["enc_fc"] == pytest.approx(want, rel=2e-3)
+
+
+def test_enc_lf_tail_without_edge_fails(tmp_path):
+    # the same spectrum with --fmin: the bottom end has not fallen, so it is truncated
+    n, tau = 3, 82e-9
+    f, s2 = _lf_spectrum(tau, n)
+    p = write_wrdata(tmp_path / "onoise.txt", f, np.sqrt(s2))
+    code, out, err = run_tool("enc.py", p, "--gain-mv-fc", GAIN, "--fmin", f[0],
+                              "--fmax", f[-1])
+    assert code != 0 and "=" not in out and "bottom" in err
+
+
+def test_enc_band_low_not_reached_fails(tmp_path):
+    n, tau = 3, 82e-9
+    f, s2 = _lf_spectrum(tau, n)
+    p = write_wrdata(tmp_path / "onoise.txt", f, np.sqrt(s2))
+    code, out, err = run_tool("enc.py", p, "--gain-mv-fc", GAIN, "--band-low", f[0] / 2,
+                              "--fmax", f[-1])
+    assert code != 0 and "=" not in out and "truncated" in err
+
+
 # ---- failures: no figure, non-zero exit, a message ------------------------------------------
 
 ALL = [("enc.py", ["--gain-mv-fc", GAIN]),

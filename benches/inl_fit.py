@@ -1,0 +1,43 @@
+#!/usr/bin/env python3
+"""inl_fit: integral nonlinearity from the inl bench's points (specification, Definitions: INL).
+
+Reads `charge_fc amplitude_v` lines (the nine charges 2 fC to 1 pC, in that order), fits the
+least-squares straight line A = a + b Q, and prints `fs_mv` (A at 1 pC, the full scale) and
+`inl_pct` (the largest absolute residual in % of full scale). Exits non-zero, printing no
+figure, when the file is missing or does not hold exactly the nine charges.
+"""
+import sys
+
+CHARGES = [2, 5, 10, 20, 50, 100, 200, 500, 1000]
+
+
+def main(path):
+    try:
+        lines = [l.split() for l in open(path) if l.strip() and not l.startswith("#")]
+    except OSError as e:
+        sys.exit(f"inl_fit: {e}")
+    try:
+        pts = [(float(q), float(a)) for q, a in lines]
+    except ValueError:
+        sys.exit(f"inl_fit: {path}: a line is not 'charge amplitude'")
+    if [q for q, _ in pts] != [float(c) for c in CHARGES]:
+        sys.exit(f"inl_fit: {path}: expected the charges {CHARGES} fC, got {[q for q, _ in pts]}")
+    n = len(pts)
+    sx = sum(q for q, _ in pts)
+    sy = sum(a for _, a in pts)
+    sxx = sum(q * q for q, _ in pts)
+    sxy = sum(q * a for q, a in pts)
+    b = (n * sxy - sx * sy) / (n * sxx - sx * sx)
+    a0 = (sy - b * sx) / n
+    fs = pts[-1][1]
+    if fs <= 0:
+        sys.exit("inl_fit: the full-scale amplitude is not positive")
+    inl = max(abs(a - (a0 + b * q)) for q, a in pts) / fs * 100.0
+    print(f"fs_mv = {fs * 1e3:.6g}")
+    print(f"inl_pct = {inl:.6g}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: inl_fit.py POINTS")
+    main(sys.argv[1])
