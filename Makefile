@@ -1,6 +1,7 @@
 # oshin-shaper: netlists, benches and tests.
+#   make            set-up, netlists and the whole sign-off run (the main job)
+#   make check      set-up and the tests: product tools and the sequencer bench (the test command)
 #   make netlists   xschem leaf cells -> build/cells/*.spice (what signoff simulates)
-#   make test       product-code tests and logic checks (the README's test command calls this)
 #   make signoff    the whole sign-off run (every bench at every corner)
 #   make sim B=pulse C=tt   one bench at one corner, while designing
 SHELL    := /bin/bash
@@ -13,8 +14,10 @@ NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 B ?= pulse
 C ?= tt
 
-.PHONY: all setup netlists test signoff sim clean
+.PHONY: all check setup netlists test signoff sim clean
 all: setup signoff
+
+check: setup test
 
 # Everything the project uses that a fresh machine of this kind may lack. The EDA tools
 # (ngspice, xschem, Icarus, Verilator) and the IHP kit come with the machine; the script

@@ -196,10 +196,10 @@ C {sg13g2_pr/rppd.sym} 0 2100 0 0 {name=R3n w=1e-6 l=111.94u model=rppd body=vss
 C {lab_pin.sym} 0 2070 0 0 {name=l109 sig_type=std_logic lab=outn_i}
 C {lab_pin.sym} 0 2130 0 0 {name=l110 sig_type=std_logic lab=mn}
 T {MFB R3 29 kOhm: common-mode current (vrefb - vocm)/(R1+R3) = 43 uA at tt} 70 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 2100 0 0 {name=C2n model=cap_cmim w=30.68u l=30.68u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 2100 0 0 {name=C2n model=cap_cmim w=30.45u l=30.45u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 2070 0 0 {name=l111 sig_type=std_logic lab=outn_i}
 C {lab_pin.sym} 600 2130 0 0 {name=l112 sig_type=std_logic lab=vgn}
-T {MFB C2 1.42 pF: 2 tau = C2 (R2 + R3 + R2 R3/R1)} 670 2040 0 0 0.2 0.2 {}
+T {MFB C2 1.40 pF: 2 tau = C2 (R2 + R3 + R2 R3/R1)} 670 2040 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 2100 0 0 {name=R1p w=1e-6 l=15.748u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 2070 0 0 {name=l113 sig_type=std_logic lab=vrefb}
 C {lab_pin.sym} 1200 2130 0 0 {name=l114 sig_type=std_logic lab=mp}
@@ -212,14 +212,14 @@ C {sg13g2_pr/rppd.sym} 2400 2100 0 0 {name=R3p w=1e-6 l=111.94u model=rppd body=
 C {lab_pin.sym} 2400 2070 0 0 {name=l117 sig_type=std_logic lab=outp_i}
 C {lab_pin.sym} 2400 2130 0 0 {name=l118 sig_type=std_logic lab=mp}
 T {matched reference network R3} 2470 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=C2p model=cap_cmim w=30.68u l=30.68u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=C2p model=cap_cmim w=30.45u l=30.45u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2370 0 0 {name=l119 sig_type=std_logic lab=outp_i}
 C {lab_pin.sym} 0 2430 0 0 {name=l120 sig_type=std_logic lab=vgp}
 T {matched reference network C2} 70 2340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 2400 0 0 {name=C1 model=cap_cmim w=69.44u l=69.44u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 2400 0 0 {name=C1 model=cap_cmim w=68.92u l=68.92u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 2370 0 0 {name=l121 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 600 2430 0 0 {name=l122 sig_type=std_logic lab=mp}
-T {MFB C1 7.25 pF across the two sides (= 14.5 pF to ground each for DM): tau^2 = C1 C2 R2 R3} 670 2340 0 0 0.2 0.2 {}
+T {MFB C1 7.14 pF across the two sides (= 14.3 pF to ground each for DM): tau^2 = C1 C2 R2 R3} 670 2340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2400 0 0 {name=Mswp l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2370 0 0 {name=l123 sig_type=std_logic lab=outp_i}
 C {lab_pin.sym} 1180 2400 0 0 {name=l124 sig_type=std_logic lab=clamp}

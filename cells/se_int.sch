@@ -83,18 +83,18 @@ C {isource.sym} 1200 600 0 0 {name=Ilp value=0}
 C {lab_pin.sym} 1200 570 0 0 {name=l45 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1200 630 0 0 {name=l46 sig_type=std_logic lab=se}
 T {stability probe (0 A): Tian current injection into se} 1270 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 600 0 0 {name=Rs w=1e-6 l=12.03u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 600 0 0 {name=Rs w=1e-6 l=11.85u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 570 0 0 {name=l47 sig_type=std_logic lab=pz}
 C {lab_pin.sym} 1800 630 0 0 {name=l48 sig_type=std_logic lab=vg}
-T {R_s 3.18 kOhm: tau_d = C2 R_s = 76 ns, tuned so tpeak = 247 ns at tt with the amplifier delays} 1870 540 0 0 0.2 0.2 {}
+T {R_s 3.13 kOhm: tau_d = C2 R_s = 75 ns; with the shaper capacitors scaled alike it centres tpeak at 247 ns at tt (amplifier delays included), so the R x C spread of -18 % to +20 % stays inside 200 to 300 ns} 1870 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2400 600 0 0 {name=Ri1 w=1e-6 l=67.33u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 570 0 0 {name=l49 sig_type=std_logic lab=se}
 C {lab_pin.sym} 2400 630 0 0 {name=l50 sig_type=std_logic lab=vg}
 T {R_i1 17.5 kOhm: gain R_i1/R_s = 5.5} 2470 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=Ci1 model=cap_cmim w=54.19u l=54.19u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=Ci1 model=cap_cmim w=53.78u l=53.78u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l51 sig_type=std_logic lab=se}
 C {lab_pin.sym} 0 930 0 0 {name=l52 sig_type=std_logic lab=vg}
-T {C_i1 4.42 pF: tau_1 = R_i1 C_i1 = 77 ns} 70 840 0 0 0.2 0.2 {}
+T {C_i1 4.34 pF: tau_1 = R_i1 C_i1 = 76 ns} 70 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 900 0 0 {name=Mi1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 930 0 0 {name=l53 sig_type=std_logic lab=clb}
 C {lab_pin.sym} 580 900 0 0 {name=l54 sig_type=std_logic lab=clamp}

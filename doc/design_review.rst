@@ -1,0 +1,58 @@
+Second review of the plan: cases and what became of them
+========================================================
+
+Three cases were found by reading the plan and the specification, without simulation. Each
+was checked against the first-cut transistors with the shortest run that shows it; each case
+that held is kept as a row of the project's own configuration (``signoff/oshin.toml``). The
+first review's faults (DR1 to DR8) are answered in ``doc/review.md``.
+
+Case 1: the reset switch across C1 would empty C1
+-------------------------------------------------
+
+*The case.* A reset switch across C1 forces the CSA output to the input potential. C1 normally
+holds the 0.7 V lift between them (the tap sits at the input potential). After release, R_T1
+must recharge C1 with its saturated current, about 0.3 uA. That takes about 22 us, so at 10 us
+the CSA is still far from its operating point. A nominal R_T2 and C2 cancel the slow ramp at the
+shaper output, but a pole-zero mismatch within the plan's allowance would leave a baseline
+error above 1 % of full scale.
+
+*Status: held for the plan; fixed in the design.* The reset switch of ``csa_core`` runs from the
+tap to ``in``, not across C1. During reset it ties the tap to ``in``, so C1 and C2 keep their
+operating voltages. (The first cut's lift is 0.27 V, not 0.7 V; see ``doc/csa_core.md``.) When
+the reset opens, only the leakage moves onto R_T1. The wake bench prints
+``wake.csa_settle_mv``, the CSA output 10 us after enable against its settled level: 12 mV at
+tt. The project's row ``wake_csa_settled`` bounds it at 100 mV, the level at which a 14 %
+pole-zero error would leave about 1 % of full scale.
+
+Case 2: a supply ramp with enable high releases the reset too early
+-------------------------------------------------------------------
+
+*The case.* With en high, ``ready`` rises once the bias reference is up, near vdda = 2 V. The
+reset is released 40 clocks later. But the CSA input has to follow vdda up to vdda - Vsg, and
+after the release only R_T1 and the leakage can supply that charge. The channel stays at a rail
+for about a millisecond while every hold is already released.
+
+*Status: held; still open, on the pending list.* The wake bench's ramp case (en high, vdda
+ramping 0 to 3.3 V in 10 us and in 100 us) measures the baseline 10 us after the ramp ends. At
+tt it is 30 % of full scale away from its settled value, and the CSA output 335 mV away. The
+project's rows ``wake_ramp10`` and ``wake_ramp100`` (at most 1 % of full scale) hold the case,
+and both are listed in ``signoff/pending`` with these figures. The suggested fix is under work:
+hold ``ready`` low while the CSA is away from its operating point, so that the sequence re-runs
+until ``in`` has followed vdda, and run the 1 ms ramp too.
+
+Case 3: the standby row leaves out the sequencer
+------------------------------------------------
+
+*The case.* The standby row bounds the current from both supplies with enable low. The bench
+measures the transistor netlist, and on vddd that holds only the level shifters. The sequencer
+exists only as d_cosim logic, which draws no current. Its 10 MHz clock keeps running in standby
+so that the synchroniser can see en rise, so its flops and clock tree draw current from vddd:
+an estimated 4 to 8 uA at 1.32 V, against a whole standby budget of 2 uA.
+
+*Status: held; not built yet.* The routed sequencer (its gate netlist, the release 0.3 flow)
+does not exist yet. The rule for it stands in ``signoff/pending``: ``standby.i_ua`` is to
+include the routed sequencer's vddd current, simulated from its gate netlist at 1.32 V and
+70 C with en low and the clock running, and the standby budget is to get a line for it. The
+standby bench says in its header that this current is not yet included. Until then, its
+figure of 0.03 uA at tt (analog part, loads and leakage included) is no measure of the product
+in standby.
