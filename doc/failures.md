@@ -45,3 +45,37 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   reach the default at slow_cold.
 - **Two tool tests used cuts that do not truncate by the tools' definition** (a 0.8 % tail at
   12 tau; a CR-RC^3 spectrum cut at 10 fc loses only 2e-5 of its power). Fix: cuts that do.
+
+## The channel joined (release 0.1 integration)
+- **A differential baseline of -101 mV.** se sat 15 mV below vrefb, and fd_int multiplies that
+  by 7. Cause: se_int's input device ran at 0.25 uA/um, the CSA's and the replica's at
+  0.20 uA/um, so its virtual ground sat lower. Fix: se_int's input device has the CSA's finger
+  width (25 um) and density (1250u/0.5u at 250 uA): 1.2 mV of baseline at tt.
+- **A false operating point: `in` at 0.45 V and no output pulse.** The operating point with
+  the CSA reset open failed (gmin and source stepping), and ngspice's fallback transient
+  operating point left the CSA's 100 um gate-filter devices uncharged. Which deck failed
+  depended on the order of its lines. Cause: the open loop's DC point hangs on R_T1 and on
+  gigaohm filter devices. Fix: the benches take the operating point with the reset closed
+  (a strong DC loop, filters bypassed) and open it in the transient, as the sequencer does.
+  The noise bench takes its open-reset operating point from the transient's settled end.
+- **Mismatch samples failed their operating point on ls_up's nodes.** Cause: the ten long
+  PMOS of ls_up's vddd-absent default hold their nodes with picoamperes. Fix: rshunt = 1 TOhm on
+  every node (a few pA), and initial guesses for the control lines.
+- **"Timestep too small" at the reset release.** It happened with method=gear in every bench,
+  and with the default method in mismatch samples at a 5 ns maximum step. Fix: the default
+  method, trtol = 1 and a 3 ns maximum step in the undershoot bench.
+- **The wake run stopped at each hold's release.** Cause: the inverted dac_bridge
+  (out_low = vddd, out_high = 0) used for the two holds; the plain bridge of pwr_en never
+  failed. Fix: plain bridges, and behavioural sources that invert the holds back.
+- **In standby `in` sat at 1.45 V, and the reset could not bring it to 2.65 V before its
+  release.** Cause: rt_bias pulled vg_rt to vssa in standby, which turned R_T1 and R_T2 fully on
+  and tied `in` through pz to se_int's unbiased follower. Fix: vg_rt goes to vdda in standby, so
+  the leakage parks `in` above vdda as planned, and the CSA pulls it down at wake-up: settled by
+  3 us.
+- **Peaking time 300.3 ns at slow_cold** (206.3 at fast_hot, 250.8 at tt). Cause: centred at
+  251 ns, not the plan's 247 ns. Fix: the shaper's capacitors and R_s scaled by 0.985:
+  247.5 / 296.4 / 203.6 ns.
+- **Bench snags.** ngspice has no `sum()`; vectors made by `let` stay in the plot where they
+  were made, so they are lost after the next transient (the INL points now go to a file);
+  plot numbers run across analysis types (the noise spectrum is the plot made just before the
+  integrated one); a PWL source keeps its t = 0 value in an operating point.
