@@ -118,6 +118,10 @@ ground move together, and fd_int takes their difference.
   shaper and vref path is 0.395 fC against 0.25; the input device's white noise is 0.466 fC
   against 0.45. The total meets the 1.0 fC limit and the 0.8 fC target at fast_hot; the 0.72 fC
   stretch row is missed at both corners.
+- A way to the stretch row, for release 0.2: the bias noise enters mainly where a block's
+  current sink takes its gate straight from its `ib` line (se_int's input-device sink Mn1, and
+  csa_core's references). An RC filter on those gates removes it; it needs a bypass during the
+  wake-up's hold (as csa_core's sink filter has, switched by rst) to keep the 10 us wake-up.
 - Schematic netlists only; slow_cold, mismatch samples and the extracted core (release 0.2) not
   run.
 - ngspice's integrated per-device totals for OSDI devices are wrong (above); the bench does not
