@@ -20,7 +20,7 @@ Rs pz vg 3.4k
 Cdet in 0 280p
 Ileak vdda in 50n
 Vrst rst 0 0
-Xdut in out pz vg_rt rst ib vdda 0 csa_core
+Xdut in out pz sat vg_rt rst ib vdda 0 csa_core
 .nodeset v(in)={vdd-0.65} v(out)={vdd-0.35} v(xdut.tap)={vdd-0.65} v(xdut.x)={vdd-1.0} v(xdut.f)=0.9
 .control
 set num_threads=1

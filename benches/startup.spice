@@ -4,13 +4,14 @@
 *   X2: enable high, vdda ramps 0 -> vdd from 1 us to 11 us  -> t_ramp_us from the end of the ramp
 * The reference current is the channel current of the reference diode MN1 (its ids); each
 * ib line loads into a diode-connected NMOS like the block's own. Settled value: the last point of the run;
-* settling time: the last crossing of the +-1 % band.
+* settling time: the last crossing of the +-1 % band. csa_sat (the CSA's saturation flag, which
+* only gates ready) is tied low: this bench reads the reference current.
 .param tramp=10u
 V1   vdda1 0 {vdd}
 VE1  en1 0 PWL(0 0 1u 0 1.01u {vdd})
-X1   vdda1 0 en1 c1 r1 s1 f1 p1 n1 vocm1 rdy1 bias
+X1   vdda1 0 en1 0 c1 r1 s1 f1 p1 n1 vocm1 rdy1 bias
 V2   vdda2 0 PWL(0 0 1u 0 {1u+tramp} {vdd})
-X2   vdda2 0 vdda2 c2 r2 s2 f2 p2 n2 vocm2 rdy2 bias
+X2   vdda2 0 vdda2 0 c2 r2 s2 f2 p2 n2 vocm2 rdy2 bias
 * loads: the csa line through a 0 V ammeter; the others straight into their diodes
 Vm1  c1 c1m 0
 Vm2  c2 c2m 0

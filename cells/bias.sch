@@ -4,18 +4,19 @@ K {}
 V {}
 S {}
 E {}
-T {bias: beta-multiplier reference (rppd), start-up, power-down, six 10 uA lines, vocm, ready} -400 -300 0 0 0.4 0.4 {}
+T {bias: beta-multiplier reference (rppd), start-up, power-down, six 10 uA lines, vocm, ready (held low while csa_sat is high)} -400 -300 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -200 0 0 {name=p0 lab=vdda}
 C {iopin.sym} -400 -180 0 0 {name=p1 lab=vssa}
 C {ipin.sym} -400 -160 0 0 {name=p2 lab=pwr_en_a}
-C {opin.sym} -400 -140 0 0 {name=p3 lab=ib_csa}
-C {opin.sym} -400 -120 0 0 {name=p4 lab=ib_rt}
-C {opin.sym} -400 -100 0 0 {name=p5 lab=ib_se}
-C {opin.sym} -400 -80 0 0 {name=p6 lab=ib_fd}
-C {opin.sym} -400 -60 0 0 {name=p7 lab=ib_sfp}
-C {opin.sym} -400 -40 0 0 {name=p8 lab=ib_sfn}
-C {opin.sym} -400 -20 0 0 {name=p9 lab=vocm}
-C {opin.sym} -400 0 0 0 {name=p10 lab=ready}
+C {ipin.sym} -400 -140 0 0 {name=p11 lab=csa_sat}
+C {opin.sym} -400 -120 0 0 {name=p3 lab=ib_csa}
+C {opin.sym} -400 -100 0 0 {name=p4 lab=ib_rt}
+C {opin.sym} -400 -80 0 0 {name=p5 lab=ib_se}
+C {opin.sym} -400 -60 0 0 {name=p6 lab=ib_fd}
+C {opin.sym} -400 -40 0 0 {name=p7 lab=ib_sfp}
+C {opin.sym} -400 -20 0 0 {name=p8 lab=ib_sfn}
+C {opin.sym} -400 0 0 0 {name=p9 lab=vocm}
+C {opin.sym} -400 20 0 0 {name=p10 lab=ready}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN1 w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=nb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=nb}
@@ -112,12 +113,14 @@ C {lab_pin.sym} -20 880 0 0 {name=l60 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 20 910 0 1 {name=l61 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 20 880 0 1 {name=l62 sig_type=std_logic lab=vssa}
 T {MR2: 0.3 x MN1 -> 3 uA at full current} 40 820 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 880 0 0 {name=MRP w=0.6u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 910 0 1 {name=l63 sig_type=std_logic lab=ready}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 880 0 0 {name=MRP w=1.2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 910 0 1 {name=l63 sig_type=std_logic lab=rdp}
 C {lab_pin.sym} 280 880 0 0 {name=l64 sig_type=std_logic lab=xrd}
 C {lab_pin.sym} 320 850 0 1 {name=l65 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 320 880 0 1 {name=l66 sig_type=std_logic lab=vdda}
-T {MRP/MRN: output inverter, ready high once xrd falls} 340 820 0 0 0.15 0.15 {}
+T {MRP, MRP2, MRN, MRN2: ready = NOR(xrd, csa_sat): high once xrd
+falls, held low while csa_sat is high; series PMOS at twice the
+old inverter's 0.6u} 340 820 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 880 0 0 {name=MRN w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 850 0 1 {name=l67 sig_type=std_logic lab=ready}
 C {lab_pin.sym} 580 880 0 0 {name=l68 sig_type=std_logic lab=xrd}
@@ -174,3 +177,15 @@ C {sg13g2_pr/rppd.sym} 900 1320 0 0 {name=RV2 w=0.5e-6 l=105u model=rppd body=vs
 C {lab_pin.sym} 900 1290 0 1 {name=l101 sig_type=std_logic lab=vocm}
 C {lab_pin.sym} 900 1350 0 1 {name=l102 sig_type=std_logic lab=vssa}
 T {RV2: ~55 kOhm: vocm = 0.364 vdda (1.20 V at tt), the sf_buf window (doc/shaper.md)} 940 1260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1540 0 0 {name=MRP2 l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1510 0 1 {name=l103 sig_type=std_logic lab=rdp}
+C {lab_pin.sym} -20 1540 0 0 {name=l104 sig_type=std_logic lab=csa_sat}
+C {lab_pin.sym} 20 1570 0 1 {name=l105 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 20 1540 0 1 {name=l106 sig_type=std_logic lab=vdda}
+T {MRP2: NOR series PMOS, gate csa_sat (csa_core's saturation flag)} 40 1480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1540 0 0 {name=MRN2 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1510 0 1 {name=l107 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 280 1540 0 0 {name=l108 sig_type=std_logic lab=csa_sat}
+C {lab_pin.sym} 320 1570 0 1 {name=l109 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 320 1540 0 1 {name=l110 sig_type=std_logic lab=vssa}
+T {MRN2: ready low while csa_sat is high} 340 1480 0 0 0.15 0.15 {}

@@ -16,11 +16,12 @@ T {Estimated wire loads (capa, ideal): Cwin 2 pF on in, Cwf 0.3 pF on f.} -400 -
 C {iopin.sym} -400 -374 0 0 {name=p1 lab=in}
 C {opin.sym} -400 -344 0 0 {name=p2 lab=out}
 C {iopin.sym} -400 -314 0 0 {name=p3 lab=pz}
-C {ipin.sym} -400 -284 0 0 {name=p4 lab=vg_rt}
-C {ipin.sym} -400 -254 0 0 {name=p5 lab=rst}
-C {ipin.sym} -400 -224 0 0 {name=p6 lab=ib}
-C {iopin.sym} -400 -194 0 0 {name=p7 lab=vdda}
-C {iopin.sym} -400 -164 0 0 {name=p8 lab=vssa}
+C {opin.sym} -400 -284 0 0 {name=p9 lab=sat}
+C {ipin.sym} -400 -254 0 0 {name=p4 lab=vg_rt}
+C {ipin.sym} -400 -224 0 0 {name=p5 lab=rst}
+C {ipin.sym} -400 -194 0 0 {name=p6 lab=ib}
+C {iopin.sym} -400 -164 0 0 {name=p7 lab=vdda}
+C {iopin.sym} -400 -134 0 0 {name=p8 lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -14 0 0 {name=M1_1 l=0.5u w=500u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -44 0 0 {name=l1 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -20 -14 0 0 {name=l2 sig_type=std_logic lab=in}
@@ -503,3 +504,89 @@ C {lab_pin.sym} -20 3626 0 0 {name=l296 sig_type=std_logic lab=vb1}
 C {lab_pin.sym} 20 3656 0 0 {name=l297 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 3626 0 0 {name=l298 sig_type=std_logic lab=vdda}
 T {vb1 bypass ~10 pF: vb1 noise moves d1, and M1 at Vsd 0.25 V has gds = gm/100} 70 3566 0 0 0.18 0.18 {}
+T {Saturation detector (sat, to bias: ready is held low while sat is high): the CSA output saturated high (x at vdda) while in is not parked high.} 0 3500 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 3626 0 0 {name=Mde l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 3596 0 0 {name=l299 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 500 3626 0 0 {name=l300 sig_type=std_logic lab=h}
+C {lab_pin.sym} 540 3656 0 0 {name=l301 sig_type=std_logic lab=vdet}
+C {lab_pin.sym} 540 3626 0 0 {name=l302 sig_type=std_logic lab=vdda}
+T {saturation detector supply: on while ib flows (h low); off in
+standby, so no detector path} 570 3566 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 3626 0 0 {name=Mdx l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 3596 0 0 {name=l303 sig_type=std_logic lab=vdet}
+C {lab_pin.sym} 1020 3626 0 0 {name=l304 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1060 3656 0 0 {name=l305 sig_type=std_logic lab=xa}
+C {lab_pin.sym} 1060 3626 0 0 {name=l306 sig_type=std_logic lab=vdda}
+T {x comparator: xa low (saturated) once vdda - x < 0.72 V tt
+(0.60 fast_hot, 0.84 slow_cold); x sits 1.11 / 0.92 / 1.32 V below
+vdda, at vdda when the CSA is saturated high: 0.32 V margin or more} 1090 3566 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 3626 0 0 {name=Mwa l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 3596 0 0 {name=l307 sig_type=std_logic lab=xa}
+C {lab_pin.sym} 1540 3626 0 0 {name=l308 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 1580 3656 0 0 {name=l309 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1580 3626 0 0 {name=l310 sig_type=std_logic lab=vssa}
+T {xa sink ~0.65 uA from the ib gate (0.55-0.8 uA over corners);
+off in standby} 1610 3566 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2080 3626 0 0 {name=Mha l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 3596 0 0 {name=l311 sig_type=std_logic lab=xa}
+C {lab_pin.sym} 2060 3626 0 0 {name=l312 sig_type=std_logic lab=h}
+C {lab_pin.sym} 2100 3656 0 0 {name=l313 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2100 3626 0 0 {name=l314 sig_type=std_logic lab=vssa}
+T {xa low in standby (no current: Mde off)} 2130 3566 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 3626 0 0 {name=Md l=0.5u w=25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 3596 0 0 {name=l315 sig_type=std_logic lab=vdet}
+C {lab_pin.sym} 2580 3626 0 0 {name=l316 sig_type=std_logic lab=in}
+C {lab_pin.sym} 2620 3656 0 0 {name=l317 sig_type=std_logic lab=na}
+C {lab_pin.sym} 2620 3626 0 0 {name=l318 sig_type=std_logic lab=vdda}
+T {in comparator: one M1 finger (25 um, L 0.5 u), M1's density:
+na high while vdda - in > 0.55 V tt (0.42 fast_hot, 0.69 slow_cold),
+so at the in level (0.65 / 0.54 / 0.77) and below; low while in is
+parked high (standby, first microsecond of a wake)} 2650 3566 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3886 0 0 {name=Mwb l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3856 0 0 {name=l319 sig_type=std_logic lab=na}
+C {lab_pin.sym} -20 3886 0 0 {name=l320 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 20 3916 0 0 {name=l321 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 20 3886 0 0 {name=l322 sig_type=std_logic lab=vssa}
+T {na sink ~0.65 uA, as Mwa} 50 3826 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 3886 0 0 {name=Mhb l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 3856 0 0 {name=l323 sig_type=std_logic lab=na}
+C {lab_pin.sym} 500 3886 0 0 {name=l324 sig_type=std_logic lab=h}
+C {lab_pin.sym} 540 3916 0 0 {name=l325 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 540 3886 0 0 {name=l326 sig_type=std_logic lab=vssa}
+T {na low in standby} 570 3826 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 3886 0 0 {name=Mnp l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 3856 0 0 {name=l327 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1020 3886 0 0 {name=l328 sig_type=std_logic lab=na}
+C {lab_pin.sym} 1060 3916 0 0 {name=l329 sig_type=std_logic lab=nab}
+C {lab_pin.sym} 1060 3886 0 0 {name=l330 sig_type=std_logic lab=vdda}
+T {inverter na -> nab (switching current only)} 1090 3826 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 3886 0 0 {name=Mnn l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 3856 0 0 {name=l331 sig_type=std_logic lab=nab}
+C {lab_pin.sym} 1540 3886 0 0 {name=l332 sig_type=std_logic lab=na}
+C {lab_pin.sym} 1580 3916 0 0 {name=l333 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1580 3886 0 0 {name=l334 sig_type=std_logic lab=vssa}
+T {inverter} 1610 3826 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2080 3886 0 0 {name=Msp1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 3856 0 0 {name=l335 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2060 3886 0 0 {name=l336 sig_type=std_logic lab=xa}
+C {lab_pin.sym} 2100 3916 0 0 {name=l337 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 2100 3886 0 0 {name=l338 sig_type=std_logic lab=vdda}
+T {sat = NOR(xa, nab): high while x is at vdda and in is not parked high} 2130 3826 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 3886 0 0 {name=Msp2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 3856 0 0 {name=l339 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 2580 3886 0 0 {name=l340 sig_type=std_logic lab=nab}
+C {lab_pin.sym} 2620 3916 0 0 {name=l341 sig_type=std_logic lab=sat}
+C {lab_pin.sym} 2620 3886 0 0 {name=l342 sig_type=std_logic lab=vdda}
+T {NOR series PMOS (twice the inverter width)} 2650 3826 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 4146 0 0 {name=Msn1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4116 0 0 {name=l343 sig_type=std_logic lab=sat}
+C {lab_pin.sym} -20 4146 0 0 {name=l344 sig_type=std_logic lab=xa}
+C {lab_pin.sym} 20 4176 0 0 {name=l345 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 20 4146 0 0 {name=l346 sig_type=std_logic lab=vssa}
+T {NOR} 50 4086 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 4146 0 0 {name=Msn2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 4116 0 0 {name=l347 sig_type=std_logic lab=sat}
+C {lab_pin.sym} 500 4146 0 0 {name=l348 sig_type=std_logic lab=nab}
+C {lab_pin.sym} 540 4176 0 0 {name=l349 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 540 4146 0 0 {name=l350 sig_type=std_logic lab=vssa}
+T {NOR; sat = 0 in standby (nab high), no static current} 570 4086 0 0 0.18 0.18 {}

@@ -5,7 +5,8 @@
 * Ports: in            detector input (positive charge in)
 *        outp outn     differential output, each to drive 10 pF || 20 kOhm
 *        pwr_en csa_rst out_clamp   1.2 V logic from the sequencer (oshin_seq)
-*        ready         1.2 V logic to the sequencer: the bias reference is up
+*        ready         1.2 V logic to the sequencer: the bias reference is up and the CSA is not
+*                      saturated (csa_sat low)
 *        vdda vddd vssa             3.3 V analog, 1.2 V logic, ground
 *
 * Polarity: positive charge into in gives a negative step at the CSA output, a positive pulse
@@ -17,12 +18,15 @@ Xlsen  pwr_en    pwr_en_a  vddd vdda vssa ls_up
 Xlsrst csa_rst   rst_a     vddd vdda vssa ls_up
 Xlsclp out_clamp clamp_a   vddd vdda vssa ls_up
 Xlsrdy ready_a   ready     vdda vddd vssa ls_down
-* bias: the 10 uA lines, vocm and ready
-Xbias  vdda vssa pwr_en_a ib_csa ib_rt ib_se ib_fd ib_sfp ib_sfn vocm ready_a bias
+* bias: the 10 uA lines, vocm and ready; ready is held low while the CSA flags csa_sat (its
+* output saturated high with `in` below its parked level: a vdda ramp with en high), so the
+* sequencer keeps the reset closed until `in` has reached its operating level
+Xbias  vdda vssa pwr_en_a csa_sat ib_csa ib_rt ib_se ib_fd ib_sfp ib_sfn vocm ready_a bias
 * replica: vg_rt for the R_T gates, vrefb for fd_int's reference network
 Xrt    vdda vssa pwr_en_a ib_rt vg_rt vrefb rt_bias
-* CSA with C1, R_T1, the tap, the reset switch, and the pole-zero network C2 || R_T2
-Xcsa   in csa_out pz vg_rt rst_a ib_csa vdda vssa csa_core
+* CSA with C1, R_T1, the tap, the reset switch, the pole-zero network C2 || R_T2 and the
+* saturation flag csa_sat
+Xcsa   in csa_out pz csa_sat vg_rt rst_a ib_csa vdda vssa csa_core
 * shaper: CR (C2 R_s) - RC (se_int) - RC^2 (fd_int)
 Xse    pz se clamp_a ib_se vdda vssa se_int
 Xfd    se vrefb outp_i outn_i vocm clamp_a ib_fd vdda vssa fd_int

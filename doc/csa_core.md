@@ -24,6 +24,7 @@ about 92 dB (scratch, tt), PMOS follower (body at its source) to `out`.
 | reset | Mrs PMOS 1.2/0.45 u tap-in, inverter from rst | | R_on 5.6 k tt (4.35 k fast_hot, 7.3 k slow_cold) |
 | bias | ib 10 uA into Mib + Rr 50 k; 10-20 uA branches; a 50 uA sink reference (Mp7, Mrefs + Rrefs) | 0.17 mA | every current is a ratio of ib |
 | standby detector | Msd, Mhl, inverter, Mxu | ~1 uA | ib = 0: x to vdda, follower off (see wake-up) |
+| saturation flag `sat` | Mde 1/0.45 u (supply switch, gate h), Mdx 4/1 u (gate x), Md 25/0.5 u (gate in, one M1 finger), two 0.3/20 u sinks from ib, inverter, NOR | 1.3 uA | to bias: ready held low while the output is saturated high with `in` not parked high (vdda ramp); off in standby |
 
 Supply current of csa_core at tt: 3.05 mA (input 2.01, cascode branch 0.30, follower and tap 0.60,
 bias 0.14), 10.1 mW at 3.3 V; budget 2.9 mA (architecture, Budgets): 0.15 mA over. rt_bias:
@@ -115,6 +116,48 @@ With rst high (reset loop through R_on, scratch): 55.9 / 54.2 / 57.3 deg.
   could not recharge 280 pF before rst fell: the standby detector is the fix.
 - The standby operating point of a bench with `in` floating (leakage only) does not converge in
   ngspice (gmin and source stepping fail); the wake check started from `.ic v(in)=3.4` with uic.
+
+## Saturation flag and the vdda ramp (`sat`)
+
+The case (design review DR6; second review, case 2): en held high while vdda ramps from 0. The
+bias raises ready at vdda 0.95-1.1 V (tt), when its reference comparator already works; 40
+clocks later csa_rst fell with `in` still near 0 V (the reset switch barely conducts at that
+supply), and only R_T1 (about 1.1 uA with the output at its rail) and the 50 nA leakage were left
+to bring 288 pF up by about 2 V: the output sat at its upper rail (x at vdda) for about 0.5 ms.
+The wake bench's 10 us and 100 us ramps printed the same figures (30 % FS, 335 mV) because both
+measured that same railed state (doc/failures.md).
+
+`sat` is high while x is at vdda (the output saturated high) and `in` is not parked high. Two
+comparators, each a PMOS against a 0.3/20 u sink from the ib gate (0.55-0.8 uA over corners):
+- Mdx (gate x): xa falls once vdda - x < 0.72 V tt, 0.60 fast_hot, 0.84 slow_cold (scratch DC
+  sweep at 10 uA ib); x sits 1.11 / 0.92 / 1.32 V below vdda: 0.32 V margin or more. A 1 pC
+  pulse moves x down, away from it.
+- Md (gate in, one 25 um finger of M1 at M1's density): na is high while vdda - in > 0.55 V tt,
+  0.42 fast_hot, 0.69 slow_cold, i.e. at the `in` level (0.65 / 0.54 / 0.77 V below vdda) and
+  below it. It is low only while `in` is parked high: in standby and in the first microsecond of
+  a wake-up, when x is still at vdda from the standby detector. So the flag does not delay the
+  wake-up's ready (0.17447 us against 0.17436 us before, tt).
+- sat = NOR(xa, not na). Mde (gate h) cuts both comparators' supply in standby, and Mha, Mhb
+  (gate h) hold xa and na low there: sat = 0, no current path. In operation 1.3 uA (both sinks).
+  Md adds about 0.06 pF to `in` (estimate from its gate area; 305 pF there).
+
+bias: ready = NOR(xrd, csa_sat) (the old output inverter with a second input). While sat is high
+the sequencer clears its count and keeps the reset closed; once the reset loop has brought `in`
+to its level, x leaves vdda, ready rises and the sequence runs again. During a slow ramp R_T1 alone
+does not carry the 0.92 uA that 280 pF needs at 3.3 V/ms with the output in its linear range, so
+the sequence re-runs each time the output rails.
+
+Scratch timelines at tt (the wake bench's ramp decks with more nodes saved; 10 us and 100 us
+with the trapezoidal rule, whose figures equal the bench's gear ones to five digits, 1 ms with gear):
+
+| ramp | ready first up (vdda) | csa_rst releases | last csa_rst / out_clamp release after the ramp end |
+|---|---|---|---|
+| 10 us | 3.28 us (1.08 V) | 1 (the first count cleared: sat 5.27-14.96 us while the reset recharges `in` (0.16 V at 5.3 us, 1.33 V at 10 us)) | 9.15 us / 11.15 us |
+| 100 us | 28.9 us (0.95 V) | 4 | -0.15 us / 1.85 us |
+| 1 ms | 287 us (0.95 V) | 71 (one about every 9.4 us from 320 us on) | 1.95 us / 3.95 us |
+
+After the 10 us ramp the measure (10 us after the ramp) comes before out_clamp's release: the
+baseline figure there is the clamped output.
 
 ## Noise (scratch estimate, csa_core alone)
 
