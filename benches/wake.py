@@ -15,9 +15,13 @@ It builds the sequencer for d_cosim in SIGNOFF_DIR and runs three decks there:
            sequencer runs from a 10 MHz clock source; the same 1 pC pulse starts at 10 us.
            Baseline error = |output at 10 us - settled baseline| / FS; gain error =
            |A_wake / A_ref - 1|, A_wake measured from the output at 10 us.
-  ramp     en held high while vdda ramps from 0 to vdd in T_RAMP (issue "second review",
-           case 2, and design review DR6): the baseline and the CSA output 10 us after the
-           ramp, against the settled ones. Printed for the record; no row judges them yet.
+  ramp     en held high while vdda ramps from 0 to vdd in T_RAMP = 10 us, 100 us and 1 ms
+           (issue "second review", case 2, and design review DR6), from a discharged chip
+           (uic, every node at 0): ramp<N>_baseline_pct and ramp<N>_csa_mv are the baseline
+           and the CSA output 10 us after the ramp ends, against the settled ones. The bias
+           holds ready low while csa_core flags its output saturated high with `in` below its
+           parked level (csa_sat), so the sequence re-runs until `in` has followed vdda.
+           Gear integration (see the deck). Printed for the record; no row judges them yet.
 
 Prints `name = number` lines. Exits non-zero, printing no figure of a failed deck, when the
 build fails, ngspice fails, or a measure is missing (d_cosim without its .vvp runs on with the
@@ -30,7 +34,7 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-RAMPS_US = [10.0, 100.0]     # vdda ramp times of the ramp case, a fixed count of runs
+RAMPS_US = [10.0, 100.0, 1000.0]  # vdda ramp times of the ramp case, a fixed count of runs
 T_PULSE = 10e-6              # the gain pulse starts 10 us after enable
 Q_PULSE = "1p"               # full-scale charge
 
@@ -188,6 +192,10 @@ Xdet in 0 apd qsig=0 tsig=1
 Xch  in outp outn pwr_en csa_rst out_clamp ready vdda vddd 0 oshin_channel
 .control
 set num_threads=1
+* Gear integration in the ramp decks only: with the default trapezoidal rule the 1 ms ramp
+* stopped with "timestep too small" on xch.xlsen.x some 20 ns after an out_clamp release
+* near vdda = 3.15 V (at 957.6 us with a 20 ns step limit, 947.97 us with 10 ns)
+option method=gear
 save v(outp) v(outn) v(xch.csa_out)
 tran 5n {t_meas + 0.2e-6} 0 20n uic
 let vd = v(outp) - v(outn)

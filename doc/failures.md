@@ -45,3 +45,22 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   reach the default at slow_cold.
 - **Two tool tests used cuts that do not truncate by the tools' definition** (a 0.8 % tail at
   12 tau; a CR-RC^3 spectrum cut at 10 fc loses only 2e-5 of its power). Fix: cuts that do.
+
+## Channel: supply ramp with en high
+- **A vdda ramp with en high left the CSA saturated for about 0.5 ms.** Measured by the wake
+  bench at tt: 10 us after a 10 us or a 100 us ramp the baseline was 30 % of full scale off and
+  the CSA output 335 mV off, the same figures for both ramps. Cause: the bias raised ready at
+  vdda 0.7 to 1.1 V (not near 2 V); csa_rst fell 40 clocks later with `in` at 0.5 V (10 us ramp)
+  or 0.09 V (100 us), because the reset switch barely conducts while vdda is low, and then only
+  R_T1 (about 1.1 uA at the rail) and the 50 nA leakage charged the 288 pF: the output sat at
+  its upper rail, x at vdda, and both ramps were measured in that same state. Fix: csa_core's
+  flag `sat` (x at vdda while `in` is not parked high: two comparators and a NOR, 1.3 uA, off in
+  standby) holds bias's ready low (ready = NOR(xrd, csa_sat)), so the sequencer keeps the reset
+  closed and re-runs until `in` is at its level: at tt 1.02 % / 3.6 mV (10 us ramp, out_clamp
+  still held at the measure), 0.002 % / 4.7 mV (100 us), 0.0003 % / 15.1 mV (1 ms), wake-up
+  unchanged (doc/csa_core.md, Saturation flag).
+- **The 1 ms ramp deck stopped with "timestep too small"** on xch.xlsen.x about 20 ns after an
+  out_clamp release near vdda = 3.15 V (at 957.6 us with a 20 ns step limit, 947.97 us with
+  10 ns). Cause not found: the saved nodes show no oscillation up to the stop, and with gear
+  integration the same deck runs through. Fix: the ramp decks use gear (the 10 us and 100 us
+  figures are the same as with the trapezoidal rule to five digits). Open: the cause.
