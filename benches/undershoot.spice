@@ -6,7 +6,7 @@
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 2n 62u 1u 3n
+tran 2n 62u 1u 1n
 let vd = v(outp) - v(outn)
 wrdata undershoot.txt vd
 .endc

@@ -63,7 +63,10 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   every node (a few pA), and initial guesses for the control lines.
 - **"Timestep too small" at the reset release.** It happened with method=gear in every bench,
   and with the default method in mismatch samples at a 5 ns maximum step. Fix: the default
-  method, trtol = 1 and a 3 ns maximum step in the undershoot bench.
+  method, trtol = 1 and a 3 ns maximum step in the undershoot bench. After the saturation flag
+  was added, one mismatch sample of 30 stopped again at the same edge (node xch.xlsrst.ab); it
+  runs through at 2 ns and at 1 ns: the undershoot bench now steps at most 1 ns. The cause in
+  ls_up's input inverter is not found (open).
 - **The wake run stopped at each hold's release.** Cause: the inverted dac_bridge
   (out_low = vddd, out_high = 0) used for the two holds; the plain bridge of pwr_en never
   failed. Fix: plain bridges, and behavioural sources that invert the holds back.
