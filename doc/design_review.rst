@@ -32,13 +32,24 @@ reset is released 40 clocks later. But the CSA input has to follow vdda up to vd
 after the release only R_T1 and the leakage can supply that charge. The channel stays at a rail
 for about a millisecond while every hold is already released.
 
-*Status: held; still open, on the pending list.* The wake bench's ramp case (en high, vdda
-ramping 0 to 3.3 V in 10 us and in 100 us) measures the baseline 10 us after the ramp ends. At
-tt it is 30 % of full scale away from its settled value, and the CSA output 335 mV away. The
-project's rows ``wake_ramp10`` and ``wake_ramp100`` (at most 1 % of full scale) hold the case,
-and both are listed in ``signoff/pending`` with these figures. The suggested fix is under work:
-hold ``ready`` low while the CSA is away from its operating point, so that the sequence re-runs
-until ``in`` has followed vdda, and run the 1 ms ramp too.
+*Status: held; fixed in the circuit for the 100 us and 1 ms ramps, still open for a 10 us
+ramp.* The wake bench's ramp case (en high, vdda ramping 0 to 3.3 V) measures the baseline
+10 us after the ramp ends. With the first cut it was 30 % of full scale off at tt (59 % at
+slow_cold), for a 10 us ramp and for a 100 us ramp alike. The CSA sat at its upper rail because
+``ready`` rose near vdda = 1 V and the reset fell with ``in`` still near 0 V (the cause is in
+``doc/failures.md``). The fix follows the suggestion: ``csa_core`` has a flag ``sat`` (its
+high-impedance node at vdda while ``in`` is not parked high; 1.3 uA, off in standby), and
+``bias`` gives ``ready = NOR(reference not up, sat)``. So the sequencer keeps the reset closed
+and re-runs until ``in`` has followed vdda. Figures from the sign-off run (tt / slow_cold /
+fast_hot, % of full scale):
+
+- 10 us ramp: 1.01 / 1.79 / 0.32. Missed at tt and slow_cold: row ``wake_ramp10``, listed in
+  ``signoff/pending``.
+- 100 us ramp: 0.002 / 0.92 / 0.002. Met: row ``wake_ramp100``.
+- 1 ms ramp: 0.0003 / 0.63 / 0.001. Met: row ``wake_ramp1000``.
+
+After a 10 us ramp, the re-run sequence's clamp release comes so late that the baseline has not
+settled 10 us after the ramp's end.
 
 Case 3: the standby row leaves out the sequencer
 ------------------------------------------------

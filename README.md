@@ -17,6 +17,7 @@ sequencer in d_cosim, working at the typical corner and run at all three.
                  | R_T1 tap->in; reset switch tap->in                    +--R_T2-----|                              vrefb  vocm
                  +--------------------------------------------------------------------+
  bias: beta multiplier (rppd), start-up, power-down, six 10 uA lines, vocm, ready
+       (ready held low while csa_core's flag sat says the CSA is saturated)
  rt_bias: replica at the CSA input's current density -> vrefb (matched PMOS follower), vg_rt (R_T gates)
  en, clk -> oshin_seq (SystemVerilog, 1.2 V) -> ls_up x3 -> pwr_en_a, rst_a, clamp_a (3.3 V); ready -> ls_down -> oshin_seq
 ```
