@@ -13,7 +13,7 @@ Vddd vddd 0 {vddd}
 Ven  pwr_en 0 {vddd}
 Vrst csa_rst 0 PWL(0 {vddd} 0.2u {vddd} 0.21u 0)
 Vclp out_clamp 0 0
-Xdet in 0 apd qsig={qsig} tsig={tsig}
+Xdet in vdda apd qsig={qsig} tsig={tsig}
 Xch  in outp outn pwr_en csa_rst out_clamp ready vdda vddd 0 oshin_channel
 Rlp  outp 0 20k
 Clp  outp 0 10p

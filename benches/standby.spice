@@ -13,7 +13,7 @@ Vddd vddd 0 {vddd}
 Ven  pwr_en 0 0
 Vrst csa_rst 0 {vddd}
 Vclp out_clamp 0 {vddd}
-Xdet in 0 apd qsig=0 tsig=1u
+Xdet in vdda apd qsig=0 tsig=1u
 Xch  in outp outn pwr_en csa_rst out_clamp ready vdda vddd 0 oshin_channel
 Rlp  outp 0 20k
 Clp  outp 0 10p

@@ -106,7 +106,7 @@ Vrst csa_rst 0 PWL(0 {{vddd}} 0.2u {{vddd}} 0.21u 0)
 Vclp out_clamp 0 0
 .nodeset v(in)={{vdd-0.65}} v(xch.csa_out)={{vdd-0.38}}
 .nodeset v(xch.pwr_en_a)={{vdd}} v(xch.rst_a)={{vdd}} v(xch.clamp_a)=0
-Xdet in 0 apd qsig={Q_PULSE} tsig=2u
+Xdet in vdda apd qsig={Q_PULSE} tsig=2u
 Xch  in outp outn pwr_en csa_rst out_clamp ready vdda vddd 0 oshin_channel
 .control
 set num_threads=1
@@ -135,7 +135,7 @@ Vddd vddd 0 {{vddd}}
 Vclk clk 0 PULSE(0 {{vddd}} 50n 0.2n 0.2n 49.8n 100n)
 Ven  en 0 PWL(0 0 1n {{vddd}})
 Xseq clk en ready pwr_en csa_rst out_clamp oshin_seq_cosim
-Xdet in 0 apd qsig={Q_PULSE} tsig={T_PULSE}
+Xdet in vdda apd qsig={Q_PULSE} tsig={T_PULSE}
 Xch  in outp outn pwr_en csa_rst out_clamp ready vdda vddd 0 oshin_channel
 .control
 set num_threads=1
@@ -188,7 +188,7 @@ Vddd vddd 0 {{vddd}}
 Vclk clk 0 PULSE(0 {{vddd}} 50n 0.2n 0.2n 49.8n 100n)
 Ven  en 0 {{vddd}}
 Xseq clk en ready pwr_en csa_rst out_clamp oshin_seq_cosim
-Xdet in 0 apd qsig=0 tsig=1
+Xdet in vdda apd qsig=0 tsig=1
 Xch  in outp outn pwr_en csa_rst out_clamp ready vdda vddd 0 oshin_channel
 .control
 set num_threads=1
