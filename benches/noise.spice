@@ -2,10 +2,12 @@
 * ENC). A 10 fC transient gives the small-charge gain A(Q)/Q; .noise gives the differential
 * output noise density, written for the ENC integrator (tools/enc.py, this bench's post),
 * which integrates it and divides by that gain. Default sparse solver (KLU breaks .noise).
-* Band: 10 Hz (a 0.1 s observation) to 1 GHz, declared to the integrator as --band-low 10.
-* The reference paths into fd_int (vrefb, se_int's virtual ground, their bias lines and the
-* poly resistors carrying the common-mode current) are DC-coupled, so their 1/f noise reaches
-* the output down to DC and its integral has no floor: below 10 Hz it is baseline wander.
+* Band: from 1 Hz (a one-second observation; specification, Definitions: ENC; review of
+* release 0.1, R8) to 1 GHz, declared to the integrator as --band-low 1. The reference paths
+* into fd_int (vrefb, se_int's virtual ground, their bias lines and the poly resistors carrying
+* the common-mode current) are DC-coupled, so their 1/f noise reaches the output down to DC and
+* its integral has no floor: below 1 Hz it is baseline drift. The spectrum starts at 0.1 Hz,
+* and the post prints the figure from 0.1 Hz beside the row's (enc_0p1hz_fc, not a row).
 .param qsig=10f tsig=2u
 .include fixture_active.spice
 * the input named by .noise: a source of its own, outside the channel (only onoise is used)
@@ -25,7 +27,7 @@ echo "$&gain_mv_fc" > gain_mv_fc.txt
 * operating point starts from the transient's last, settled state
 alter @vrst[pwl] = [ 0 0 1 0 ]
 save all
-noise v(outp,outn) Vnin dec 20 10 1g
+noise v(outp,outn) Vnin dec 20 0.1 1g
 * the spectrum is the plot made just before the integrated noise (the current one)
 setplot previous
 wrdata onoise.txt onoise_spectrum

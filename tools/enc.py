@@ -1,17 +1,18 @@
 #!/usr/bin/env python3
 """ENC integrator: equivalent noise charge from an ngspice .noise output spectrum.
 
-  enc.py SPECTRUM --gain-mv-fc G [--fmin F1] [--fmax F2]
+  enc.py SPECTRUM --gain-mv-fc G [--fmin F1 | --band-low F1] [--fmax F2] [--name NAME]
 
 SPECTRUM is ngspice wrdata text: frequency (Hz), output noise density (V/rtHz, as .noise's
 onoise_spectrum); with several vectors the first value column is used. The mean-square output
 noise is the integral of the density squared over frequency, taken segment by segment as a
 power law between neighbouring points (exact for white and 1/f segments, accurate on the
 log-spaced grid of `.noise dec`). ENC = rms noise / G, G the small-charge gain in mV/fC;
-prints `enc_fc = N` (fC rms).
+prints `enc_fc = N` (fC rms), or `NAME = N` with --name (a second band of the same spectrum).
 """
 import argparse
 import math
+import re
 import sys
 
 import numpy as np
@@ -96,7 +97,12 @@ def run():
                     help="declared lower band edge (Hz), in place of --fmin: integrated from "
                          "there, no bottom-end check (see below)")
     ap.add_argument("--fmax", type=float, help="upper integration limit (Hz); the data must reach it")
+    ap.add_argument("--name", default="enc_fc",
+                    help="name of the printed figure (default enc_fc), for a second band of "
+                         "the same spectrum")
     args = ap.parse_args()
+    if not re.fullmatch(r"[A-Za-z_]\w*", args.name):
+        raise ToolError(f"--name {args.name!r} is not a figure name")
     if not (args.gain_mv_fc > 0 and math.isfinite(args.gain_mv_fc)):
         raise ToolError("--gain-mv-fc must be a positive number")
 
@@ -145,7 +151,7 @@ def run():
                         f"{head / ms:.2g} of the integral)")
 
     enc = math.sqrt(ms) * 1e3 / args.gain_mv_fc       # V -> mV, / (mV/fC) -> fC
-    return [("enc_fc", enc)]
+    return [(args.name, enc)]
 
 
 if __name__ == "__main__":

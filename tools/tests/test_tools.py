@@ -1,4 +1,5 @@
-"""Tests of the product tools (enc.py, tpeak.py, undershoot.py) against closed forms.
+"""Tests of the product tools (enc.py, tpeak.py, undershoot.py) against closed forms, and of
+the INL fit (benches/inl_fit.py) against a hand fit and sets it must refuse.
 
 Inputs are written to pytest's tmp_path as ngspice wrdata text; each tool runs as a script.
 
@@ -377,3 +378,66 @@ def test_help_documents_truncation(tool):
     code, out, _ = run_tool(tool, "--help")
     assert code == 0
     assert "truncated" in out and "cut off" in out
+
+
+def test_enc_name_gives_a_second_band(tmp_path):
+    # --name prints the same integral under another figure name (the noise bench's 0.1 Hz band)
+    n, tau = 3, 82e-9
+    f, s2 = _lf_spectrum(tau, n)
+    p = write_wrdata(tmp_path / "onoise.txt", f, np.sqrt(s2))
+    args = (p, "--gain-mv-fc", GAIN, "--band-low", f[0], "--fmax", f[-1])
+    code1, out1, err1 = run_tool("enc.py", *args)
+    code2, out2, err2 = run_tool("enc.py", *args, "--name", "enc_0p1hz_fc")
+    assert code1 == 0 and code2 == 0, err1 + err2
+    assert figures(out2) == {"enc_0p1hz_fc": figures(out1)["enc_fc"]}
+
+
+def test_enc_bad_name_fails(tmp_path):
+    n, tau = 3, 82e-9
+    f, s2 = _lf_spectrum(tau, n)
+    p = write_wrdata(tmp_path / "onoise.txt", f, np.sqrt(s2))
+    assert_fails(*run_tool("enc.py", p, "--gain-mv-fc", GAIN, "--band-low", f[0],
+                           "--fmax", f[-1], "--name", "enc fc = 1"))
+
+
+# ---- the INL fit (benches/inl_fit.py) ---------------------------------------------------------
+
+INL_FIT = TOOLS.parent / "benches" / "inl_fit.py"
+QS = [2, 5, 10, 20, 50, 100, 200, 500, 1000]
+
+
+def run_inl(tmp_path, amps):
+    p = tmp_path / "inl_points.txt"
+    p.write_text("# charge_fc amplitude_v\n" + "".join(f"{q} {a!r}\n" for q, a in zip(QS, amps)))
+    r = subprocess.run([sys.executable, str(INL_FIT), str(p)], capture_output=True, text=True,
+                       timeout=60)
+    return r.returncode, r.stdout, r.stderr
+
+
+def test_inl_fit_known_bow(tmp_path):
+    # A = 1 mV/fC x Q with a quadratic bow: the residual of the least-squares line, by hand
+    amps = [1e-3 * q * (1 - 2e-6 * q) for q in QS]
+    code, out, err = run_inl(tmp_path, amps)
+    assert code == 0, err
+    q = np.array(QS, float)
+    a = np.array(amps)
+    b, a0 = np.polyfit(q, a, 1)
+    want = np.max(np.abs(a - (a0 + b * q))) / a[-1] * 100
+    assert figures(out)["inl_pct"] == pytest.approx(want, rel=1e-5)   # printed to 6 digits
+
+
+def test_inl_fit_refuses_flat_set(tmp_path):
+    # review of release 0.1, R2: nine equal amplitudes must give no figure
+    assert_fails(*run_inl(tmp_path, [0.5] * 9))
+
+
+def test_inl_fit_refuses_non_rising_set(tmp_path):
+    amps = [1e-3 * q for q in QS]
+    amps[4], amps[5] = amps[5], amps[4]
+    assert_fails(*run_inl(tmp_path, amps))
+
+
+def test_inl_fit_refuses_far_ratio(tmp_path):
+    # rising, but A(1 pC)/A(10 fC) = 50: a compressed or offset channel, not a fit to trust
+    amps = [1e-3 * q if q <= 10 else 1e-3 * (10 + (q - 10) * 0.495) for q in QS]
+    assert_fails(*run_inl(tmp_path, amps))
