@@ -1,6 +1,8 @@
 * stab_fd: phase margins of fd_int's differential-mode loop and common-mode (CMFB) loop,
-* Tian's method with the loops broken in place at the probes Vlpp/Vlpn (0 V) and Ilpp/Ilpn (0 A)
-* between the output stage and the outputs (which carry the MFB networks and the CMFB sense).
+* Tian's method with the loops broken at the probes Vlpp/Vlpn (0 V) and Ilpp/Ilpn (0 A)
+* between the output stage (fd_int's ports oap, oan) and the outputs (outp_i, outn_i: the MFB
+* networks and the CMFB sense). The channel joins those port pairs; the probes live in this
+* bench, not in the cell (review R5).
 * DM: the two probes are driven in antiphase; CM: in phase. Run 1 injects voltage
 * (Tv = -(va_p -/+ va_n)/(vb_p -/+ vb_n)), run 2 current (Ti = -i/(i+1) with i the DM or CM probe
 * current); T = (Tv Ti - 1)/(Tv + Ti + 2).
@@ -19,10 +21,14 @@ Ir tap 0 250u
 Vout out 0 dc {vdd} ac 0
 C2 out pz 24p
 Rt2 tap pz 533k
-xse pz se clamp ib1 vdda 0 se_int
+xse pz se se clamp ib1 vdda 0 se_int
 Vref vrefb 0 2.6
 Vcm vocm 0 1.2
-xdut se vrefb outp_i outn_i vocm clamp ib2 vdda 0 fd_int
+xdut se vrefb outp_i outn_i oap oan vocm clamp ib2 vdda 0 fd_int
+Vlpp oap outp_i 0
+Vlpn oan outn_i 0
+Ilpp 0 outp_i 0
+Ilpn 0 outn_i 0
 xbp outp_i outp en ib3 vdda 0 sf_buf
 xbn outn_i outn en ib4 vdda 0 sf_buf
 Rlp outp 0 20k
@@ -36,41 +42,41 @@ let vr = v(se)
 alter vref dc = vr
 op
 * differential mode
-alter @v.xdut.vlpp[acmag]=1
-alter @v.xdut.vlpn[acmag]=1
-alter @v.xdut.vlpn[acphase]=180
-alter @i.xdut.ilpp[acmag]=0
-alter @i.xdut.ilpn[acmag]=0
+alter @vlpp[acmag]=1
+alter @vlpn[acmag]=1
+alter @vlpn[acphase]=180
+alter @ilpp[acmag]=0
+alter @ilpn[acmag]=0
 ac dec 50 1e3 1e10
-let tv = -(v(xdut.oap)-v(xdut.oan))/(v(outp_i)-v(outn_i))
+let tv = -(v(oap)-v(oan))/(v(outp_i)-v(outn_i))
 set pdv = $curplot
-alter @v.xdut.vlpp[acmag]=0
-alter @v.xdut.vlpn[acmag]=0
-alter @i.xdut.ilpp[acmag]=1
-alter @i.xdut.ilpn[acmag]=1
-alter @i.xdut.ilpn[acphase]=180
+alter @vlpp[acmag]=0
+alter @vlpn[acmag]=0
+alter @ilpp[acmag]=1
+alter @ilpn[acmag]=1
+alter @ilpn[acphase]=180
 ac dec 50 1e3 1e10
-let iv = (i(v.xdut.vlpp)-i(v.xdut.vlpn))/2
+let iv = (i(vlpp)-i(vlpn))/2
 let ti = -iv/(iv+1)
 let tvv = {$pdv}.tv
 let tdm = (tvv*ti - 1)/(tvv + ti + 2)
 set pdm = $curplot
 * common mode
-alter @v.xdut.vlpp[acmag]=1
-alter @v.xdut.vlpn[acmag]=1
-alter @v.xdut.vlpn[acphase]=0
-alter @i.xdut.ilpp[acmag]=0
-alter @i.xdut.ilpn[acmag]=0
-alter @i.xdut.ilpn[acphase]=0
+alter @vlpp[acmag]=1
+alter @vlpn[acmag]=1
+alter @vlpn[acphase]=0
+alter @ilpp[acmag]=0
+alter @ilpn[acmag]=0
+alter @ilpn[acphase]=0
 ac dec 50 1e3 1e10
-let tv = -(v(xdut.oap)+v(xdut.oan))/(v(outp_i)+v(outn_i))
+let tv = -(v(oap)+v(oan))/(v(outp_i)+v(outn_i))
 set pcv = $curplot
-alter @v.xdut.vlpp[acmag]=0
-alter @v.xdut.vlpn[acmag]=0
-alter @i.xdut.ilpp[acmag]=1
-alter @i.xdut.ilpn[acmag]=1
+alter @vlpp[acmag]=0
+alter @vlpn[acmag]=0
+alter @ilpp[acmag]=1
+alter @ilpn[acmag]=1
 ac dec 50 1e3 1e10
-let iv = (i(v.xdut.vlpp)+i(v.xdut.vlpn))/2
+let iv = (i(vlpp)+i(vlpn))/2
 let ti = -iv/(iv+1)
 let tvv = {$pcv}.tv
 let tcm = (tvv*ti - 1)/(tvv + ti + 2)

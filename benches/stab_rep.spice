@@ -1,6 +1,7 @@
 * stab_rep: phase margin of the rt_bias replica loop (unity feedback, its own compensation, DR1)
-* The loop is broken in place at rt_bias's stability probe: Vlp (0 V) in series between the
-* follower source and vrefb, Ilp (0 A) into vrefb. Two AC runs: voltage injection (Vlp acmag 1),
+* The channel joins rt_bias's follower source vrefb_f to vrefb (spice/oshin_channel.spice); here
+* the pair is opened by the probe, which lives in this bench, not in the cell (review R5): Vlp
+* (0 V) from vrefb_f to vrefb, Ilp (0 A) into vrefb. Two AC runs: voltage injection (Vlp acmag 1),
 * then current injection (Ilp acmag 1); T_v = -v(fs)/v(vrefb), T_i = -i(Vlp)/(i(Vlp) + 1), and the
 * loop gain T = (T_v T_i - 1)/(T_v + T_i + 2) (Middlebrook's double injection, the result Tian's
 * method computes). Prints pm_deg (phase margin at the first 0 dB crossing) and ugf_mhz.
@@ -10,7 +11,9 @@
 Vdd vdda 0 {vdd}
 Iib vdda ib 10u
 Ven en 0 {vdd}
-Xdut vdda 0 en ib vg_rt vrefb rt_bias
+Xdut vdda 0 en ib vg_rt vrefb fs rt_bias
+Vlp fs vrefb 0
+Ilp 0 vrefb 0
 Rfd vrefb vocm 32k
 Vocm vocm 0 1.2
 Cfd vrefb 0 1p
@@ -18,14 +21,14 @@ Cfd vrefb 0 1p
 set num_threads=1
 option method=gear
 op
-alter @v.xdut.vlp[acmag]=1
-alter @i.xdut.ilp[acmag]=0
+alter @vlp[acmag]=1
+alter @ilp[acmag]=0
 ac dec 40 1k 2g
-alter @v.xdut.vlp[acmag]=0
-alter @i.xdut.ilp[acmag]=1
+alter @vlp[acmag]=0
+alter @ilp[acmag]=1
 ac dec 40 1k 2g
-let tv = -ac1.v(xdut.fs)/ac1.v(vrefb)
-let ia2 = i(v.xdut.vlp)
+let tv = -ac1.v(fs)/ac1.v(vrefb)
+let ia2 = i(vlp)
 let ti = -ia2/(ia2 + 1)
 let t = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t)

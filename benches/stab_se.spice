@@ -1,4 +1,6 @@
-* stab_se: phase margin of the se_int loop (Tian's method, loop broken in place at Vlp/Ilp)
+* stab_se: phase margin of the se_int loop (Tian's method). The channel joins se_int's follower
+* output se_f to se (spice/oshin_channel.spice); here the pair is opened by the probe Vlp (0 V,
+* se_f to se) and Ilp (0 A into se), which live in this bench, not in the cell (review R5).
 * The CSA is stood in for: an ideal source behind C2 = 24 pF, and R_T2 = 1.6 MOhm / 3 from a tap at
 * the CSA input potential (a diode-connected copy of se_int's input device at the same current
 * density, 250 uA). se is loaded by the real fd_int (vrefb set to se's DC level, vocm 1.2 V) and
@@ -14,10 +16,12 @@ Ir tap 0 250u
 Vout out 0 dc {vdd} ac 0
 C2 out pz 24p
 Rt2 tap pz 533k
-xdut pz se clamp ib1 vdda 0 se_int
+xdut pz se sfo clamp ib1 vdda 0 se_int
+Vlp sfo se 0
+Ilp 0 se 0
 Vref vrefb 0 2.6
 Vcm vocm 0 1.2
-xfd se vrefb outp_i outn_i vocm clamp ib2 vdda 0 fd_int
+xfd se vrefb outp_i outn_i outp_i outn_i vocm clamp ib2 vdda 0 fd_int
 Clp outp_i 0 0.5p
 Cln outn_i 0 0.5p
 .control
@@ -26,15 +30,15 @@ op
 let vr = v(se)
 alter vref dc = vr
 op
-alter @v.xdut.vlp[acmag]=1
-alter @i.xdut.ilp[acmag]=0
+alter @vlp[acmag]=1
+alter @ilp[acmag]=0
 ac dec 50 1e3 1e10
-let tv = -v(xdut.sfo)/v(se)
+let tv = -v(sfo)/v(se)
 set pv = $curplot
-alter @v.xdut.vlp[acmag]=0
-alter @i.xdut.ilp[acmag]=1
+alter @vlp[acmag]=0
+alter @ilp[acmag]=1
 ac dec 50 1e3 1e10
-let iv = i(v.xdut.vlp)
+let iv = i(vlp)
 let ti = -iv/(iv+1)
 let tvv = {$pv}.tv
 let t = (tvv*ti - 1)/(tvv + ti + 2)

@@ -4,16 +4,18 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 -800 0 0 {name=p1 lab=se}
-C {ipin.sym} -400 -760 0 0 {name=p2 lab=vrefb}
-C {opin.sym} -400 -720 0 0 {name=p3 lab=outp_i}
-C {opin.sym} -400 -680 0 0 {name=p4 lab=outn_i}
-C {ipin.sym} -400 -640 0 0 {name=p5 lab=vocm}
-C {ipin.sym} -400 -600 0 0 {name=p6 lab=clamp}
-C {ipin.sym} -400 -560 0 0 {name=p7 lab=ib}
-C {iopin.sym} -400 -520 0 0 {name=p8 lab=vdda}
-C {iopin.sym} -400 -480 0 0 {name=p9 lab=vssa}
-T {fd_int: fully differential two-stage Miller amplifier (NMOS pair, PMOS common-source outputs) in a multiple-feedback low-pass (two real poles, tau ~78 ns, gain R3/R1 = 7); signal network from se, matched reference network from vrefb; continuous-time CMFB to vocm on the output sinks. clamp high shorts C2p and C2n. Vlpp/Vlpn/Ilpp/Ilpn: stability probes (Tian, DM and CM), see benches/stab_fd.spice} -400 -1000 0 0 0.4 0.4 {}
+C {ipin.sym} -400 -840 0 0 {name=p1 lab=se}
+C {ipin.sym} -400 -800 0 0 {name=p2 lab=vrefb}
+C {opin.sym} -400 -760 0 0 {name=p3 lab=outp_i}
+C {opin.sym} -400 -720 0 0 {name=p4 lab=outn_i}
+C {opin.sym} -400 -680 0 0 {name=p5 lab=oap}
+C {opin.sym} -400 -640 0 0 {name=p6 lab=oan}
+C {ipin.sym} -400 -600 0 0 {name=p7 lab=vocm}
+C {ipin.sym} -400 -560 0 0 {name=p8 lab=clamp}
+C {ipin.sym} -400 -520 0 0 {name=p9 lab=ib}
+C {iopin.sym} -400 -480 0 0 {name=p10 lab=vdda}
+C {iopin.sym} -400 -440 0 0 {name=p11 lab=vssa}
+T {fd_int: fully differential two-stage Miller amplifier (NMOS pair, PMOS common-source outputs) in a multiple-feedback low-pass (two real poles, tau ~78 ns, gain R3/R1 = 7); signal network from se, matched reference network from vrefb; continuous-time CMFB to vocm on the output sinks. clamp high shorts the two outputs together, the two virtual grounds together and the two first-stage outputs together (a differential clamp: the CMFB keeps the output common mode at vocm and the pair its input common mode). oap/oan (output-stage drains) and outp_i/outn_i (the outputs with the networks and the CMFB sense) are separate ports joined at the level above: the stability bench breaks the loop between them (benches/stab_fd.spice); no probe sits in the cell} -400 -1000 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=Mnb l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ib}
@@ -122,22 +124,6 @@ C {sg13g2_pr/cap_cmim.sym} 2400 900 0 0 {name=Ccb model=cap_cmim w=36u l=36u m=1
 C {lab_pin.sym} 2400 870 0 0 {name=l67 sig_type=std_logic lab=zb}
 C {lab_pin.sym} 2400 930 0 0 {name=l68 sig_type=std_logic lab=o1n}
 T {Miller capacitor} 2470 840 0 0 0.2 0.2 {}
-C {vsource.sym} 0 1200 0 0 {name=Vlpp value=0}
-C {lab_pin.sym} 0 1170 0 0 {name=l69 sig_type=std_logic lab=oap}
-C {lab_pin.sym} 0 1230 0 0 {name=l70 sig_type=std_logic lab=outp_i}
-T {stability probe (0 V), p output: Tian loop break for the DM (antiphase) and CM (in phase) loops} 70 1140 0 0 0.2 0.2 {}
-C {vsource.sym} 600 1200 0 0 {name=Vlpn value=0}
-C {lab_pin.sym} 600 1170 0 0 {name=l71 sig_type=std_logic lab=oan}
-C {lab_pin.sym} 600 1230 0 0 {name=l72 sig_type=std_logic lab=outn_i}
-T {stability probe (0 V), n output} 670 1140 0 0 0.2 0.2 {}
-C {isource.sym} 1200 1200 0 0 {name=Ilpp value=0}
-C {lab_pin.sym} 1200 1170 0 0 {name=l73 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1200 1230 0 0 {name=l74 sig_type=std_logic lab=outp_i}
-T {stability probe (0 A), p output} 1270 1140 0 0 0.2 0.2 {}
-C {isource.sym} 1800 1200 0 0 {name=Ilpn value=0}
-C {lab_pin.sym} 1800 1170 0 0 {name=l75 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1800 1230 0 0 {name=l76 sig_type=std_logic lab=outn_i}
-T {stability probe (0 A), n output} 1870 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2400 1200 0 0 {name=Rcp w=1e-6 l=386.65u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 1170 0 0 {name=l77 sig_type=std_logic lab=outp_i}
 C {lab_pin.sym} 2400 1230 0 0 {name=l78 sig_type=std_logic lab=cms}
@@ -220,23 +206,41 @@ C {sg13g2_pr/cap_cmim.sym} 600 2400 0 0 {name=C1 model=cap_cmim w=68.92u l=68.92
 C {lab_pin.sym} 600 2370 0 0 {name=l121 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 600 2430 0 0 {name=l122 sig_type=std_logic lab=mp}
 T {MFB C1 7.14 pF across the two sides (= 14.3 pF to ground each for DM): tau^2 = C1 C2 R2 R3} 670 2340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2400 0 0 {name=Mswp l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 2370 0 0 {name=l123 sig_type=std_logic lab=outp_i}
-C {lab_pin.sym} 1180 2400 0 0 {name=l124 sig_type=std_logic lab=clamp}
-C {lab_pin.sym} 1220 2430 0 0 {name=l125 sig_type=std_logic lab=vgp}
-C {lab_pin.sym} 1220 2400 0 0 {name=l126 sig_type=std_logic lab=vssa}
-T {clamp switch across C2p} 1270 2340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 2400 0 0 {name=Mswn l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 2370 0 0 {name=l127 sig_type=std_logic lab=outn_i}
-C {lab_pin.sym} 1780 2400 0 0 {name=l128 sig_type=std_logic lab=clamp}
-C {lab_pin.sym} 1820 2430 0 0 {name=l129 sig_type=std_logic lab=vgn}
-C {lab_pin.sym} 1820 2400 0 0 {name=l130 sig_type=std_logic lab=vssa}
-T {clamp switch across C2n} 1870 2340 0 0 0.2 0.2 {}
 C {capa.sym} 2400 2400 0 0 {name=Cwp value=100f m=1}
 C {lab_pin.sym} 2400 2370 0 0 {name=l131 sig_type=std_logic lab=outp_i}
 C {lab_pin.sym} 2400 2430 0 0 {name=l132 sig_type=std_logic lab=vssa}
-T {estimated wire load to sf_buf (ideal)} 2470 2340 0 0 0.2 0.2 {}
+T {ESTIMATED wire load to sf_buf (ideal capacitor, schematic only: it leaves the cell when fd_int is drawn, and extraction gives the real one)} 2470 2340 0 0 0.2 0.2 {}
 C {capa.sym} 0 2700 0 0 {name=Cwn value=100f m=1}
 C {lab_pin.sym} 0 2670 0 0 {name=l133 sig_type=std_logic lab=outn_i}
 C {lab_pin.sym} 0 2730 0 0 {name=l134 sig_type=std_logic lab=vssa}
-T {estimated wire load to sf_buf (ideal)} 70 2640 0 0 0.2 0.2 {}
+T {ESTIMATED wire load to sf_buf (ideal capacitor, schematic only: it leaves the cell when fd_int is drawn, and extraction gives the real one)} 70 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3000 0 0 {name=Mi1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3030 0 0 {name=l135 sig_type=std_logic lab=clb}
+C {lab_pin.sym} -20 3000 0 0 {name=l136 sig_type=std_logic lab=clamp}
+C {lab_pin.sym} 20 2970 0 0 {name=l137 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 20 3000 0 0 {name=l138 sig_type=std_logic lab=vdda}
+T {clamp inverter: clb low while clamped (no static current)} 70 2940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 3000 0 0 {name=Mi2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 2970 0 0 {name=l139 sig_type=std_logic lab=clb}
+C {lab_pin.sym} 580 3000 0 0 {name=l140 sig_type=std_logic lab=clamp}
+C {lab_pin.sym} 620 3030 0 0 {name=l141 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 620 3000 0 0 {name=l142 sig_type=std_logic lab=vssa}
+T {clamp inverter} 670 2940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3000 0 0 {name=Mswo l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2970 0 0 {name=l143 sig_type=std_logic lab=outp_i}
+C {lab_pin.sym} 1180 3000 0 0 {name=l144 sig_type=std_logic lab=clamp}
+C {lab_pin.sym} 1220 3030 0 0 {name=l145 sig_type=std_logic lab=outn_i}
+C {lab_pin.sym} 1220 3000 0 0 {name=l146 sig_type=std_logic lab=vssa}
+T {clamp: outp_i to outn_i. NMOS as the outputs sit at vocm (0.9-1.4 V): Vgs >= 1.6 V, a few kOhm. Shorting each output to its own virtual ground (release 0.1) pulled the pair's input common mode down to vocm and starved it (review R1)} 1270 2940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 3000 0 0 {name=Mswg l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 2970 0 0 {name=l147 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} 1780 3000 0 0 {name=l148 sig_type=std_logic lab=clb}
+C {lab_pin.sym} 1820 3030 0 0 {name=l149 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 1820 3000 0 0 {name=l150 sig_type=std_logic lab=vdda}
+T {clamp: vgp to vgn (zero differential input). PMOS as the virtual grounds sit at 2.1-2.8 V, out of an NMOS switch's reach at slow_cold} 1870 2940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 3000 0 0 {name=Mswa l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 2970 0 0 {name=l151 sig_type=std_logic lab=o1p}
+C {lab_pin.sym} 2380 3000 0 0 {name=l152 sig_type=std_logic lab=clb}
+C {lab_pin.sym} 2420 3030 0 0 {name=l153 sig_type=std_logic lab=o1n}
+C {lab_pin.sym} 2420 3000 0 0 {name=l154 sig_type=std_logic lab=vdda}
+T {clamp: o1p to o1n (about vdda - 1 V): the stage-1 offset cannot drive the output stage against the output short, so nothing is left to recover at release} 2470 2940 0 0 0.2 0.2 {}

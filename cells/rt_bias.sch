@@ -11,13 +11,14 @@ T {cascodes) with its own dominant-pole capacitor for loop factor 1 (DR1), drivi
 T {feedback: vrefb = the CSA input potential. No RC filter in the vrefb path (DR2).} -400 -524 0 0 0.25 0.25 {}
 T {vg_rt: diode-connected R_T units (10 x the unit at 10 x I_rt, I_rt = 0.4 uA) from vrefb: the R_T units of csa_core get Vov ~0.4 V and R_T1 ~550 kOhm.} -400 -502 0 0 0.25 0.25 {}
 T {pwr_en_a low: PMOS gates and vg_rt to vdda, NMOS gates to vssa: no current path. Supply current 0.34 mA at tt (follower 200 uA).} -400 -480 0 0 0.25 0.25 {}
-T {Stability probe: Vlp (0 V, follower source -> vrefb) and Ilp (0 A into vrefb); benches/stab_rep.spice breaks the loop there.} -400 -458 0 0 0.25 0.25 {}
+T {Loop break: vrefb_f (follower source) and vrefb (replica input, R_T diodes, the output) are separate ports joined at the level above; benches/stab_rep.spice breaks the loop between them. No probe in the cell.} -400 -458 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -396 0 0 {name=p1 lab=vdda}
 C {iopin.sym} -400 -366 0 0 {name=p2 lab=vssa}
 C {ipin.sym} -400 -336 0 0 {name=p3 lab=pwr_en_a}
 C {ipin.sym} -400 -306 0 0 {name=p4 lab=ib}
 C {opin.sym} -400 -276 0 0 {name=p5 lab=vg_rt}
-C {opin.sym} -400 -246 0 0 {name=p6 lab=vrefb}
+C {iopin.sym} -400 -246 0 0 {name=p6 lab=vrefb}
+C {opin.sym} -400 -216 0 0 {name=p7 lab=vrefb_f}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -96 0 0 {name=Mip l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -126 0 0 {name=l1 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -20 -96 0 0 {name=l2 sig_type=std_logic lab=pwr_en_a}
@@ -97,26 +98,18 @@ C {lab_pin.sym} 520 454 0 0 {name=l48 sig_type=std_logic lab=vssa}
 T {own dominant pole for loop factor 1 (DR1): 5.4 pF,
 crossover 20 MHz, PM 64 deg at tt} 590 364 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 424 0 0 {name=Mf l=0.45u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 394 0 0 {name=l49 sig_type=std_logic lab=fs}
+C {lab_pin.sym} 1060 394 0 0 {name=l49 sig_type=std_logic lab=vrefb_f}
 C {lab_pin.sym} 1020 424 0 0 {name=l50 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1060 454 0 0 {name=l51 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1060 424 0 0 {name=l52 sig_type=std_logic lab=fs}
+C {lab_pin.sym} 1060 424 0 0 {name=l52 sig_type=std_logic lab=vrefb_f}
 T {standard follower (as se_int): W 40 L 0.45 ng 4, body at its source} 1110 364 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1560 424 0 0 {name=Mfs l=1u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 394 0 0 {name=l53 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1540 424 0 0 {name=l54 sig_type=std_logic lab=pbs}
-C {lab_pin.sym} 1580 454 0 0 {name=l55 sig_type=std_logic lab=fs}
+C {lab_pin.sym} 1580 454 0 0 {name=l55 sig_type=std_logic lab=vrefb_f}
 C {lab_pin.sym} 1580 424 0 0 {name=l56 sig_type=std_logic lab=vdda}
 T {follower current 200 uA = 20 x 10 uA (Mrs2); vrefb sources
 30-55 uA into fd_int's reference network} 1630 364 0 0 0.18 0.18 {}
-C {vsource.sym} 2080 424 0 0 {name=Vlp value=0 savecurrent=false}
-C {lab_pin.sym} 2080 394 0 0 {name=l57 sig_type=std_logic lab=fs}
-C {lab_pin.sym} 2080 454 0 0 {name=l58 sig_type=std_logic lab=vrefb}
-T {STABILITY PROBE: 0 V in series at the replica loop break (follower source -> vrefb)} 2150 364 0 0 0.18 0.18 {}
-C {isource.sym} 2600 424 0 0 {name=Ilp value=0}
-C {lab_pin.sym} 2600 394 0 0 {name=l59 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 2600 454 0 0 {name=l60 sig_type=std_logic lab=vrefb}
-T {STABILITY PROBE: 0 A injection into vrefb} 2670 364 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 684 0 0 {name=Mrt1 l=13u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 654 0 0 {name=l61 sig_type=std_logic lab=vrefb}
 C {lab_pin.sym} -20 684 0 0 {name=l62 sig_type=std_logic lab=vg_rt}

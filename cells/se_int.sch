@@ -5,12 +5,13 @@ V {}
 S {}
 E {}
 C {ipin.sym} -400 -800 0 0 {name=p1 lab=pz}
-C {opin.sym} -400 -760 0 0 {name=p2 lab=se}
+C {iopin.sym} -400 -760 0 0 {name=p2 lab=se}
+C {opin.sym} -400 -740 0 0 {name=p7 lab=se_f}
 C {ipin.sym} -400 -720 0 0 {name=p3 lab=clamp}
 C {ipin.sym} -400 -680 0 0 {name=p4 lab=ib}
 C {iopin.sym} -400 -640 0 0 {name=p5 lab=vdda}
 C {iopin.sym} -400 -600 0 0 {name=p6 lab=vssa}
-T {se_int: differentiator R_s and single-ended integrator R_i1 || C_i1 (CR-RC shaping, tau ~77 ns each, gain 5.5); PMOS common-source input at the CSA input current density, PMOS cascode, compensation on node x; project standard PMOS follower output. clamp high shorts C_i1. Vlp/Ilp: stability probe (Tian), see benches/stab_se.spice} -400 -1000 0 0 0.4 0.4 {}
+T {se_int: differentiator R_s and single-ended integrator R_i1 || C_i1 (CR-RC shaping, tau ~77 ns each, gain 5.5); PMOS common-source input at the CSA input current density, PMOS cascode, compensation on node x; project standard PMOS follower output. clamp high shorts C_i1. se_f (the follower output) and se (the feedback network R_i1 || C_i1 and the output to fd_int) are separate ports joined at the level above: the stability bench breaks the loop between them (benches/stab_se.spice); no probe sits in the cell} -400 -1000 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=Mnb l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ib}
@@ -48,7 +49,7 @@ C {lab_pin.sym} 20 270 0 0 {name=l23 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 300 0 0 {name=l24 sig_type=std_logic lab=vdda}
 T {follower current-source diode, 20 uA} 70 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 300 0 0 {name=Mps l=1u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 330 0 0 {name=l25 sig_type=std_logic lab=sfo}
+C {lab_pin.sym} 620 330 0 0 {name=l25 sig_type=std_logic lab=se_f}
 C {lab_pin.sym} 580 300 0 0 {name=l26 sig_type=std_logic lab=vpf}
 C {lab_pin.sym} 620 270 0 0 {name=l27 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 620 300 0 0 {name=l28 sig_type=std_logic lab=vdda}
@@ -72,17 +73,9 @@ T {compensation 5.4 pF on the high-impedance node: loop crossover ~55 MHz at loo
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=Mf l=0.45u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l39 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -20 600 0 0 {name=l40 sig_type=std_logic lab=x}
-C {lab_pin.sym} 20 570 0 0 {name=l41 sig_type=std_logic lab=sfo}
-C {lab_pin.sym} 20 600 0 0 {name=l42 sig_type=std_logic lab=sfo}
+C {lab_pin.sym} 20 570 0 0 {name=l41 sig_type=std_logic lab=se_f}
+C {lab_pin.sym} 20 600 0 0 {name=l42 sig_type=std_logic lab=se_f}
 T {project standard PMOS follower (matches rt_bias's vrefb follower), body tied to its source, 200 uA} 70 540 0 0 0.2 0.2 {}
-C {vsource.sym} 600 600 0 0 {name=Vlp value=0}
-C {lab_pin.sym} 600 570 0 0 {name=l43 sig_type=std_logic lab=sfo}
-C {lab_pin.sym} 600 630 0 0 {name=l44 sig_type=std_logic lab=se}
-T {stability probe (0 V): loop break for Tian's method, follower output to the feedback network and the se port} 670 540 0 0 0.2 0.2 {}
-C {isource.sym} 1200 600 0 0 {name=Ilp value=0}
-C {lab_pin.sym} 1200 570 0 0 {name=l45 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1200 630 0 0 {name=l46 sig_type=std_logic lab=se}
-T {stability probe (0 A): Tian current injection into se} 1270 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 600 0 0 {name=Rs w=1e-6 l=11.85u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 570 0 0 {name=l47 sig_type=std_logic lab=pz}
 C {lab_pin.sym} 1800 630 0 0 {name=l48 sig_type=std_logic lab=vg}

@@ -22,14 +22,21 @@ Xlsrdy ready_a   ready     vdda vddd vssa ls_down
 * output saturated high with `in` below its parked level: a vdda ramp with en high), so the
 * sequencer keeps the reset closed until `in` has reached its operating level
 Xbias  vdda vssa pwr_en_a csa_sat ib_csa ib_rt ib_se ib_fd ib_sfp ib_sfn vocm ready_a bias
-* replica: vg_rt for the R_T gates, vrefb for fd_int's reference network
-Xrt    vdda vssa pwr_en_a ib_rt vg_rt vrefb rt_bias
+* replica: vg_rt for the R_T gates, vrefb for fd_int's reference network. vrefb twice: the
+* follower's source (vrefb_f) joins the loop's sense node here; benches/stab_rep.spice opens
+* the pair with its probe (no probe in the cell, review R5)
+Xrt    vdda vssa pwr_en_a ib_rt vg_rt vrefb vrefb rt_bias
 * CSA with C1, R_T1, the tap, the reset switch, the pole-zero network C2 || R_T2 and the
 * saturation flag csa_sat
 Xcsa   in csa_out pz csa_sat vg_rt rst_a ib_csa vdda vssa csa_core
 * shaper: CR (C2 R_s) - RC (se_int) - RC^2 (fd_int)
-Xse    pz se clamp_a ib_se vdda vssa se_int
-Xfd    se vrefb outp_i outn_i vocm clamp_a ib_fd vdda vssa fd_int
+* Each amplifier's loop is closed here: se_int's follower output (se_f) joins se, fd_int's
+* output-stage drains (oap, oan) join outp_i and outn_i; benches/stab_se.spice and
+* stab_fd.spice open those pairs with their probes (no probe in the cells, review R5).
+* The clamp: se_int shorts C_i1; fd_int shorts outp_i to outn_i, the two virtual grounds and
+* the two first-stage outputs to each other, so its common-mode loop keeps running (R1).
+Xse    pz se se clamp_a ib_se vdda vssa se_int
+Xfd    se vrefb outp_i outn_i outp_i outn_i vocm clamp_a ib_fd vdda vssa fd_int
 * output followers, outside the fd_int loop
 Xsfp   outp_i outp pwr_en_a ib_sfp vdda vssa sf_buf
 Xsfn   outn_i outn pwr_en_a ib_sfn vdda vssa sf_buf
