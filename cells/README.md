@@ -30,10 +30,10 @@ One block a file, each an xschem schematic (`NAME.sch`) netlisted by `make netli
 | cell | ports, in order | notes |
 |---|---|---|
 | `bias` | vdda vssa pwr_en_a csa_sat ib_csa ib_rt ib_se ib_fd ib_sfp ib_sfn vocm ready | each ib_* sources 10 uA into its block; vocm, the fd_int output common mode; ready (3.3 V logic) high once the reference current is up and csa_sat (3.3 V logic, from csa_core) is low |
-| `rt_bias` | vdda vssa pwr_en_a ib vg_rt vrefb | replica at the CSA input current density in unity feedback; vg_rt for the R_T gates; vrefb through a PMOS follower matched to se_int's |
+| `rt_bias` | vdda vssa pwr_en_a ib vg_rt vrefb vrefb_f | replica at the CSA input current density in unity feedback; vg_rt for the R_T gates; vrefb through a PMOS follower matched to se_int's. vrefb_f (the follower's source) and vrefb (the loop's sense node and the output) are the replica loop's break: the level above joins them, benches/stab_rep.spice opens them with its probe |
 | `csa_core` | in out pz sat vg_rt rst ib vdda vssa | rst high closes the reset switch (tap to in); sat (3.3 V logic) high while the output is saturated high (x at vdda) with `in` not parked high: `in` below its level, as after a vdda ramp; low in standby, no current then |
-| `se_int` | pz se clamp ib vdda vssa | clamp high shorts C_i1 |
-| `fd_int` | se vrefb outp_i outn_i vocm clamp ib vdda vssa | clamp high shorts the feedback capacitors |
+| `se_int` | pz se se_f clamp ib vdda vssa | clamp high shorts C_i1. se_f (the follower output) and se (the feedback network and the output) are the loop's break: the level above joins them, benches/stab_se.spice opens them with its probe |
+| `fd_int` | se vrefb outp_i outn_i oap oan vocm clamp ib vdda vssa | clamp high shorts outp_i to outn_i, the two virtual grounds and the two first-stage outputs to each other (differential: the CMFB keeps running). oap, oan (the output-stage drains) and outp_i, outn_i (the outputs with the networks and the CMFB sense) are the loop's break: the level above joins each pair, benches/stab_fd.spice opens them with its probes |
 | `sf_buf` | in out pwr_en_a ib vdda vssa | one per output, load 10 pF in parallel with 20 kOhm |
 | `ls_up` | a y vddd vdda vssa | 1.2 V to 3.3 V; no static current |
 | `ls_down` | a y vdda vddd vssa | 3.3 V to 1.2 V, for ready |

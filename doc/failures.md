@@ -101,3 +101,25 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   10 ns). Cause not found: the saved nodes show no oscillation up to the stop, and with gear
   integration the same deck runs through. Fix: the ramp decks use gear (the 10 us and 100 us
   figures are the same as with the trapezoidal rule to five digits). Open: the cause.
+
+## Shaper: release 0.2 repairs (review R1, R4, R5)
+- **fd_int's clamp starved its own input pair (review R1).** Shorting each output to its own
+  virtual ground put the pair's gates at the output common mode (about 1.2 V): the NMOS pair
+  starved, vrefb sagged to 2.50 V and vg_rt to 0.88 V while the clamp was held, and at release
+  the differential output swung to -1.82 V (clamp bench at tt: 179 % of full scale). Cause: a
+  single-ended clamp forces the common mode of a fully differential stage. Fix: a
+  differential clamp (outputs to each other, virtual grounds to each other, first-stage outputs
+  to each other): 1.01 / 1.37 / 0.82 % of full scale at tt / slow_cold / fast_hot, vrefb and
+  vg_rt within 0.02 % and 0.11 %.
+- **The psrr bench's AC operating point failed at slow_cold** ("Transient op failed, timestep
+  too small", node xch.xcsa.vb1), twice: after one transient that ended 1.5 us after a 1 pC
+  charge, and after a settled 4 us transient like the noise bench's, both with vdda written as
+  one PWL source carrying the step. With vdda a DC source and the step a PWL source in series
+  (0 V at DC) the same deck finds the operating point at once at every corner. Cause not found
+  (the PWL supply is the only difference). Fix: the series step source.
+- **tools/enc.py refused the vdda transfer** ("the density has not fallen at the top end",
+  density squared ~ f^-0.86 at 1 GHz). Cause: a feed-through residue above 1 GHz (8e-6 V/V,
+  falling as about f^-0.4 up to 100 GHz) whose slope, extrapolated to infinity, never converges,
+  though it carries under 1e-7 of the mean square. Fix: the bench runs the AC to 100 GHz and its
+  post (benches/psrr_enc.py, enc.py's segment integrals) checks on the data that the part above
+  1 GHz stays under 1e-3.

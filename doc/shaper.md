@@ -1,4 +1,4 @@
-# Shaper: se_int, fd_int, sf_buf (release 0.1, first cut)
+# Shaper: se_int, fd_int, sf_buf, rt_bias's vrefb (release 0.2)
 
 CR-RC^3 with four near-equal time constants after the CSA's pole-zero network. The RC values sit
 about 6 % below tau0 = 82 ns so that the amplifier delays bring the peaking time to 247 ns at tt.
@@ -41,13 +41,16 @@ of the input device at 250 uA, sits within 4 mV of it). Clamp: a PMOS switch acr
 by an inverter (se and the virtual ground sit 0.3 to 0.8 V below vdda, out of an NMOS switch's
 reach at fast_hot). Current about 0.49 mA. Open-loop gain about 55 dB.
 
-Stability probe: Vlp (0 V) from the follower output to `se`, Ilp (0 A) into `se`.
+Loop break (release 0.2, review R5): the follower output `se_f` and `se` (R_i1 || C_i1, the
+clamp switch and the output to fd_int) are separate ports; spice/oshin_channel.spice joins
+them, and benches/stab_se.spice opens the pair with its probe (Vlp, 0 V, se_f to se; Ilp, 0 A
+into se). The cell holds no ideal element.
 
-| corner | stab_se.pm_deg | crossover |
-|---|---|---|
-| tt | 69.8 | 51 MHz |
-| slow_cold | 67.4 | 55 MHz |
-| fast_hot | 72.1 | 48 MHz |
+| corner | stab_se.pm_deg (release 0.2, probe in the bench) |
+|---|---|
+| tt | 65.8 |
+| slow_cold | 63.1 |
+| fast_hot | 68.3 |
 
 ## fd_int
 
@@ -57,20 +60,70 @@ are diode-connected for common mode through 2 x 100 kOhm; PMOS common-source out
 510 Ohm. A single folded-cascode stage was tried first: the 33 kOhm networks load its output and
 the DM loop gain was 12 dB. CMFB: resistive sense
 (2 x 100 kOhm with 0.5 pF), PMOS pair (vocm on a gate only), 60 uA tail; the controlled sinks are
-x2 of its diode. Current about 0.93 mA plus the network current. Clamp: NMOS switches across C2p
-and C2n (during clamp the inputs drop to about vocm; the outputs are held at zero difference).
+x2 of its diode. Current about 0.93 mA plus the network current. Clamp: see "Output clamp"
+below.
 
 Polarity: se -> R1n -> mn -> R2n -> vgn on the side of outn_i; se rising gives outp_i - outn_i
 rising (checked in the chain deck: positive peak for a negative CSA step).
 
-Stability probes Vlpp/Vlpn (0 V) and Ilpp/Ilpn (0 A) between the output stage and the outputs:
-driven in antiphase for the DM loop, in phase for the CM loop (both the CMFB and the networks).
+Loop break (release 0.2, review R5): the output-stage drains `oap`, `oan` and the outputs
+`outp_i`, `outn_i` (the MFB networks, the CMFB sense, the clamp switch, the wire loads) are
+separate ports; spice/oshin_channel.spice joins them, and benches/stab_fd.spice opens both
+pairs with its probes (Vlpp/Vlpn 0 V, Ilpp/Ilpn 0 A), driven in antiphase for the DM loop and in
+phase for the CM loop (both the CMFB and the networks). The estimated wire loads Cwp and Cwn
+(100 fF each, ideal) are marked in the schematic as estimates that leave the cell when it is
+drawn.
 
-| corner | pm_dm_deg | DM crossover | DM loop gain at 1 kHz | pm_cm_deg | CM crossover | CM loop gain at 1 kHz |
-|---|---|---|---|---|---|---|
-| tt | 80.7 | 99 MHz | 44.0 dB | 92.0 | 3.7 MHz | 12.9 dB |
-| slow_cold | 85.7 | 102 MHz | 45.6 dB | 91.2 | 3.5 MHz | 13.3 dB |
-| fast_hot | 76.5 | 99 MHz | 42.5 dB | 94.5 | 3.6 MHz | 11.8 dB |
+| corner | pm_dm_deg | pm_cm_deg | (release 0.1 first cut: DM crossover, DM loop gain at 1 kHz, CM crossover, CM loop gain at 1 kHz) |
+|---|---|---|---|
+| tt | 80.8 | 92.0 | 99 MHz, 44.0 dB, 3.7 MHz, 12.9 dB |
+| slow_cold | 85.8 | 91.1 | 102 MHz, 45.6 dB, 3.5 MHz, 13.3 dB |
+| fast_hot | 76.6 | 94.5 | 99 MHz, 42.5 dB, 3.6 MHz, 11.8 dB |
+
+The phase margins are from `signoff sim signoff/oshin.toml stab_fd --corner C` after the
+release 0.2 changes; the other columns are the first cut's and were not remade.
+
+### Output clamp (release 0.2, review R1)
+
+Release 0.1 shorted each output to its own virtual ground (across C2p, C2n). The input pair's
+gates then sat at the output common mode, vocm (about 1.2 V), where the NMOS pair starves
+(tail 1.65 nA against 208 uA); the output stage ran open, the outputs fell, the reference
+network drew vrefb down to 2.50 V and vg_rt with it to 0.88 V, and at release the differential
+output swung to -1.82 V (tt). The clamp is now differential, three switches driven by
+`clamp` and its inverter:
+
+- Mswo (NMOS 4/0.45) outp_i to outn_i: zero differential output; the outputs sit at vocm, where
+  an NMOS has Vgs >= 1.6 V;
+- Mswg (PMOS 4/0.45, gate clb) vgp to vgn: zero differential input; the virtual grounds sit at
+  2.1 to 2.8 V, out of an NMOS's reach at slow_cold;
+- Mswa (PMOS 4/0.45) o1p to o1n: the first stage held balanced, so its offset cannot drive the
+  output stage against the output short and nothing is left to recover at release.
+
+Every common-mode path is untouched: the CMFB keeps the outputs at vocm, the networks keep the
+virtual grounds at their normal level, and the pair its normal input common mode. C1 (between
+mp and mn) is not shorted: it keeps the steady difference that an offset between se and vrefb
+sets.
+
+Clamp bench (`signoff sim signoff/oshin.toml clamp --corner C`, 32-43 s a corner): the
+channel with csa_rst and out_clamp held at the operating point, csa_rst released at 0.2 us and
+out_clamp at 2.2 us (2 us apart, as the sequencer's counts), 1 pC at 9 us for full scale.
+
+| corner | full scale (1 pC) | clamp.release_pct (limit 5) | clamp.vrefb_pct (limit 1) | clamp.vg_rt_pct (limit 1) |
+|---|---|---|---|---|
+| tt | 1016.1 mV | 1.01 | 0.012 | 0.095 |
+| slow_cold | 921.5 mV | 1.37 | 0.010 | 0.102 |
+| fast_hot | 1131.8 mV | 0.82 | 0.014 | 0.096 |
+
+(release 0.1's clamp in the same bench at tt: 179 %, vrefb 5.6 %, vg_rt 19 %.)
+
+What is left at release (fast_hot, from the bench's waveform): the output steps from 0 (clamped)
+to the channel's settled offset, -5.2 mV, and overshoots to -14.5 mV at 0.14 us before settling
+by 0.8 us. A scratch run of the same deck at fast_hot with se_int's clamp tied off gave
+0.46 % instead of 0.82 %: se_int's clamp release (switch charge onto its virtual ground,
+multiplied by fd_int's gain of 7) makes about half of what is left. se_int's clamp is harmless
+otherwise: it shorts C_i1 inside se_int's own loop, which keeps running as a unity follower, so
+se stays at its virtual ground and no reference moves (the vrefb and vg_rt figures above are
+taken with both clamps held).
 
 ### Common-mode DC current of the networks
 
@@ -106,6 +159,35 @@ transient, 20 us, ib = 0): 5.7 nA in the 20 kOhm load.
 Window 0.92 to 1.40 V for vocm at slow_cold. Chosen: vocm = 0.364 x vdda (1.20 V at tt, 1.09 V
 at slow_cold, 1.31 V at fast_hot), a divider of vdda as the bias block builds it. The 0.56 V is
 the full-scale swing (0.5 V) plus the 60 mV offset allowance.
+
+## rt_bias's loop break (release 0.2, review R5)
+
+The replica follower's source `vrefb_f` and `vrefb` (the replica input, the R_T diodes, the
+output to fd_int) are separate ports of rt_bias; spice/oshin_channel.spice joins them and
+benches/stab_rep.spice opens the pair with its probe (Vlp, Ilp in the bench). stab_rep.pm_deg:
+64.8 (tt), 66.2 (slow_cold), 62.8 (fast_hot) deg; crossover 19.5 / 20.2 / 19.6 MHz. The
+estimated wire load Cwf (0.1 pF) stays marked as such.
+
+## Supply rejection (release 0.2, review R4)
+
+The detector's 280 pF returns to vdda (the input device's source rail), as in every channel
+bench. Bench psrr (`signoff sim signoff/oshin.toml psrr --corner C`, about 62 s a corner): the
+vdda-to-differential-output transfer from .ac with the reset open, times 10 nV/rtHz, integrated
+from 1 Hz over the small-charge gain (benches/psrr_enc.py); and a 1 mV vdda step (1 ns edge) in
+a transient, the largest differential error against the baseline before it over the next 34 us,
+in % of the 1 pC peak measured in the same run.
+
+| corner | |H| at 1 MHz | psrr.enc_fc (limit 0.1 fC) | psrr.step_pct (limit 1 % FS) | full scale |
+|---|---|---|---|---|
+| tt | 2.86 V/V | 0.042 | 0.198 | 1016.1 mV |
+| slow_cold | 2.67 V/V | 0.038 | 0.198 | 921.5 mV |
+| fast_hot | 2.96 V/V | 0.046 | 0.199 | 1131.8 mV |
+
+|H| peaks near 1 MHz (the shaper's band) and falls to 0.012 V/V at 1 kHz; both rows are met
+with the present circuit, so the reference paths were not changed. Above 1 GHz the transfer
+keeps a feed-through residue falling only as about f^-0.4 in the models (8e-6 V/V at 1 GHz);
+it carries under 1e-7 of the mean square up to 100 GHz, which psrr_enc.py checks on the data
+(tools/enc.py's end check extrapolates that slope to infinity and refuses it).
 
 ## Open
 
