@@ -73,7 +73,7 @@ T {sink degeneration 8.7 kOhm (0.5 V, as the CSA)} 1110 104 0 0 0.18 0.18 {}
 C {capa.sym} 1560 164 0 0 {name=Cwf m=1 value=0.1p}
 C {lab_pin.sym} 1560 134 0 0 {name=l33 sig_type=std_logic lab=f}
 C {lab_pin.sym} 1560 194 0 0 {name=l34 sig_type=std_logic lab=vssa}
-T {ESTIMATED wire load on the folding node (0.1 pF)} 1630 104 0 0 0.18 0.18 {}
+T {ESTIMATED wire load on the folding node (0.1 pF, ideal capacitor, schematic only: it leaves the cell when rt_bias is drawn)} 1630 104 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2080 164 0 0 {name=Mnc l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 134 0 0 {name=l35 sig_type=std_logic lab=x}
 C {lab_pin.sym} 2060 164 0 0 {name=l36 sig_type=std_logic lab=nbc}
