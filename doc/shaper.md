@@ -116,6 +116,10 @@ out_clamp at 2.2 us (2 us apart, as the sequencer's counts), 1 pC at 9 us for fu
 
 (release 0.1's clamp in the same bench at tt: 179 %, vrefb 5.6 %, vg_rt 19 %.)
 
+Held against released (scratch copy of the clamp deck at tt with more nodes saved, means over
+1-2 us and 8-9 us): virtual ground vgp 2.466 / 2.467 V, output common mode 1.1759 / 1.1760 V,
+pair tail current 208.24 / 208.24 uA: the pair keeps its operating point while clamped.
+
 What is left at release (fast_hot, from the bench's waveform): the output steps from 0 (clamped)
 to the channel's settled offset, -5.2 mV, and overshoots to -14.5 mV at 0.14 us before settling
 by 0.8 us. A scratch run of the same deck at fast_hot with se_int's clamp tied off gave
