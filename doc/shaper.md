@@ -164,6 +164,15 @@ Window 0.92 to 1.40 V for vocm at slow_cold. Chosen: vocm = 0.364 x vdda (1.20 V
 at slow_cold, 1.31 V at fast_hot), a divider of vdda as the bias block builds it. The 0.56 V is
 the full-scale swing (0.5 V) plus the 60 mV offset allowance.
 
+Wake bench at tt after these changes (`signoff sim signoff/oshin.toml wake --corner tt`):
+baseline 0.00075 %, gain 0.011 %, CSA settled 11.8 mV, ramp1000 0.32 %. ramp10 and ramp100 read
+11.3 % and 12.5 %, with the CSA output 2.0 and 2.2 V off: the same 116 mV baseline comes out of
+the ramp10 deck with release 0.1's shaper cells, and with the detector returned to ground
+(release 0.1's bench) the ramp10 deck gives -0.12 mV with these cells against -9.1 mV with
+release 0.1's (its clamp was still held at the measure, review R6). Scratch runs of the wake
+bench's ramp10 deck; the cause of the miss lies upstream of the shaper (the detector's return
+to vdda during a supply ramp).
+
 ## rt_bias's loop break (release 0.2, review R5)
 
 The replica follower's source `vrefb_f` and `vrefb` (the replica input, the R_T diodes, the
