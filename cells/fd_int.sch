@@ -40,13 +40,13 @@ C {lab_pin.sym} 1780 0 0 0 {name=l14 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1820 -30 0 0 {name=l15 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1820 0 0 0 {name=l16 sig_type=std_logic lab=vdda}
 T {PMOS bias diode for the CMFB tail} 1870 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 0 0 0 {name=Mnp l=0.5u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 0 0 0 {name=Mnp l=1u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 0 {name=l17 sig_type=std_logic lab=o1p}
 C {lab_pin.sym} 2380 0 0 0 {name=l18 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 2420 30 0 0 {name=l19 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 2420 0 0 0 {name=l20 sig_type=std_logic lab=vssa}
-T {input pair 100 uA each, gm 1.4 mS; NMOS as the input common mode sits 1.9-2.8 V} 2470 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=Mnn l=0.5u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {input pair 100 uA each, gm 1.4 mS; NMOS as the input common mode sits 1.9-2.8 V. 120u/1u (four times the first cut's 60u/0.5u area, same W/L): its offset, times the noise gain 1 + R3/R1 = 8, made most of the output offset (sigma 25 mV with the first cut, 11 mV with this pair, in 12 mismatch samples of a scratch deck)} 2470 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=Mnn l=1u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l21 sig_type=std_logic lab=o1n}
 C {lab_pin.sym} -20 300 0 0 {name=l22 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 20 330 0 0 {name=l23 sig_type=std_logic lab=tail}
