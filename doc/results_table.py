@@ -7,7 +7,8 @@ Reads the per-corner values that `signoff run signoff/oshin.toml` leaves in
 build/signoff/oshin/spec/values.csv, and each row's limit from the configuration (the locked
 limits and the project's own rows), and prints one Markdown row for each row of the
 specification: its limit, its bench, its value at tt, slow_cold and fast_hot (mismatch rows:
-the worst sample), and whether every value meets the limit. A row with no value is printed as
+the worst sample; statistic rows: the statistic, for 3sigma the mean -/+ 3 sigma), and whether
+every value meets the limit. A row with no value is printed as
 not measured. The README's table between its `results-table` markers is this output.
 """
 import csv
@@ -54,7 +55,12 @@ def main(values_path):
         cells = []
         for c in CORNERS:
             here = [v for w, v, _ in got if w == c or w.startswith(c + " sample")]
-            if not here:
+            stat = [(w, v) for w, v, _ in got if w.startswith(c + ", ")]
+            if stat:
+                # a statistic row: "tt, 3sigma of 30 samples" (mean -/+ 3 sigma: two values)
+                what = stat[0][0][len(c) + 2:].replace(" samples", "")
+                cells.append(" / ".join(fmt(v) for _, v in stat) + f" ({what})")
+            elif not here:
                 cells.append("")
             elif any(w.startswith(c + " sample") for w, _, _ in got):
                 worst = max(here, key=lambda v: (not meets(s, v), abs(v)))
