@@ -1,13 +1,17 @@
 * stab_csa: phase margin of the CSA feedback loop with the 280 pF, 50 nA detector attached
-* The loop is broken in place at csa_core's stability probe: Vlp (0 V) in series between the
-* follower source and out, Ilp (0 A) into out. Two AC runs: voltage injection (Vlp acmag 1), then
-* current injection (Ilp acmag 1); T_v = -v(ofol)/v(out), T_i = -i(Vlp)/(i(Vlp) + 1), and the loop
-* gain T = (T_v T_i - 1)/(T_v + T_i + 2) (Middlebrook's double injection, the result Tian's method
-* computes). Prints pm_deg (phase margin at the first 0 dB crossing) and ugf_mhz.
-* DC point of the channel: rt_bias supplies vg_rt and vrefb; pz goes through R_s = 3.4 kOhm to an
-* ideal copy of vrefb (stand-in for se_int's virtual ground, which sits at the replica potential);
-* vrefb carries a 32 kOhm load to 1.2 V (stand-in for fd_int's reference network, ~45 uA);
-* each ib is an ideal 10 uA (stand-in for the bias block's mirror outputs); rst low.
+* The loop is opened at csa_core's port pair fo (follower output) and out (C1, C2 and the tap
+* divider), which the channel joins (review R5: no probe in the cell). The probe sits here: Vlp
+* (0 V) in series from fo to out, Ilp (0 A) into out. Two AC runs: voltage injection (Vlp acmag
+* 1), then current injection (Ilp acmag 1); T_v = -v(fo)/v(out), T_i = -i(Vlp)/(i(Vlp) + 1), and
+* the loop gain T = (T_v T_i - 1)/(T_v + T_i + 2) (Middlebrook's double injection, the result
+* Tian's method computes). Prints pm_deg (phase margin at the first 0 dB crossing) and ugf_mhz.
+* Detector: the APD model (benches/apd.spice), its AC return on vdda (review R4).
+* DC point of the channel: csa_bias feeds csa_core's bias lines from ib (10 uA); rt_bias supplies
+* vg_rt and vrefb; pz goes through R_s = 3.4 kOhm to an ideal copy of vrefb (stand-in for
+* se_int's virtual ground, which sits at the replica potential); vrefb carries a 32 kOhm load to
+* 1.2 V (stand-in for fd_int's reference network, ~45 uA); each ib is an ideal 10 uA (stand-in
+* for the bias block's mirror outputs); rst low.
+.include apd.spice
 Vdd vdda 0 {vdd}
 Iib vdda ib 10u
 Iibrt vdda ibrt 10u
@@ -17,23 +21,25 @@ Rfd vrefb vocm 32k
 Vocm vocm 0 1.2
 Evg vg 0 vrefb 0 1
 Rs pz vg 3.4k
-Cdet in 0 280p
-Ileak vdda in 50n
+Xdet in vdda apd
 Vrst rst 0 0
-Xdut in out pz sat vg_rt rst ib vdda 0 csa_core
-.nodeset v(in)={vdd-0.65} v(out)={vdd-0.35} v(xdut.tap)={vdd-0.65} v(xdut.x)={vdd-1.0} v(xdut.f)=0.9
+Xb ib rst in out sat rstb vb1 nbf nbc pbc pbf pbs act vdda 0 csa_bias
+Xdut in out fo pz vg_rt rstb vb1 nbf nbc pbc pbf pbs ib act vdda 0 csa_core
+Vlp fo out dc 0 ac 0
+Ilp 0 out dc 0 ac 0
+.nodeset v(in)={vdd-0.65} v(out)={vdd-0.35} v(fo)={vdd-0.35}
 .control
 set num_threads=1
 option method=gear
 op
-alter @v.xdut.vlp[acmag]=1
-alter @i.xdut.ilp[acmag]=0
+alter vlp acmag=1
+alter ilp acmag=0
 ac dec 40 1k 2g
-alter @v.xdut.vlp[acmag]=0
-alter @i.xdut.ilp[acmag]=1
+alter vlp acmag=0
+alter ilp acmag=1
 ac dec 40 1k 2g
-let tv = -ac1.v(xdut.ofol)/ac1.v(out)
-let ia2 = i(v.xdut.vlp)
+let tv = -ac1.v(fo)/ac1.v(out)
+let ia2 = i(vlp)
 let ti = -ia2/(ia2 + 1)
 let t = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t)

@@ -24,9 +24,16 @@ Xlsrdy ready_a   ready     vdda vddd vssa ls_down
 Xbias  vdda vssa pwr_en_a csa_sat ib_csa ib_rt ib_se ib_fd ib_sfp ib_sfn vocm ready_a bias
 * replica: vg_rt for the R_T gates, vrefb for fd_int's reference network
 Xrt    vdda vssa pwr_en_a ib_rt vg_rt vrefb rt_bias
-* CSA with C1, R_T1, the tap, the reset switch, the pole-zero network C2 || R_T2 and the
-* saturation flag csa_sat
-Xcsa   in csa_out pz csa_sat vg_rt rst_a ib_csa vdda vssa csa_core
+* CSA core (drawn: layout/csa_core.tcl) with C1, R_T1, the tap, the reset switch and the
+* pole-zero network C2 || R_T2; fo (follower output) and out are joined here: the CSA loop
+* (benches/stab_csa.spice opens it). nb is the ib_csa line (the gate of csa_bias's ib diode,
+* feeding the tap sink).
+Xcsa   in csa_out csa_out pz vg_rt csa_rstb csa_vb1 csa_nbf csa_nbc csa_pbc csa_pbf csa_pbs
++      ib_csa csa_act vdda vssa csa_core
+* its bias: mirrors and filters, the rst inverter, the standby logic, and the saturation flag
+* csa_sat (out near vdda while `in` is not parked high)
+Xcsab  ib_csa rst_a in csa_out csa_sat csa_rstb csa_vb1 csa_nbf csa_nbc csa_pbc csa_pbf
++      csa_pbs csa_act vdda vssa csa_bias
 * shaper: CR (C2 R_s) - RC (se_int) - RC^2 (fd_int)
 Xse    pz se clamp_a ib_se vdda vssa se_int
 Xfd    se vrefb outp_i outn_i vocm clamp_a ib_fd vdda vssa fd_int
