@@ -1,0 +1,540 @@
+# csa_core layout (oshin-shaper release 0.2): Magic batch script on the IHP SG13G2 kit.
+# Devices from the kit's generators, placed by their origin (centre); wires painted as plain
+# boxes; ports labelled on metal. Sizes are cells/csa_core.sch's. Floorplan (um, x right, y up):
+#   left edge      vssa (x = -6) and vdda (x = -3) trunks on Metal2
+#   y = -12, -8.5  Metal3 rails: vssa, ss (folding sink degeneration)
+#   row N  y = 10  Ms (4 x 23 fingers) and Mnc: NMOS, rings joined by a Metal1 rail to vssa
+#   row P1 y = 30  M1c (4 x 50 fingers) and Mpc: PMOS, rings on a vdda rail
+#   row P2 y = 51  Mpl (2 x 15), Mfs (2 x 30), then Mf in its own n-well (body = fo)
+#   y = 66..176    input array: 20 units of M1 in 4 rows of 5, symmetric about the in trunk
+#                  (x = 50.4); each row's straps run through its units, rings abut
+#   x = 106..290   Rsa, Ma, Ra, the R_T row (dummy, R_T2a, R_T1, R_T2b, R_T2c, dummy), Mrs, Mxu; Cc
+#   x >= 345       C1/C2: 6 x 6 MIM units of 36.5 um, C1 the centre 2 x 2, C2 the ring of 12
+#                  around it, 20 shorted dummies outside
+# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+#      layout/csa_core.tcl   (from build/layout; writes csa_core.mag and csa_core.gds there)
+if {[file exists csa_core.mag]} {file delete csa_core.mag}
+load csa_core
+select top cell
+edit
+
+proc B {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+# via of type t (via1..via5), square s, centred on x y
+proc V {t x y {s 0.3}} {
+    set h [expr {$s / 2.0}]
+    B $t [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+# horizontal wire on layer l from x1 to x2 at y (width w); vertical from y1 to y2 at x
+proc H {l x1 x2 y {w 0.6}} {
+    set h [expr {$w / 2.0}]
+    B $l [expr {min($x1,$x2) - $h}] [expr {$y - $h}] [expr {max($x1,$x2) + $h}] [expr {$y + $h}]
+}
+proc Vw {l x y1 y2 {w 0.6}} {
+    set h [expr {$w / 2.0}]
+    B $l [expr {$x - $h}] [expr {min($y1,$y2) - $h}] [expr {$x + $h}] [expr {max($y1,$y2) + $h}]
+}
+# via stack from metal a to metal b (1..5) at x y, with 0.6 um pads between
+proc S {a b x y} {
+    for {set m $a} {$m < $b} {incr m} {
+        if {$m > $a} {B metal$m [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]}
+        V via$m $x $y
+    }
+    B metal$b [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    if {$a == 1} {B metal1 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]}
+}
+proc place {name cell x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent $x $y
+    identify $name
+}
+# MOS from the generator: guard ring (body tie), both gate-contact rows joined on Metal1 with
+# via1 and a Metal2 pad on every gate contact, Metal2 on the middle 80 % of every source and
+# drain stripe (at full length it comes within 0.15 um of the gate pads: M2.b).
+# Geometry kept for the wiring procs below.
+proc fet {name type w l nf x y {cov 80}} {
+    set c [magic::gencell_makecell sg13g2::sg13_hv_$type w $w l $l nf $nf guard 1 \
+               topc 1 botc 1 conn_gates 1 viagate 100 viasrc $cov viadrn $cov]
+    place $name $c $x $y
+    set ::D($name) [list $type $w $l $nf $x $y]
+}
+# x of stripe k (0..nf; even k drain, odd k source)
+proc sx {name k} {
+    lassign $::D($name) t w l nf x y
+    expr {$x + ($k - $nf / 2.0) * ($l + 0.38)}
+}
+# Metal3 strap at y+dy over the device, via2 on the drain (par 0) or source (par 1) stripes;
+# xa, xb extend it
+proc sd {name par dy {xa {}} {xb {}}} {
+    lassign $::D($name) t w l nf x y
+    set k1 [expr {$nf - (($nf - $par) % 2)}]
+    for {set k $par} {$k <= $nf} {incr k 2} {V via2 [sx $name $k] [expr {$y + $dy}] 0.2}
+    set x1 [expr {[sx $name $par] - 0.3}]
+    set x2 [expr {[sx $name $k1] + 0.3}]
+    if {$xa ne {}} {set x1 [expr {min($x1, $xa)}]}
+    if {$xb ne {}} {set x2 [expr {max($x2, $xb)}]}
+    H metal3 $x1 $x2 [expr {$y + $dy}]
+}
+# gates: each finger's Metal2 gate pad (top and bottom row) lengthened away from the stripes
+# and joined by a Metal2 bar (M2.d: a pad alone is under the minimum area); via2 at the
+# fingers ks to the Metal3 gate strap over the top row (y from gy)
+proc gy {name} {
+    lassign $::D($name) t w l nf x y
+    expr {$y + $w / 2.0 + 0.22 + 0.7}
+}
+proc gs {name {ks {0}} {xa {}} {xb {}}} {
+    lassign $::D($name) t w l nf x y
+    set yt [expr {$y + $w / 2.0 + 0.22}]
+    set yb [expr {$y - $w / 2.0 - 0.22}]
+    for {set g 0} {$g < $nf} {incr g} {
+        set xg [expr {[sx $name $g] + ($l + 0.38) / 2.0}]
+        B metal2 [expr {$xg - 0.14}] [expr {$yt - 0.145}] [expr {$xg + 0.14}] [expr {$yt + 0.85}]
+        B metal2 [expr {$xg - 0.14}] [expr {$yb - 0.85}] [expr {$xg + 0.14}] [expr {$yb + 0.145}]
+    }
+    set x1 [expr {[sx $name 0] + ($l + 0.38) / 2.0 - 0.14}]
+    set x2 [expr {[sx $name $nf] - ($l + 0.38) / 2.0 + 0.14}]
+    B metal2 $x1 [expr {$yt + 0.55}] $x2 [expr {$yt + 0.85}]
+    B metal2 $x1 [expr {$yb - 0.85}] $x2 [expr {$yb - 0.55}]
+    foreach k $ks {V via2 [expr {[sx $name $k] + ($l + 0.38) / 2.0}] [expr {$yt + 0.7}] 0.2}
+    set x1 [expr {[sx $name 0] + 0.1}]
+    set x2 [expr {[sx $name $nf] - 0.1}]
+    if {$xa ne {}} {set x1 [expr {min($x1, $xa)}]}
+    if {$xb ne {}} {set x2 [expr {max($x2, $xb)}]}
+    H metal3 $x1 $x2 [gy $name]
+}
+# half width and height of a generated MOS, and its ring's centre line offset from the edge
+proc hw {name} {
+    lassign $::D($name) t w l nf x y
+    expr {$nf * ($l + 0.38) / 2.0 + ($t eq "pmos" ? 1.28 : 0.97)}
+}
+proc hh {name} {
+    lassign $::D($name) t w l nf x y
+    expr {$w / 2.0 + ($t eq "pmos" ? 1.36 : 1.05)}
+}
+proc ro {name} {
+    lassign $::D($name) t w l nf x y
+    expr {$t eq "pmos" ? 0.77 : 0.46}
+}
+# y of the ring's bottom line
+proc rb {name} {
+    lassign $::D($name) t w l nf x y
+    expr {$y - [hh $name] + [ro $name]}
+}
+proc label_port {name layer x1 y1 x2 y2 n} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    select area label
+    port make $n
+    select clear
+}
+
+set vssx -6.0
+set vddx -3.0
+
+# ---------------------------------------------------------------- row N: folding sink, NMOS cascode
+set yN 10.0
+set x 0.0
+foreach n {Msa Msb Msc Msd} {
+    set h [expr {23 * 2.88 / 2.0 + 0.97}]
+    fet $n nmos 10 2.5 23 [expr {$x + $h}] $yN
+    set x [expr {$x + 2 * $h}]
+}
+fet Mnc nmos 10 1 20 [expr {$x + 20 * 1.38 / 2.0 + 0.97}] $yN
+# f (Ms drains, Mnc sources) on one strap; ss (Ms sources); x (Mnc drains)
+foreach n {Msa Msb Msc Msd} {sd $n 0 2.5}
+sd Mnc 1 2.5
+H metal3 [sx Msa 0] [sx Mnc 19] [expr {$yN + 2.5}]
+foreach n {Msa Msb Msc Msd} {sd $n 1 -2.5}
+H metal3 [sx Msa 1] [sx Msd 23] [expr {$yN - 2.5}]
+sd Mnc 0 -2.5
+foreach n {Msa Msb Msc Msd} {gs $n {11}}
+H metal3 [sx Msa 0] [sx Msd 23] [gy Msa]
+gs Mnc {9}
+# rings to vssa: Metal1 rail on the ring bottoms, to the trunk
+H metal1 $vssx [expr {[sx Mnc 20] + 0.9}] [rb Msa] 0.16
+S 1 2 $vssx [rb Msa]
+
+# ---------------------------------------------------------------- row P1: input cascode, load cascode
+set yP1 30.41
+set x 0.0
+foreach n {M1ca M1cb M1cc M1cd} {
+    set h [expr {50 * 0.88 / 2.0 + 1.28}]
+    fet $n pmos 10 0.5 50 [expr {$x + $h}] $yP1
+    set x [expr {$x + 2 * $h}]
+}
+fet Mpc pmos 10 1 40 [expr {$x + 40 * 1.38 / 2.0 + 1.28}] $yP1
+foreach n {M1ca M1cb M1cc M1cd} {sd $n 1 2.5; sd $n 0 -2.5}
+H metal3 [sx M1ca 1] [sx M1cd 49] [expr {$yP1 + 2.5}]
+H metal3 [sx M1ca 0] [sx M1cd 50] [expr {$yP1 - 2.5}]
+sd Mpc 1 2.5
+sd Mpc 0 -2.5
+foreach n {M1ca M1cb M1cc M1cd} {gs $n {24}}
+H metal3 [sx M1ca 0] [sx M1cd 50] [gy M1ca]
+gs Mpc {19}
+H metal1 $vddx [expr {[sx Mpc 40] + 1.0}] [rb M1ca] 0.16
+S 1 2 $vddx [rb M1ca]
+# f: row N strap to the M1c drains
+foreach n {M1ca M1cb M1cc M1cd} {
+    set xf [expr {[lindex $::D($n) 4] + 3.0}]
+    Vw metal4 $xf [expr {$yN + 2.5}] [expr {$yP1 - 2.5}]
+    V via3 $xf [expr {$yN + 2.5}]
+    V via3 $xf [expr {$yP1 - 2.5}]
+}
+
+# ---------------------------------------------------------------- row P2: load, follower source, follower
+set yP2 51.13
+set x 0.0
+foreach n {Mpla Mplb} {
+    set h [expr {15 * 3.38 / 2.0 + 1.28}]
+    fet $n pmos 10 3 15 [expr {$x + $h}] $yP2
+    set x [expr {$x + 2 * $h}]
+}
+foreach n {Mfsa Mfsb} {
+    set h [expr {30 * 1.38 / 2.0 + 1.28}]
+    fet $n pmos 10 1 30 [expr {$x + $h}] $yP2
+    set x [expr {$x + 2 * $h}]
+}
+set xMfsR $x
+fet Mf pmos 10 0.4 40 [expr {$x + 6.0 + 40 * 0.78 / 2.0 + 1.28}] $yP2
+# vdda: Mpl and Mfs sources, to the trunk
+foreach n {Mpla Mplb Mfsa Mfsb} {sd $n 1 2.5}
+H metal3 $vddx [sx Mfsb 29] [expr {$yP2 + 2.5}]
+V via2 $vddx [expr {$yP2 + 2.5}]
+# xp (Mpl drains), fo (Mfs drains)
+foreach n {Mpla Mplb} {sd $n 0 -2.5}
+H metal3 [sx Mpla 0] [sx Mplb 14] [expr {$yP2 - 2.5}]
+foreach n {Mfsa Mfsb} {sd $n 0 -2.5}
+H metal3 [sx Mfsa 0] [sx Mfsb 30] [expr {$yP2 - 2.5}]
+foreach n {Mpla Mplb} {gs $n {7}}
+H metal3 [sx Mpla 0] [sx Mplb 15] [gy Mpla]
+foreach n {Mfsa Mfsb} {gs $n {14}}
+H metal3 [sx Mfsa 0] [sx Mfsb 30] [gy Mfsa]
+H metal1 $vddx [expr {$xMfsR - 0.5}] [rb Mpla] 0.16
+S 1 2 $vddx [rb Mpla]
+# Mf: source and body on fo, drain to vssa, gate x
+set xMfL [expr {[lindex $::D(Mf) 4] - [hw Mf]}]
+sd Mf 1 2.5 [expr {$xMfL - 0.8}]
+S 1 3 [expr {$xMfL - 0.8}] [expr {$yP2 + 2.5}]
+H metal1 [expr {$xMfL - 0.8}] [expr {$xMfL + 0.77}] [expr {$yP2 + 2.5}] 0.3
+sd Mf 0 -2.5
+gs Mf {19}
+# fo: Mfs drains up and over to Mf's source strap (Metal4)
+set xa [expr {[sx Mfsb 30] - 2.0}]
+set xb [expr {$xMfL + 4.0}]
+V via3 $xa [expr {$yP2 - 2.5}]
+Vw metal4 $xa [expr {$yP2 - 2.5}] [expr {$yP2 + 9.0}]
+H metal4 $xa $xb [expr {$yP2 + 9.0}]
+Vw metal4 $xb [expr {$yP2 + 9.0}] [expr {$yP2 + 2.5}]
+V via3 $xb [expr {$yP2 + 2.5}]
+# xp: Mpc sources to the Mpl drains (channel track at y 40.77)
+set xq [expr {[sx Mpc 1] + 11.0}]
+Vw metal4 $xq [expr {$yP1 + 2.5}] 40.77
+V via3 $xq [expr {$yP1 + 2.5}]
+V via3 $xq 40.77
+H metal3 $xq 100.0 40.77
+V via3 100.0 40.77
+Vw metal4 100.0 40.77 [expr {$yP2 - 2.5}]
+V via3 100.0 [expr {$yP2 - 2.5}]
+# x: Mnc drains, Mpc drains, Mf gate, Mxu, Cc (Metal4 at 240, 230 and 290; track at y 20)
+Vw metal4 240.0 [expr {$yP1 - 2.5}] 20.0
+V via3 240.0 [expr {$yP1 - 2.5}]
+V via3 240.0 20.0
+H metal3 240.0 290.0 20.0
+V via3 290.0 20.0
+V via3 290.0 [expr {$yN - 2.5}]
+Vw metal4 230.0 [expr {$yP1 - 2.5}] [gy Mf]
+V via3 230.0 [expr {$yP1 - 2.5}]
+V via3 230.0 [gy Mf]
+
+# ---------------------------------------------------------------- input array M1_1..M1_20
+set ya0 79.36
+set xc 50.4
+for {set r 0} {$r < 4} {incr r} {
+    set yr [expr {$ya0 + $r * 27.72}]
+    for {set c 0} {$c < 5} {incr c} {
+        set n M1_[expr {$r * 5 + $c + 1}]
+        fet $n pmos 25 0.5 20 [expr {10.08 + $c * 20.16}] $yr
+        sd $n 1 6.0
+        sd $n 0 -6.0
+        gs $n {9}
+    }
+    # row straps: vdda (to the trunk), d1, in; ring rail to the trunk
+    H metal3 $vddx 100.8 [expr {$yr + 6.0}]
+    V via2 $vddx [expr {$yr + 6.0}]
+    H metal3 0.5 100.3 [expr {$yr - 6.0}]
+    H metal3 0.5 100.3 [gy $n]
+    H metal1 $vddx 100.8 [rb $n] 0.16
+    S 1 2 $vddx [rb $n]
+    # in: the centre trunk; d1: two trunks at the array's sides, symmetric about it
+    V via3 $xc [gy $n]
+    foreach xd {2.0 98.8} {V via3 $xd [expr {$yr - 6.0}]}
+}
+set ytop [gy M1_20]
+Vw metal4 $xc 80.0 $ytop
+foreach xd {2.0 98.8} {
+    Vw metal4 $xd [expr {$yP1 + 2.5}] [expr {$ya0 + 3 * 27.72 - 6.0}]
+    V via3 $xd [expr {$yP1 + 2.5}]
+}
+
+# ---------------------------------------------------------------- R_T row, Ma, Rsa, Ra, Mrs, Mxu
+# tracks (Metal3): tap 76, pz 78, in 80 (from the in trunk), vdda 85.36 (array row 0's strap)
+set yR 70.0
+set ytap 76.0
+set ypz 78.0
+set yin 80.0
+set yvd [expr {$ya0 + 6.0}]
+H metal3 100.8 298.0 $yvd
+H metal3 $xc 283.0 $yin
+V via3 $xc $yin
+H metal3 130.0 283.0 $ytap
+# R_T row: identical units, one orientation, gates on one Metal3 line, dummies at both ends
+set i 0
+foreach {n role} {RTd1 dummy RT2a pz RT1 in RT2b pz RT2c pz RTd2 dummy} {
+    set xr [expr {175.0 + 7.97 + $i * 15.94}]
+    fet $n pmos 1 13 1 $xr $yR
+    set xdn [sx $n 0]
+    set xsn [sx $n 1]
+    V via2 $xdn $yR 0.2
+    V via2 $xsn $yR 0.2
+    B metal3 [expr {$xdn - 0.3}] [expr {$yR - 0.3}] [expr {$xdn + 0.3}] [expr {$yR + 0.3}]
+    B metal3 [expr {$xsn - 0.3}] [expr {$yR - 0.3}] [expr {$xsn + 0.3}] [expr {$yR + 0.3}]
+    gs $n
+    if {$role eq "dummy"} {
+        foreach xx [list $xdn $xsn $xr] yy [list $yR $yR [gy $n]] {
+            V via3 $xx $yy
+            Vw metal4 $xx $yy $yvd
+            V via3 $xx $yvd
+        }
+    } else {
+        V via3 $xsn $yR
+        Vw metal4 $xsn $yR $ytap
+        V via3 $xsn $ytap
+        set yd [expr {$role eq "in" ? $yin : $ypz}]
+        V via3 $xdn $yR
+        Vw metal4 $xdn $yR $yd
+        V via3 $xdn $yd
+    }
+    incr i
+}
+H metal3 [expr {[lindex $::D(RT2a) 4] - 1.0}] [expr {[lindex $::D(RT2c) 4] + 1.0}] [gy RT1]
+H metal1 [expr {[lindex $::D(RTd1) 4] - 7.0}] [expr {[lindex $::D(RTd2) 4] + 9.0}] [rb RT1] 0.16
+set xrr [expr {[lindex $::D(RTd2) 4] + 9.0}]
+S 1 4 $xrr [rb RT1]
+Vw metal4 $xrr [rb RT1] $yvd
+V via3 $xrr $yvd
+H metal3 [sx RT2a 0] 283.0 $ypz
+# Ma: tap sink (drains tap, sources sa, gate nb)
+fet Ma nmos 4 2.5 12 135.0 $yR
+sd Ma 0 1.0
+sd Ma 1 -1.0 110.0
+gs Ma {5}
+V via3 135.0 [expr {$yR + 1.0}]
+Vw metal4 135.0 [expr {$yR + 1.0}] $ytap
+V via3 135.0 $ytap
+# Ma ring to vssa (Metal4 down to the vssa rail)
+B metal1 127.85 [expr {[rb Ma] - 1.9}] 128.15 [rb Ma]
+S 1 4 128.0 [expr {[rb Ma] - 1.6}]
+Vw metal4 128.0 [expr {[rb Ma] - 1.6}] -12.0
+V via3 128.0 -12.0
+# rppd resistors: body ring tied to vssa
+proc res {name w l x y} {
+    set c [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0]
+    place $name $c $x $y
+    set ::R($name) [list $w $l $x $y]
+}
+# Rsa: top (vssa, shorted to its ring), bottom (sa)
+res Rsa 1 15.8 110.0 72.0
+set yt [expr {72.0 + 15.8 / 2.0 + 0.28}]
+set yb [expr {72.0 - 15.8 / 2.0 - 0.28}]
+B metal1 109.7 $yt 110.3 [expr {72.0 + 15.8 / 2.0 + 1.45 + 0.6}]
+S 2 3 110.0 $yb
+Vw metal3 110.0 $yb [expr {$yR - 1.0}]
+S 1 4 110.0 [expr {$yt + 1.45}]
+Vw metal4 110.0 [expr {$yt + 1.45}] -12.0
+V via3 110.0 -12.0
+# Ra: 2.5 kOhm out (top) to tap (bottom)
+res Ra 4 38 165.0 84.0
+set ytRa [expr {84.0 + 19.0 + 0.28}]
+set ybRa [expr {84.0 - 19.0 - 0.28}]
+S 2 4 165.0 $ybRa
+Vw metal4 165.0 $ybRa $ytap
+V via3 165.0 $ytap
+S 1 4 [expr {165.0 - 3.02 + 0.46}] 70.0
+Vw metal4 [expr {165.0 - 3.02 + 0.46}] 70.0 -12.0
+V via3 [expr {165.0 - 3.02 + 0.46}] -12.0
+# Mrs: reset switch, source tap, drain in, gate rstb (Metal2 stubs out of the small device)
+fet Mrs pmos 1.2 0.45 1 276.0 $yR
+set xdn [sx Mrs 0]
+set xsn [sx Mrs 1]
+B metal2 [expr {$xdn - 2.3}] [expr {$yR - 0.3}] $xdn [expr {$yR + 0.3}]
+B metal2 $xsn [expr {$yR - 0.3}] [expr {$xsn + 1.6}] [expr {$yR + 0.3}]
+S 2 4 [expr {$xdn - 2.0}] $yR
+S 2 4 [expr {$xsn + 1.3}] $yR
+Vw metal4 [expr {$xdn - 2.0}] $yR $yin
+V via3 [expr {$xdn - 2.0}] $yin
+Vw metal4 [expr {$xsn + 1.3}] $yR $ytap
+V via3 [expr {$xsn + 1.3}] $ytap
+gs Mrs
+S 1 4 [expr {276.0 - [hw Mrs] + 0.77}] [expr {$yR - 3.0}]
+B metal1 [expr {276.0 - [hw Mrs] + 0.69}] [expr {$yR - 3.0}] [expr {276.0 - [hw Mrs] + 0.85}] $yR
+Vw metal4 [expr {276.0 - [hw Mrs] + 0.77}] [expr {$yR - 3.0}] $yvd
+V via3 [expr {276.0 - [hw Mrs] + 0.77}] $yvd
+# Mxu: standby pull-up of x (source vdda, drain x, gate act); Metal2 stubs out of the small device
+set xu 296.0
+set yu 62.0
+fet Mxu pmos 0.5 0.45 1 $xu $yu 60
+set xdn [sx Mxu 0]
+set xsn [sx Mxu 1]
+B metal2 [expr {$xdn - 1.9}] [expr {$yu - 0.115}] [expr {$xdn + 0.1}] [expr {$yu + 0.115}]
+B metal2 [expr {$xsn - 0.1}] [expr {$yu - 0.115}] [expr {$xsn + 1.9}] [expr {$yu + 0.115}]
+S 2 4 [expr {$xdn - 1.6}] $yu
+H metal4 290.0 [expr {$xdn - 1.6}] $yu
+S 2 4 [expr {$xsn + 1.6}] $yu
+gs Mxu
+set xur [expr {$xu + [hw Mxu] - 0.77}]
+B metal1 [expr {$xur - 0.08}] [expr {$yu - 3.3}] [expr {$xur + 0.08}] $yu
+S 1 4 $xur [expr {$yu - 3.0}]
+H metal4 $xur [expr {$xsn + 1.6}] [expr {$yu - 3.0}]
+Vw metal4 [expr {$xsn + 1.6}] [expr {$yu - 3.0}] $yvd
+V via3 [expr {$xsn + 1.6}] $yvd
+# x up to Cc (Metal4 at 290)
+Vw metal4 290.0 [expr {$yN - 2.5}] 112.0
+
+# ---------------------------------------------------------------- Rs (ss to vssa), the vssa and ss rails
+res Rs 20 16.4 318.0 0.0
+set ytRs [expr {16.4 / 2.0 + 0.28}]
+H metal3 $vssx 560.0 -12.0
+S 2 3 $vssx -12.0
+H metal3 262.0 318.0 -8.5
+Vw metal4 262.0 [expr {$yN - 2.5}] -8.5
+V via3 262.0 [expr {$yN - 2.5}]
+V via3 262.0 -8.5
+S 2 3 318.0 [expr {-$ytRs}]
+Vw metal3 318.0 [expr {-$ytRs}] -8.5
+B metal1 317.7 $ytRs 318.3 [expr {16.4 / 2.0 + 1.45 - 0.3}]
+S 2 4 322.0 $ytRs
+Vw metal4 322.0 $ytRs -12.0
+V via3 322.0 -12.0
+# Mf drain to vssa
+V via3 220.0 [expr {$yP2 - 2.5}]
+Vw metal4 220.0 [expr {$yP2 - 2.5}] -12.0
+V via3 220.0 -12.0
+# power trunks
+Vw metal2 $vssx -12.0 [rb Msa]
+Vw metal2 $vddx [rb M1ca] [expr {$ya0 + 3 * 27.72 + 6.0}]
+
+# ---------------------------------------------------------------- Cc: dominant-pole capacitor x to vssa
+set cc [magic::gencell_makecell sg13g2::cap_cmim w 44.7 l 44.7 wmax 75 lmax 75]
+place Cc $cc 253.0 112.0
+# top plate (TopMetal1) to x: bridge to a Metal4-Metal5-TopMetal1 stack at (290, 112)
+B metal6 273.0 110.0 292.0 114.0
+B metal5 288.6 110.6 291.4 113.4
+V via4 290.0 112.0 0.3
+V via5 290.0 112.0 0.9
+# bottom plate (Metal5) tab to vssa
+B metal5 226.5 93.0 231.5 100.0
+V via4 227.5 95.0 0.3
+Vw metal4 227.5 95.0 -12.0
+V via3 227.5 -12.0
+
+# ---------------------------------------------------------------- C1/C2 MIM array with dummies
+set cu [magic::gencell_makecell sg13g2::cap_cmim w 36.5 l 36.5 wmax 75 lmax 75]
+set x0 345.0
+set y0 0.0
+proc kind {i j} {
+    if {$i == 0 || $j == 0 || $i == 5 || $j == 5} {return D}
+    if {($i == 2 || $i == 3) && ($j == 2 || $j == 3)} {return C1}
+    return C2
+}
+set n1 0; set n2 0; set nd 0
+for {set j 0} {$j < 6} {incr j} {
+    for {set i 0} {$i < 6} {incr i} {
+        set k [kind $i $j]
+        if {$k eq "C1"} {set nm C1_[incr n1]} elseif {$k eq "C2"} {set nm C2_[incr n2]} else {set nm CD[incr nd]}
+        set X($i,$j) [expr {$x0 + 20.0 + 40.0 * $i}]
+        set Y($i,$j) [expr {$y0 + 20.0 + 40.0 * $j}]
+        place $nm $cu $X($i,$j) $Y($i,$j)
+    }
+}
+# bridges between neighbours of the same group: top plates (TopMetal1) and bottom plates (Metal5)
+proc same {a b} {expr {$a eq $b || ($a ne "D" && $b ne "D")}}
+for {set j 0} {$j < 6} {incr j} {
+    for {set i 0} {$i < 6} {incr i} {
+        set k [kind $i $j]
+        if {$i < 5} {
+            set k2 [kind [expr {$i + 1}] $j]
+            set xm [expr {$X($i,$j) + 20.0}]
+            if {[same $k $k2]} {B metal6 [expr {$xm - 3.0}] [expr {$Y($i,$j) - 4.0}] [expr {$xm + 3.0}] [expr {$Y($i,$j) + 4.0}]}
+            if {$k eq $k2} {B metal5 [expr {$xm - 2.0}] [expr {$Y($i,$j) - 4.0}] [expr {$xm + 2.0}] [expr {$Y($i,$j) + 4.0}]}
+        }
+        if {$j < 5} {
+            set k2 [kind $i [expr {$j + 1}]]
+            set ym [expr {$Y($i,$j) + 20.0}]
+            if {[same $k $k2]} {B metal6 [expr {$X($i,$j) - 4.0}] [expr {$ym - 3.0}] [expr {$X($i,$j) + 4.0}] [expr {$ym + 3.0}]}
+            if {$k eq $k2} {B metal5 [expr {$X($i,$j) - 4.0}] [expr {$ym - 2.0}] [expr {$X($i,$j) + 4.0}] [expr {$ym + 2.0}]}
+        }
+    }
+}
+# C1 bottoms (in): Metal5 cross at the centre, via4, Metal4 down the centre gap to the in track
+set xm [expr {$x0 + 120.0}]
+set ym [expr {$y0 + 120.0}]
+B metal5 [expr {$xm - 2.0}] [expr {$ym - 24.0}] [expr {$xm + 2.0}] [expr {$ym + 24.0}]
+V via4 $xm $ym 0.3
+Vw metal4 $xm $ym $yin
+V via3 $xm $yin
+H metal3 283.0 $xm $yin
+# C2 bottoms (pz): via4 on the bridge between C2 units (1,1) and (2,1), Metal4 down to the pz track
+set xp2 [expr {$x0 + 80.0}]
+set yp2 [expr {$y0 + 60.0}]
+V via4 $xp2 $yp2 0.3
+Vw metal4 $xp2 $yp2 $ypz
+V via3 $xp2 $ypz
+H metal3 283.0 $xp2 $ypz
+# dummies: top and bottom rings shorted (TopVia1 on a bottom bridge), to vssa
+set xdd [expr {$x0 + 80.0}]
+set ydd [expr {$y0 + 20.0}]
+V via5 $xdd $ydd 0.9
+B metal6 [expr {$xdd - 3.0}] [expr {$ydd - 4.0}] [expr {$xdd + 3.0}] [expr {$ydd + 4.0}]
+V via4 [expr {$xdd}] [expr {$ydd - 3.0}] 0.3
+Vw metal4 $xdd [expr {$ydd - 3.0}] -12.0
+V via3 $xdd -12.0
+# out: TopMetal2 from a top-plate bridge of the inner array to Ra's top, then down to Metal1
+set xo [expr {$x0 + 80.0}]
+set yo [expr {$y0 + 100.0}]
+V via6 $xo $yo 1.9
+B metal7 [expr {$xo - 1.5}] [expr {$yo - 1.5}] [expr {$xo + 1.5}] [expr {$yo + 1.5}]
+B metal7 165.0 [expr {$yo - 1.5}] [expr {$xo + 1.5}] [expr {$yo + 1.5}]
+B metal7 163.5 [expr {$yo - 1.5}] 166.5 [expr {$ytRa + 2.0}]
+S 2 5 165.0 $ytRa
+B metal5 164.0 [expr {$ytRa - 0.5}] 166.0 [expr {$ytRa + 1.5}]
+V via5 165.0 [expr {$ytRa + 0.5}] 0.9
+B metal6 163.5 [expr {$ytRa - 0.5}] 166.5 [expr {$ytRa + 2.0}]
+V via6 165.0 [expr {$ytRa + 0.8}] 1.9
+
+# ---------------------------------------------------------------- ports
+label_port in metal4 [expr {$xc - 0.3}] [expr {$ytop - 0.3}] [expr {$xc + 0.3}] [expr {$ytop + 0.3}] 1
+label_port out metal7 [expr {$xo - 1.5}] [expr {$yo - 1.5}] [expr {$xo + 1.5}] [expr {$yo + 1.5}] 2
+label_port fo metal3 [expr {[sx Mf 20] - 0.3}] [expr {$yP2 + 2.2}] [expr {[sx Mf 20] + 0.3}] [expr {$yP2 + 2.8}] 3
+label_port pz metal3 280.0 [expr {$ypz - 0.3}] 283.0 [expr {$ypz + 0.3}] 4
+label_port vg_rt metal3 [lindex $::D(RT1) 4] [expr {[gy RT1] - 0.3}] [expr {[lindex $::D(RT1) 4] + 0.5}] [expr {[gy RT1] + 0.3}] 5
+label_port rstb metal3 275.8 [expr {[gy Mrs] - 0.3}] 276.2 [expr {[gy Mrs] + 0.3}] 6
+label_port vb1 metal3 [sx M1ca 10] [expr {[gy M1ca] - 0.3}] [sx M1ca 11] [expr {[gy M1ca] + 0.3}] 7
+label_port nbf metal3 [sx Msa 5] [expr {[gy Msa] - 0.3}] [sx Msa 6] [expr {[gy Msa] + 0.3}] 8
+label_port nbc metal3 [sx Mnc 5] [expr {[gy Mnc] - 0.3}] [sx Mnc 6] [expr {[gy Mnc] + 0.3}] 9
+label_port pbc metal3 [sx Mpc 5] [expr {[gy Mpc] - 0.3}] [sx Mpc 6] [expr {[gy Mpc] + 0.3}] 10
+label_port pbf metal3 [sx Mpla 3] [expr {[gy Mpla] - 0.3}] [sx Mpla 4] [expr {[gy Mpla] + 0.3}] 11
+label_port pbs metal3 [sx Mfsa 5] [expr {[gy Mfsa] - 0.3}] [sx Mfsa 6] [expr {[gy Mfsa] + 0.3}] 12
+label_port nb metal3 [sx Ma 2] [expr {[gy Ma] - 0.3}] [sx Ma 3] [expr {[gy Ma] + 0.3}] 13
+label_port act metal3 [expr {$xu - 0.2}] [expr {[gy Mxu] - 0.3}] [expr {$xu + 0.2}] [expr {[gy Mxu] + 0.3}] 14
+label_port vdda metal2 [expr {$vddx - 0.3}] 100.0 [expr {$vddx + 0.3}] 101.0 15
+label_port vssa metal2 [expr {$vssx - 0.3}] -2.0 [expr {$vssx + 0.3}] -1.0 16
+
+select top cell
+drc check
+drc catchup
+puts "MAGIC_DRC [drc count total]"
+save csa_core
+gds write csa_core.gds
+quit -noprompt
