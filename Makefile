@@ -4,6 +4,8 @@
 #   make netlists   xschem leaf cells -> build/cells/*.spice (what signoff simulates)
 #   make signoff    the whole sign-off run (every bench at every corner)
 #   make sim B=pulse C=tt   one bench at one corner, while designing
+#   make layout     layout/csa_core.tcl (Magic) -> build/layout/csa_core.gds, EXTBlock added
+#   make layout-png doc/csa_core_layout.png from that GDS (KLayout)
 SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PDK      := ihp-sg13g2
@@ -13,8 +15,12 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 B ?= pulse
 C ?= tt
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# KLayout's Python module (the machine's $PYTHON_EXE has it)
+PYTHON_EXE ?= python3
+LAYOUT   := build/layout/csa_core.gds
 
-.PHONY: all check setup netlists test signoff sim clean
+.PHONY: all check setup netlists test signoff sim clean layout layout-png
 all: setup signoff
 
 check: setup test
@@ -45,11 +51,27 @@ test: netlists
 	python3 -m pytest -q tools/tests
 	bash tb/run.sh
 
-sim: netlists
+sim: netlists layout
 	signoff sim signoff/oshin.toml $(B) --corner $(C)
 
-signoff: netlists
+signoff: netlists layout
 	signoff run signoff/oshin.toml
+
+# csa_core's layout: the Magic script in batch (it deletes an old csa_core.mag itself), then
+# the EXTBlock layer over the rppd resistors that Magic does not write. Magic exits 0 on a
+# script error, so the GDS and the script's last line are checked.
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/csa_core.tcl layout/extblock.py
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/csa_core.tcl >magic.log 2>&1
+	@grep -q '^csa_core: layout written' build/layout/magic.log && test -s $@ || \
+	  { echo "Magic did not finish layout/csa_core.tcl (build/layout/magic.log)"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@ csa_core
+
+layout-png: $(LAYOUT)
+	klayout -zz -rd gds_in=$(LAYOUT) -rd png_out=doc/csa_core_layout.png -r layout/png.py
 
 clean:
 	rm -rf build

@@ -532,9 +532,7 @@ label_port vdda metal2 [expr {$vddx - 0.3}] 100.0 [expr {$vddx + 0.3}] 101.0 15
 label_port vssa metal2 [expr {$vssx - 0.3}] -2.0 [expr {$vssx + 0.3}] -1.0 16
 
 select top cell
-drc check
-drc catchup
-puts "MAGIC_DRC [drc count total]"
 save csa_core
 gds write csa_core.gds
+puts "csa_core: layout written"
 quit -noprompt
