@@ -31,7 +31,8 @@ One block a file, each an xschem schematic (`NAME.sch`) netlisted by `make netli
 |---|---|---|
 | `bias` | vdda vssa pwr_en_a csa_sat ib_csa ib_rt ib_se ib_fd ib_sfp ib_sfn vocm ready | each ib_* sources 10 uA into its block; vocm, the fd_int output common mode; ready (3.3 V logic) high once the reference current is up and csa_sat (3.3 V logic, from csa_core) is low |
 | `rt_bias` | vdda vssa pwr_en_a ib vg_rt vrefb | replica at the CSA input current density in unity feedback; vg_rt for the R_T gates; vrefb through a PMOS follower matched to se_int's |
-| `csa_core` | in out pz sat vg_rt rst ib vdda vssa | rst high closes the reset switch (tap to in); sat (3.3 V logic) high while the output is saturated high (x at vdda) with `in` not parked high: `in` below its level, as after a vdda ramp; low in standby, no current then |
+| `csa_core` | in out fo pz vg_rt rstb vb1 nbf nbc pbc pbf pbs nb act vdda vssa | the drawn core (layout/csa_core.tcl); fo (follower output) and out (C1, C2, divider top) are joined by the level above, opened by the stability bench; rstb low closes the reset switch (tap to in); vb1 nbf nbc pbc pbf pbs are bias voltages from csa_bias; nb is the ib_csa line (gate of csa_bias's ib diode) for the tap sink; act low (standby) pulls x to vdda |
+| `csa_bias` | ib rst in out sat rstb vb1 nbf nbc pbc pbf pbs act vdda vssa | csa_core's bias: takes the 10 uA of ib_csa; rst high gives rstb low; the sink and load gate filters are bypassed while rst is high; sat (3.3 V logic) high while csa_core's out is within about 0.15 V of vdda (the output saturated high) with `in` not parked high, as after a vdda ramp; low in standby, no current then |
 | `se_int` | pz se clamp ib vdda vssa | clamp high shorts C_i1 |
 | `fd_int` | se vrefb outp_i outn_i vocm clamp ib vdda vssa | clamp high shorts the feedback capacitors |
 | `sf_buf` | in out pwr_en_a ib vdda vssa | one per output, load 10 pF in parallel with 20 kOhm |

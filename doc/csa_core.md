@@ -1,8 +1,46 @@
-# csa_core and rt_bias: design notes (release 0.1, first cut)
+# csa_core, csa_bias and rt_bias: design notes (release 0.2: csa_core drawn)
 
-Cells: `cells/csa_core.sch`, `cells/rt_bias.sch`. Benches: `benches/stab_csa.spice`,
-`benches/stab_rep.spice`. Figures marked "scratch" come from plain ngspice decks outside the
+Cells: `cells/csa_core.sch` (the drawn core), `cells/csa_bias.sch` (its bias), `cells/rt_bias.sch`.
+Layout: `layout/csa_core.tcl` (`make layout`; section "Layout" below). Benches:
+`benches/stab_csa.spice` (channel configuration), `benches/stab_csa_core.spice` (csa_core's own,
+`signoff/csa_core.toml`), `benches/stab_rep.spice`. Figures marked "scratch" come from plain ngspice decks outside the
 repository (the same netlists, ideal stand-ins for the other blocks); they are not sign-off figures.
+
+## Release 0.2: the split (review R5)
+
+The drawn cell `csa_core` holds the core only: the input array, the input cascode and folding
+branch, the second stage (NMOS and PMOS cascodes, load) with its compensation Cc, the follower and
+its source, C1, R_T1, the tap (R_a and its sink Ma + R_sa), the reset switch Mrs, R_T2 and C2, and
+the standby pull-up Mxu of x (a switch on x; its gate `act` comes from csa_bias). Everything else
+moved unchanged into `csa_bias`: the ib diode and every mirror branch, the RC filters of nbf and
+pbf with their bypass switches, the cascode-gate bypass capacitors, the rst inverter (csa_core
+takes `rstb`), the standby detector and its inverter (`act`), and the saturation flag `sat`.
+No ideal element is left in csa_core: the loop-break probes Vlp/Ilp are gone (the loop break is
+the port pair `fo`, the follower's output, and `out`, the node of C1, C2 and the divider top;
+spice/oshin_channel.spice joins them, benches/stab_csa.spice puts its probe between them), and
+the estimated wire loads Cwin (2 pF on in) and Cwf (0.3 pF on f) are replaced by the extraction.
+
+| cell | ports, in order |
+|---|---|
+| csa_core | in out fo pz vg_rt rstb vb1 nbf nbc pbc pbf pbs nb act vdda vssa |
+| csa_bias | ib rst in out sat rstb vb1 nbf nbc pbc pbf pbs act vdda vssa |
+
+csa_core's `nb` is the gate of csa_bias's ib diode, i.e. the ib_csa line itself (the tap sink Ma
+mirrors it). C1 and C2 are now 4 and 12 equal units of 36.5 x 36.5 um (2.0 pF each: C1 = 8.0 pF,
+C2/C1 = 3 exactly) with 20 shorted dummy units; the R_T row has two shorted dummies (all
+terminals at vdda). Both appear in the schematic so that LVS matches.
+
+The saturation flag now senses `out` (a core port) in place of the inner node x: x at vdda is
+the output at its upper rail, `out` within about 0.04 V of vdda (the follower off, Mfs in
+triode). Mdx (20/1 u) has its source at `out` and its gate at vr, the drain of a diode Mdr (2/1 u)
+fed 2 x the sink current (Mwr); xs rises once vdda - out < Vsg(Mdr) - Vsg(Mdx): 0.155 V at tt,
+0.145 V at slow_cold, 0.155 V at fast_hot (scratch DC sweep of csa_bias alone, ib 10 uA), against
+`out` at 0.38 / 0.47 / 0.30 V below vdda in operation: 0.11 V of margin or more on both sides.
+An inverter gives xa (low = saturated, as before); sat = NOR(xa, not na) is unchanged, and so is
+the `in` comparator Md. In standby Mvr (gate act) pulls vr to vdda and Mdr's source is cut by Mde,
+so Mdx draws nothing from `out`; in operation it draws from `out` only while saturated (at most the
+0.65 uA sink). The flag was not re-run through the wake bench's ramp cases by this change
+(see Open).
 
 ## csa_core: what it is
 
@@ -20,11 +58,11 @@ about 92 dB (scratch, tt), PMOS follower (body at its source) to `out`.
 | follower | Mf 400/0.4 u, fed by Mfs 600/1 u (0.6 mA) | 0.48 mA | gm 4.8 mS; out = x + 0.73 V |
 | tap | Ra 2.5 kOhm (rppd) from out, Ma + Rsa sink | 0.12 mA | tap = out - 0.30 V at the in potential; 2.5 k < R_T2/50 = 3.7 k |
 | R_T1, R_T2 | PMOS units W 1 u L 13 u, body vdda: R_T1 one unit, R_T2 three | | R_T1 594 kOhm at its operating point (tt) |
-| C1, C2 | cap_cmim 73 x 73 um (8.0 pF) units: C1 one, C2 three | | 1 pC gives -125 mV |
-| reset | Mrs PMOS 1.2/0.45 u tap-in, inverter from rst | | R_on 5.6 k tt (4.35 k fast_hot, 7.3 k slow_cold) |
-| bias | ib 10 uA into Mib + Rr 50 k; 10-20 uA branches; a 50 uA sink reference (Mp7, Mrefs + Rrefs) | 0.17 mA | every current is a ratio of ib |
-| standby detector | Msd, Mhl, inverter, Mxu | ~1 uA | ib = 0: x to vdda, follower off (see wake-up) |
-| saturation flag `sat` | Mde 1/0.45 u (supply switch, gate h), Mdx 4/1 u (gate x), Md 25/0.5 u (gate in, one M1 finger), two 0.3/20 u sinks from ib, inverter, NOR | 1.3 uA | to bias: ready held low while the output is saturated high with `in` not parked high (vdda ramp); off in standby |
+| C1, C2 | cap_cmim 36.5 x 36.5 um (2.0 pF) units: C1 four, C2 twelve (release 0.1: 73 x 73 um, one and three) | | 1 pC gives -125 mV |
+| reset | Mrs PMOS 1.2/0.45 u tap-in, gate rstb (inverter from rst in csa_bias) | | R_on 5.6 k tt (4.35 k fast_hot, 7.3 k slow_cold) |
+| bias (csa_bias) | ib 10 uA into Mib + Rr 50 k; 10-20 uA branches; a 50 uA sink reference (Mp7, Mrefs + Rrefs) | 0.17 mA | every current is a ratio of ib |
+| standby detector (csa_bias; Mxu in csa_core) | Msd, Mhl, inverter (act), Mxu | ~1 uA | ib = 0: x to vdda, follower off (see wake-up) |
+| saturation flag `sat` (csa_bias) | Mde 1/0.45 u (supply switch, gate h), Mdx 20/1 u (source out, gate vr) with Mdr 2/1 u and Mwr 0.6/20 u, Md 25/0.5 u (gate in, one M1 finger), two 0.3/20 u sinks from ib, two inverters, NOR | 2.6 uA | to bias: ready held low while the output is saturated high with `in` not parked high (vdda ramp); off in standby |
 
 Supply current of csa_core at tt: 3.05 mA (input 2.01, cascode branch 0.30, follower and tap 0.60,
 bias 0.14), 10.1 mW at 3.3 V; budget 2.9 mA (architecture, Budgets): 0.15 mA over. rt_bias:
@@ -77,7 +115,7 @@ budgeted) moves x down by 0.156 V: x = 1.52 V, still 0.41 V above the cascode's 
 remaining 0.41 V is about 3 pC more at the CSA (C1 = 8 pF); the 7.84 pC range needs the later
 low-gain path (architecture, DC level map). f and d1 hardly move with the signal.
 
-## Stability (sign-off benches; loop broken in place at Vlp/Ilp, double injection)
+## Stability (sign-off benches; release 0.1 figures, loop broken in place at Vlp/Ilp, double injection)
 
 `cd /work/main && signoff sim signoff/oshin.toml stab_csa --corner C` and the same for `stab_rep`:
 
@@ -199,4 +237,65 @@ pwr_en_a low: PMOS gates to vdda, NMOS gates and vg_rt to vssa, no current path.
 - The stand-ins in stab_csa (se_int's virtual ground, fd_int's reference load, ideal ib) are
   replaced by the real blocks in the channel benches.
 - in - vrefb = -1 to -2 mV systematic (a current-ratio difference, trimmable by sizes).
-- Mismatch, layout and extraction: release 0.2.
+- The saturation flag on `out` (release 0.2) is checked by a DC sweep of csa_bias alone; the
+  wake bench's ramp cases at every corner must show it in the channel (another helper is
+  re-designing `ready` so that `sat` may be retired).
+- The extracted netlist keeps every finger as a transistor of its own (942 devices):
+  channel benches run 4 to 13 times longer than on the schematic (Layout, Run times).
+
+## Layout (release 0.2)
+
+`layout/csa_core.tcl` is a Magic batch script: devices from the kit's generators placed by their
+centres, wires painted as boxes, ports labelled on metal; `make layout` runs it and adds the
+EXTBlock layer over the three rppd resistors (`layout/extblock.py`, KLayout), `make layout-png`
+draws `doc/csa_core_layout.png`. Nothing built is committed.
+
+![csa_core layout](csa_core_layout.png)
+
+Floorplan (x to the right, 590 x 251 um bounding box, 148,216 um2 as `signoff run
+signoff/csa_core.toml` measures it; the MIM array is 0.058 mm2 of it):
+- Left edge: vssa and vdda trunks on Metal2; a vssa rail (Metal3) along the bottom of the whole cell.
+- Row N: the folding sink Ms as four 23-finger devices (10 um fingers) and the NMOS cascode Mnc,
+  rings joined by a Metal1 rail to vssa. Row P1: the input cascode M1c (four 50-finger devices)
+  and the load cascode Mpc. Row P2: the load Mpl (2 x 15 fingers), the follower source Mfs
+  (2 x 30), and the follower Mf in an n-well of its own (its body is `fo`). Each device's sources
+  and drains are joined by Metal3 straps over its Metal2 stripes; gates by the generator's
+  Metal1 bar, their Metal2 pads lengthened and joined, and a Metal3 gate strap (the gate ports).
+- Input array: the 20 units of M1 in 4 rows of 5, abutting, so their guard rings (vdda) form one
+  ring around and between them; each row's vdda, d1 and gate straps run through its units; the
+  `in` trunk runs up the centre column (Metal4) and the two d1 trunks at both sides, symmetric
+  about it.
+- R_T row: dummy, R_T2a, R_T1, R_T2b, R_T2c, dummy: identical W 1 u, L 13 u units abutting in one
+  orientation, their gates on one Metal3 line (vg_rt), rings on one vdda rail; the dummies have
+  every terminal on vdda.
+- C1/C2: one 6 x 6 array of 36.5 um cap_cmim units at a 40 um pitch; C1 the centre 2 x 2, C2 the
+  12 units around it (common centroid: both centroids at the array's centre), 20 dummies outside
+  with both plates on vssa. Top plates (TopMetal1) of the 16 inner units are bridged into one
+  `out` plate, bottom plates (Metal5) bridged within C1 and within C2; `in` leaves the centre and
+  `pz` the C2 ring on Metal4 down the gaps between units; `out` leaves on TopMetal2 to R_a.
+- Between: R_sa, Ma, R_a, the R_T row, Mrs and Mxu; Cc (44.7 um MIM) above them; R_s at the
+  bottom right.
+
+Sign-off: `signoff run signoff/csa_core.toml` ends SIGNOFF PASS: drc (the kit's KLayout deck, no
+density rules: a block), lvs (netgen; the dummies are dropped as shorted), pex (capacitance
+only) and the stability row on the extracted cell at its three corners (table below).
+Wiring capacitance from pex: 5.28 pF in all (`csa_core.wiring_fF` = 5277). The nets that
+matter: `in` 1.40 pF (978 fF to vdda, 301 fF to d1, 83 fF to vssa: mostly the array's gate
+straps over its source and drain straps; release 0.1 estimated 2 pF), the folding node f 0.46 pF
+(230 fF to d1; estimated 0.3 pF), x 0.18 pF beside Cc's 3 pF, `out` 0.14 pF, `fo` 0.19 pF, pz
+0.23 pF (161 fF of it to vssa, mainly the C2 bottom plates), d1 1.93 pF. Figures from build/extracted/csa_core.spice,
+summed by net pair.
+
+| stab_csa (extracted csa_core) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| pm_deg, `signoff run signoff/csa_core.toml` | 59.66 | 56.63 | 62.92 |
+| ugf_mhz, `signoff sim signoff/csa_core.toml stab_csa --corner C` | 33.0 | 36.6 | 29.9 |
+| schematic (release 0.2 split, no wire loads): pm_deg / ugf_mhz at tt | 59.91 / 31.8 | | |
+
+Channel on the extracted core (`signoff sim signoff/oshin.toml pulse --corner tt`): tpeak
+248.17 ns, 1.010 mV/fC (schematic 247.59 ns, 1.015 mV/fC).
+
+Run times (one ngspice thread, this machine): pulse at tt 101.6 s on the extracted core against
+21.9 s on the schematic; stab_csa at tt 57 s against 4.4 s.
+
+Layout failures met on the way are in doc/failures.md (csa_core layout).

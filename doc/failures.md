@@ -101,3 +101,21 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   10 ns). Cause not found: the saved nodes show no oscillation up to the stop, and with gear
   integration the same deck runs through. Fix: the ramp decks use gear (the 10 us and 100 us
   figures are the same as with the trapezoidal rule to five digits). Open: the cause.
+
+## csa_core layout (release 0.2)
+- **C1/C2 units came out 30 x 30 um.** The kit's cap_cmim generator clamps w and l to its
+  defaults' wmax/lmax of 30 um (a message on stderr, no error). Cause: the generator's limits,
+  not the rules (MIM.g allows 5625 um2). Fix: the script passes `wmax 75 lmax 75`.
+- **V1.c and V1.c1 at every gate tap (264 edges).** A via1 painted on the generator's Metal1
+  gate bar (0.20 um tall, drawn with viagate 0) has 0.005 um of Metal1 around its 0.19 um cut;
+  the rule wants 0.01. Fix: the generator's own gate vias (viagate 100), each Metal2 pad
+  lengthened away from the stripes and joined by a Metal2 bar (M2.d), one via2 to the gate strap.
+- **M2.b inside every long-L device (475 edges).** With viagate 100, the gate pads of the
+  L 2.5 and L 1 um devices come within 0.15 um of the Metal2 on full-length source and drain
+  stripes. Fix: via coverage 80 % on sources and drains (60 % on the 0.5 um wide Mxu).
+- **Mxu's source, drain and gate merged on Metal2.** Its Metal2 stubs (0.6 um tall) reached the
+  generator's bottom gate pad, which is wider than the 0.45 um gate. Cause: stubs drawn taller
+  than the 0.35 um stripe. Fix: stubs 0.23 um tall, centred on the stripe (KLayout's M2.a/M2.b
+  showed it before LVS did).
+- **V1.a/V1.b on the resistor terminals.** A via stack started on Metal1 of an rppd head, where
+  the generator already has via1: overlapping cuts. Fix: stacks from Metal2 there.
