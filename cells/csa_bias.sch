@@ -340,7 +340,7 @@ C {lab_pin.sym} 2620 2232 0 0 {name=l195 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2580 2262 0 0 {name=l196 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 2620 2292 0 0 {name=l197 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 2620 2262 0 0 {name=l198 sig_type=std_logic lab=vdda}
-T {sat = NOR(xa, nab): high while x is at vdda and in is not parked high} 2670 2202 0 0 0.18 0.18 {}
+T {sat = NOR(xa, nab): high while out is near vdda (saturated high) and in is not parked high} 2670 2202 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2522 0 0 {name=Msp2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2492 0 0 {name=l199 sig_type=std_logic lab=sp}
 C {lab_pin.sym} -20 2522 0 0 {name=l200 sig_type=std_logic lab=nab}
