@@ -240,6 +240,9 @@ pwr_en_a low: PMOS gates to vdda, NMOS gates and vg_rt to vssa, no current path.
 - The saturation flag on `out` (release 0.2) is checked by a DC sweep of csa_bias alone; the
   wake bench's ramp cases at every corner must show it in the channel (another helper is
   re-designing `ready` so that `sat` may be retired).
+- The extracted netlist names its devices X0..X941, not M1_k and RT*: benches/noise_split.py,
+  which sorts csa_core's devices by those names, needs another key (or --schematic) once csa_core
+  is simulated from its layout; csa_bias's devices are a block of their own there now.
 - The extracted netlist keeps every finger as a transistor of its own (942 devices):
   channel benches run 4 to 13 times longer than on the schematic (Layout, Run times).
 
@@ -293,7 +296,9 @@ summed by net pair.
 | schematic (release 0.2 split, no wire loads): pm_deg / ugf_mhz at tt | 59.91 / 31.8 | | |
 
 Channel on the extracted core (`signoff sim signoff/oshin.toml pulse --corner tt`): tpeak
-248.17 ns, 1.010 mV/fC (schematic 247.59 ns, 1.015 mV/fC).
+248.17 ns, 1.010 mV/fC (schematic 247.59 ns, 1.015 mV/fC). The noise bench at tt on the
+extracted core (`signoff sim signoff/oshin.toml noise --corner tt`, its post as configured):
+enc_fc 0.716 (75.7 s); the other corners were not run here.
 
 Run times (one ngspice thread, this machine): pulse at tt 101.6 s on the extracted core against
 21.9 s on the schematic; stab_csa at tt 57 s against 4.4 s.
