@@ -237,9 +237,11 @@ pwr_en_a low: PMOS gates to vdda, NMOS gates and vg_rt to vssa, no current path.
 - The stand-ins in stab_csa (se_int's virtual ground, fd_int's reference load, ideal ib) are
   replaced by the real blocks in the channel benches.
 - in - vrefb = -1 to -2 mV systematic (a current-ratio difference, trimmable by sizes).
-- The saturation flag on `out` (release 0.2) is checked by a DC sweep of csa_bias alone; the
-  wake bench's ramp cases at every corner must show it in the channel (another helper is
-  re-designing `ready` so that `sat` may be retired).
+- The saturation flag on `out` (release 0.2) is checked by a DC sweep of csa_bias alone and by
+  the 10 us ramp deck at tt with the detector returned to ground (sat high 5-14 us, 0.9 % of full
+  scale, as release 0.1). With the detector on vdda (review R4) the ramp saturates the output
+  low, which `sat` does not flag: 11.5 % of full scale at tt (doc/failures.md, csa_core layout).
+  Another helper is re-designing `ready` so that `sat` may be retired.
 - The extracted netlist names its devices X0..X941, not M1_k and RT*: benches/noise_split.py,
   which sorts csa_core's devices by those names, needs another key (or --schematic) once csa_core
   is simulated from its layout; csa_bias's devices are a block of their own there now.

@@ -119,3 +119,15 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   showed it before LVS did).
 - **V1.a/V1.b on the resistor terminals.** A via stack started on Metal1 of an rppd head, where
   the generator already has via1: overlapping cuts. Fix: stacks from Metal2 there.
+- **Open: a 10 us vdda ramp with en high leaves the CSA saturated low** (found with the split
+  channel, not caused by it). Measured at tt by a copy of the wake bench's ramp10 deck with more
+  nodes saved: 10 us after the ramp the differential output is 0.117 V (about 11.5 % of full
+  scale) off and the CSA output at 0.95 V against 2.944 V settled; the same on csa_core's
+  schematic and on its extraction. Cause: the detector's AC return is now vdda (review R4): the
+  280 pF couples the ramp (0.33 V/us, about 92 uA) into `in`, which rises with vdda above its
+  level (2.74 V at 10 us), so the output rails low; `sat` flags only saturation high, ready
+  rises at 4 us and the reset opens at 8 us with `in` about 90 mV high, which R_T1 (about
+  0.4 uA) takes tens of microseconds to remove. With the detector returned to ground (release
+  0.1's bench) the same deck gives 9.1 mV (0.9 % of full scale), sat high from 5 to 14 us, as
+  in release 0.1. Fix: with the re-design of `ready` (another helper's), which must also hold
+  the sequence while the output is saturated low or `in` is off its level.
