@@ -306,7 +306,7 @@ Run times (one ngspice thread, this machine): pulse at tt 101.6 s on the extract
 21.9 s on the schematic; stab_csa at tt 57 s against 4.4 s; noise at tt 75.7 s. The wake bench
 at tt (`signoff sim signoff/oshin.toml wake --corner tt`) did not finish within its 60 minutes on
 the extracted core: its settled, wake, 10 us and 100 us ramp decks ran, the 1 ms ramp deck was
-still running after 35 minutes of its own; so no wake figure on the extracted core yet. The
+still running after about 40 minutes of its own when the bench was stopped; so no wake figure on the extracted core yet. The
 10 us ramp deck alone, run apart: 136 s extracted, 27.5 s schematic.
 
 Layout failures met on the way are in doc/failures.md (csa_core layout).
