@@ -26,9 +26,16 @@ Xbias  vdda vssa pwr_en_a csa_sat ib_csa ib_rt ib_se ib_fd ib_sfp ib_sfn vocm re
 * follower's source (vrefb_f) joins the loop's sense node here; benches/stab_rep.spice opens
 * the pair with its probe (no probe in the cell, review R5)
 Xrt    vdda vssa pwr_en_a ib_rt vg_rt vrefb vrefb rt_bias
-* CSA with C1, R_T1, the tap, the reset switch, the pole-zero network C2 || R_T2 and the
-* saturation flag csa_sat
-Xcsa   in csa_out pz csa_sat vg_rt rst_a ib_csa vdda vssa csa_core
+* CSA core (drawn: layout/csa_core.tcl) with C1, R_T1, the tap, the reset switch and the
+* pole-zero network C2 || R_T2; fo (follower output) and out are joined here: the CSA loop
+* (benches/stab_csa.spice opens it). nb is the ib_csa line (the gate of csa_bias's ib diode,
+* feeding the tap sink).
+Xcsa   in csa_out csa_out pz vg_rt csa_rstb csa_vb1 csa_nbf csa_nbc csa_pbc csa_pbf csa_pbs
++      ib_csa csa_act vdda vssa csa_core
+* its bias: mirrors and filters, the rst inverter, the standby logic, and the saturation flag
+* csa_sat (out near vdda while `in` is not parked high)
+Xcsab  ib_csa rst_a in csa_out csa_sat csa_rstb csa_vb1 csa_nbf csa_nbc csa_pbc csa_pbf
++      csa_pbs csa_act vdda vssa csa_bias
 * shaper: CR (C2 R_s) - RC (se_int) - RC^2 (fd_int)
 * Each amplifier's loop is closed here: se_int's follower output (se_f) joins se, fd_int's
 * output-stage drains (oap, oan) join outp_i and outn_i; benches/stab_se.spice and

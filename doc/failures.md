@@ -123,3 +123,33 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   though it carries under 1e-7 of the mean square. Fix: the bench runs the AC to 100 GHz and its
   post (benches/psrr_enc.py, enc.py's segment integrals) checks on the data that the part above
   1 GHz stays under 1e-3.
+
+## csa_core layout (release 0.2)
+- **C1/C2 units came out 30 x 30 um.** The kit's cap_cmim generator clamps w and l to its
+  defaults' wmax/lmax of 30 um (a message on stderr, no error). Cause: the generator's limits,
+  not the rules (MIM.g allows 5625 um2). Fix: the script passes `wmax 75 lmax 75`.
+- **V1.c and V1.c1 at every gate tap (264 edges).** A via1 painted on the generator's Metal1
+  gate bar (0.20 um tall, drawn with viagate 0) has 0.005 um of Metal1 around its 0.19 um cut;
+  the rule wants 0.01. Fix: the generator's own gate vias (viagate 100), each Metal2 pad
+  lengthened away from the stripes and joined by a Metal2 bar (M2.d), one via2 to the gate strap.
+- **M2.b inside every long-L device (475 edges).** With viagate 100, the gate pads of the
+  L 2.5 and L 1 um devices come within 0.15 um of the Metal2 on full-length source and drain
+  stripes. Fix: via coverage 80 % on sources and drains (60 % on the 0.5 um wide Mxu).
+- **Mxu's source, drain and gate merged on Metal2.** Its Metal2 stubs (0.6 um tall) reached the
+  generator's bottom gate pad, which is wider than the 0.45 um gate. Cause: stubs drawn taller
+  than the 0.35 um stripe. Fix: stubs 0.23 um tall, centred on the stripe (KLayout's M2.a/M2.b
+  showed it before LVS did).
+- **V1.a/V1.b on the resistor terminals.** A via stack started on Metal1 of an rppd head, where
+  the generator already has via1: overlapping cuts. Fix: stacks from Metal2 there.
+- **Open: a 10 us vdda ramp with en high leaves the CSA saturated low** (found with the split
+  channel, not caused by it). Measured at tt by a copy of the wake bench's ramp10 deck with more
+  nodes saved: 10 us after the ramp the differential output is 0.117 V (about 11.5 % of full
+  scale) off and the CSA output at 0.95 V against 2.944 V settled; the same on csa_core's
+  schematic and on its extraction. Cause: the detector's AC return is now vdda (review R4): the
+  280 pF couples the ramp (0.33 V/us, about 92 uA) into `in`, which rises with vdda above its
+  level (2.74 V at 10 us), so the output rails low; `sat` flags only saturation high, ready
+  rises at 4 us and the reset opens at 8 us with `in` about 90 mV high, which R_T1 (about
+  0.4 uA) takes tens of microseconds to remove. With the detector returned to ground (release
+  0.1's bench) the same deck gives 9.1 mV (0.9 % of full scale), sat high from 5 to 14 us, as
+  in release 0.1. Fix: with the re-design of `ready` (another helper's), which must also hold
+  the sequence while the output is saturated low or `in` is off its level.
