@@ -6,6 +6,7 @@
 #   make sim B=pulse C=tt   one bench at one corner, while designing
 #   make layout     layout/csa_core.tcl (Magic) -> build/layout/csa_core.gds, EXTBlock added
 #   make layout-png doc/csa_core_layout.png from that GDS (KLayout)
+#   make extracted  csa_core extracted by signoff (Magic), parallel fingers joined in units of 20
 SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PDK      := ihp-sg13g2
@@ -19,8 +20,9 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # KLayout's Python module (the machine's $PYTHON_EXE has it)
 PYTHON_EXE ?= python3
 LAYOUT   := build/layout/csa_core.gds
+MERGED   := build/extracted/csa_core_merged.spice
 
-.PHONY: all check setup netlists test signoff sim clean layout layout-png
+.PHONY: all check setup netlists test signoff sim clean layout layout-png extracted
 all: setup signoff
 
 check: setup test
@@ -51,11 +53,13 @@ test: netlists
 	python3 -m pytest -q tools/tests
 	bash tb/run.sh
 
-sim: netlists layout
+sim: netlists extracted
 	signoff sim signoff/oshin.toml $(B) --corner $(C)
 
-signoff: netlists layout
+# Both configurations: the channel (every row, csa_core extracted) and the drawn core alone.
+signoff: netlists extracted
 	signoff run signoff/oshin.toml
+	signoff run signoff/csa_core.toml
 
 # csa_core's layout: the Magic script in batch (it deletes an old csa_core.mag itself), then
 # the EXTBlock layer over the rppd resistors that Magic does not write. Magic exits 0 on a
@@ -69,6 +73,15 @@ $(LAYOUT): layout/csa_core.tcl layout/extblock.py
 	@grep -q '^csa_core: layout written' build/layout/magic.log && test -s $@ || \
 	  { echo "Magic did not finish layout/csa_core.tcl (build/layout/magic.log)"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@ csa_core
+
+# The channel's benches simulate csa_core from Magic's extraction (signoff extract, which also
+# matches it with the schematic) with its parallel fingers joined into devices of 20, the
+# schematic's unit (layout/merge_fingers.py says why); signoff/oshin.toml names that file.
+extracted: $(MERGED)
+
+$(MERGED): $(LAYOUT) build/cells/csa_core.spice layout/merge_fingers.py
+	signoff extract signoff/csa_core.toml csa_core
+	python3 layout/merge_fingers.py build/extracted/csa_core.spice $@
 
 layout-png: $(LAYOUT)
 	klayout -zz -rd gds_in=$(LAYOUT) -rd png_out=doc/csa_core_layout.png -r layout/png.py
