@@ -4,11 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {bias: beta-multiplier reference (rppd), start-up, power-down, six 10 uA lines, vocm, ready (held low while csa_sat is high)} -400 -300 0 0 0.4 0.4 {}
+T {bias: beta-multiplier reference (rppd), start-up, power-down, six 10 uA lines, vocm, ready (power-on: vdda above its threshold with hysteresis, and the reference current up)} -400 -300 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -200 0 0 {name=p0 lab=vdda}
 C {iopin.sym} -400 -180 0 0 {name=p1 lab=vssa}
 C {ipin.sym} -400 -160 0 0 {name=p2 lab=pwr_en_a}
-C {ipin.sym} -400 -140 0 0 {name=p11 lab=csa_sat}
 C {opin.sym} -400 -120 0 0 {name=p3 lab=ib_csa}
 C {opin.sym} -400 -100 0 0 {name=p4 lab=ib_rt}
 C {opin.sym} -400 -80 0 0 {name=p5 lab=ib_se}
@@ -106,7 +105,8 @@ C {lab_pin.sym} 920 690 0 1 {name=l55 sig_type=std_logic lab=xrd}
 C {lab_pin.sym} 880 660 0 0 {name=l56 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 920 630 0 1 {name=l57 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 920 660 0 1 {name=l58 sig_type=std_logic lab=vdda}
-T {MR1: weak pull-up, ~1 uA; in standby xrd = vdda, ready = 0} 940 600 0 0 0.15 0.15 {}
+T {MR1: weak pull-up, ~1 uA; in standby xrd = vdda, ready = 0;
+xrd falls once MR2 carries more: the reference current is up} 940 600 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 880 0 0 {name=MR2 w=0.6u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 850 0 1 {name=l59 sig_type=std_logic lab=xrd}
 C {lab_pin.sym} -20 880 0 0 {name=l60 sig_type=std_logic lab=nb}
@@ -118,9 +118,9 @@ C {lab_pin.sym} 320 910 0 1 {name=l63 sig_type=std_logic lab=rdp}
 C {lab_pin.sym} 280 880 0 0 {name=l64 sig_type=std_logic lab=xrd}
 C {lab_pin.sym} 320 850 0 1 {name=l65 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 320 880 0 1 {name=l66 sig_type=std_logic lab=vdda}
-T {MRP, MRP2, MRN, MRN2: ready = NOR(xrd, csa_sat): high once xrd
-falls, held low while csa_sat is high; series PMOS at twice the
-old inverter's 0.6u} 340 820 0 0 0.15 0.15 {}
+T {MRP, MRP2, MRN, MRN2: ready = NOR(xrd, cmp_b): high once the
+reference current is up (xrd low) and vdda is above its threshold
+(cmp_b low); series PMOS at twice the inverter's 0.6u} 340 820 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 880 0 0 {name=MRN w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 850 0 1 {name=l67 sig_type=std_logic lab=ready}
 C {lab_pin.sym} 580 880 0 0 {name=l68 sig_type=std_logic lab=xrd}
@@ -179,13 +179,118 @@ C {lab_pin.sym} 900 1350 0 1 {name=l102 sig_type=std_logic lab=vssa}
 T {RV2: ~55 kOhm: vocm = 0.364 vdda (1.20 V at tt), the sf_buf window (doc/shaper.md)} 940 1260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1540 0 0 {name=MRP2 l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1510 0 1 {name=l103 sig_type=std_logic lab=rdp}
-C {lab_pin.sym} -20 1540 0 0 {name=l104 sig_type=std_logic lab=csa_sat}
+C {lab_pin.sym} -20 1540 0 0 {name=l104 sig_type=std_logic lab=cmp_b}
 C {lab_pin.sym} 20 1570 0 1 {name=l105 sig_type=std_logic lab=ready}
 C {lab_pin.sym} 20 1540 0 1 {name=l106 sig_type=std_logic lab=vdda}
-T {MRP2: NOR series PMOS, gate csa_sat (csa_core's saturation flag)} 40 1480 0 0 0.15 0.15 {}
+T {MRP2: NOR series PMOS, gate cmp_b (vdda comparator)} 40 1480 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1540 0 0 {name=MRN2 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1510 0 1 {name=l107 sig_type=std_logic lab=ready}
-C {lab_pin.sym} 280 1540 0 0 {name=l108 sig_type=std_logic lab=csa_sat}
+C {lab_pin.sym} 280 1540 0 0 {name=l108 sig_type=std_logic lab=cmp_b}
 C {lab_pin.sym} 320 1570 0 1 {name=l109 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 320 1540 0 1 {name=l110 sig_type=std_logic lab=vssa}
-T {MRN2: ready low while csa_sat is high} 340 1480 0 0 0.15 0.15 {}
+T {MRN2: ready low while vdda is below its threshold} 340 1480 0 0 0.15 0.15 {}
+T {Power-on: vdda comparator. tap = vdda x RB/(RH+RT+RB) against nb (MN1's Vgs at the reference current,
+1.04-1.07 V at every corner); cmp high once tap > nb; MH shorts RH while cmp is high (hysteresis)} 0 1680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1760 0 0 {name=MVR w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1730 0 1 {name=l201 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -20 1760 0 0 {name=l202 sig_type=std_logic lab=pen_b}
+C {lab_pin.sym} 20 1790 0 1 {name=l203 sig_type=std_logic lab=vtr}
+C {lab_pin.sym} 20 1760 0 1 {name=l204 sig_type=std_logic lab=vdda}
+T {MVR: divider switch, off in standby (no static current);
+~2 kOhm on, under 0.5 % of the divider} 40 1700 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 300 1760 0 0 {name=RH w=0.5e-6 l=54u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 1730 0 1 {name=l205 sig_type=std_logic lab=vtr}
+C {lab_pin.sym} 300 1790 0 1 {name=l206 sig_type=std_logic lab=vhm}
+T {RH: ~28 kOhm hysteresis segment, shorted by MH
+while cmp is high: the falling threshold ~5 % lower} 340 1700 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1760 0 0 {name=MH w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1730 0 1 {name=l207 sig_type=std_logic lab=vtr}
+C {lab_pin.sym} 580 1760 0 0 {name=l208 sig_type=std_logic lab=cmp_b}
+C {lab_pin.sym} 620 1790 0 1 {name=l209 sig_type=std_logic lab=vhm}
+C {lab_pin.sym} 620 1760 0 1 {name=l210 sig_type=std_logic lab=vdda}
+T {MH: shorts RH while vdda is above the threshold} 640 1700 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 900 1760 0 0 {name=RT w=0.5e-6 l=529u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 1730 0 1 {name=l211 sig_type=std_logic lab=vhm}
+C {lab_pin.sym} 900 1790 0 1 {name=l212 sig_type=std_logic lab=tap}
+T {RT: ~280 kOhm; (RH+RT+RB)/RB sets the rising threshold
+nb x 2.53 = 2.7 V; divider 6 uA at 3.3 V, enabled only} 940 1700 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 1980 0 0 {name=RB w=0.5e-6 l=380u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1950 0 1 {name=l213 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 0 2010 0 1 {name=l214 sig_type=std_logic lab=vssa}
+T {RB: ~200 kOhm, tap to vssa (same width as RT, RH: the ratio tracks)} 40 1920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1980 0 0 {name=MCT w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1950 0 1 {name=l215 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 280 1980 0 0 {name=l216 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 320 2010 0 1 {name=l217 sig_type=std_logic lab=ct}
+C {lab_pin.sym} 320 1980 0 1 {name=l218 sig_type=std_logic lab=vdda}
+T {MCT: comparator tail, half of MP2: 5 uA at tt;
+off in standby (pb at vdda)} 340 1920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1980 0 0 {name=MCA w=10u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1950 0 1 {name=l219 sig_type=std_logic lab=ct}
+C {lab_pin.sym} 580 1980 0 0 {name=l220 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 620 2010 0 1 {name=l221 sig_type=std_logic lab=da}
+C {lab_pin.sym} 620 1980 0 1 {name=l222 sig_type=std_logic lab=ct}
+T {MCA, MCB: PMOS pair (inputs near 1.05 V), 10/2 for a
+small offset (x2.6 at vdda); bodies at their source} 640 1920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1980 0 0 {name=MCB w=10u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1950 0 1 {name=l223 sig_type=std_logic lab=ct}
+C {lab_pin.sym} 880 1980 0 0 {name=l224 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 920 2010 0 1 {name=l225 sig_type=std_logic lab=cmp}
+C {lab_pin.sym} 920 1980 0 1 {name=l226 sig_type=std_logic lab=ct}
+T {MCB: the nb side} 940 1920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2200 0 0 {name=MLA w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 1 {name=l227 sig_type=std_logic lab=da}
+C {lab_pin.sym} -20 2200 0 0 {name=l228 sig_type=std_logic lab=da}
+C {lab_pin.sym} 20 2230 0 1 {name=l229 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 20 2200 0 1 {name=l230 sig_type=std_logic lab=vssa}
+T {MLA, MLB: mirror load, L = 2u like MN1} 40 2140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 2200 0 0 {name=MLB w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2170 0 1 {name=l231 sig_type=std_logic lab=cmp}
+C {lab_pin.sym} 280 2200 0 0 {name=l232 sig_type=std_logic lab=da}
+C {lab_pin.sym} 320 2230 0 1 {name=l233 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 320 2200 0 1 {name=l234 sig_type=std_logic lab=vssa}
+T {MLB: cmp high once MCB carries more than MCA} 340 2140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 2200 0 0 {name=MCP w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 2170 0 1 {name=l235 sig_type=std_logic lab=cmp}
+C {lab_pin.sym} 580 2200 0 0 {name=l236 sig_type=std_logic lab=pen_b}
+C {lab_pin.sym} 620 2230 0 1 {name=l237 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 620 2200 0 1 {name=l238 sig_type=std_logic lab=vssa}
+T {MCP: cmp to vssa in standby} 640 2140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 2200 0 0 {name=MG w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2170 0 1 {name=l239 sig_type=std_logic lab=cmp_b}
+C {lab_pin.sym} 880 2200 0 0 {name=l240 sig_type=std_logic lab=cmp}
+C {lab_pin.sym} 920 2230 0 1 {name=l241 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 920 2200 0 1 {name=l242 sig_type=std_logic lab=vssa}
+T {MG: gain stage; cmp swings 0 to ~1.9 V,
+so no inverter from vdda (it would conduct at cmp high)} 940 2140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2420 0 0 {name=MGL w=0.5u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2390 0 1 {name=l243 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -20 2420 0 0 {name=l244 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 20 2450 0 1 {name=l245 sig_type=std_logic lab=cmp_b}
+C {lab_pin.sym} 20 2420 0 1 {name=l246 sig_type=std_logic lab=vdda}
+T {MGL: load of MG, 1/8 of MP2: ~1.2 uA} 40 2360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 2420 0 0 {name=MGP w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 2390 0 1 {name=l247 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 280 2420 0 0 {name=l248 sig_type=std_logic lab=pwr_en_a}
+C {lab_pin.sym} 320 2450 0 1 {name=l249 sig_type=std_logic lab=cmp_b}
+C {lab_pin.sym} 320 2420 0 1 {name=l250 sig_type=std_logic lab=vdda}
+T {MGP: cmp_b to vdda in standby (MGL is off then): ready low} 340 2360 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 600 2420 0 0 {name=CRD w=28u l=28u model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 600 2390 0 1 {name=l251 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 600 2450 0 1 {name=l252 sig_type=std_logic lab=xrd}
+T {CRD: ~1.2 pF from vdda to xrd. On a vdda ramp xrd follows vdda
+(ready low while the devices cannot yet decide); after enable MR2 (2-5 uA
+net) takes 0.5-1 us to pull xrd down: ready rises once the reference
+current has settled from its start-up overshoot} 640 2360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 2420 0 0 {name=MGW w=0.3u l=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 2390 0 1 {name=l301 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 880 2420 0 0 {name=l302 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 920 2450 0 1 {name=l303 sig_type=std_logic lab=cmp_b}
+C {lab_pin.sym} 920 2420 0 1 {name=l304 sig_type=std_logic lab=vdda}
+T {MGW: weak pull-up like MR1 (~1 uA, 0.3/30): holds cmp_b high, so ready
+low, while vdda is too low for the bias (MGL off, pb near vdda)} 940 2360 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2640 0 0 {name=CCB w=8u l=8u model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2610 0 1 {name=l305 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 0 2670 0 1 {name=l306 sig_type=std_logic lab=cmp_b}
+T {CCB: ~0.1 pF from vdda to cmp_b: cmp_b follows a vdda ramp (ready low) until the
+comparator drives it; MG overrides it at once} 40 2580 0 0 0.15 0.15 {}

@@ -21,7 +21,7 @@ Xlsrdy ready_a   ready     vdda vddd vssa ls_down
 * bias: the 10 uA lines, vocm and ready; ready is held low while the CSA flags csa_sat (its
 * output saturated high with `in` below its parked level: a vdda ramp with en high), so the
 * sequencer keeps the reset closed until `in` has reached its operating level
-Xbias  vdda vssa pwr_en_a csa_sat ib_csa ib_rt ib_se ib_fd ib_sfp ib_sfn vocm ready_a bias
+Xbias  vdda vssa pwr_en_a ib_csa ib_rt ib_se ib_fd ib_sfp ib_sfn vocm ready_a bias
 * replica: vg_rt for the R_T gates, vrefb for fd_int's reference network
 Xrt    vdda vssa pwr_en_a ib_rt vg_rt vrefb rt_bias
 * CSA with C1, R_T1, the tap, the reset switch, the pole-zero network C2 || R_T2 and the
