@@ -1,31 +1,44 @@
 #!/usr/bin/env python3
 """wake: wake-up from power-down with the sequencer in d_cosim (specification, Definitions:
-Wake-up; architecture, Budgets: Wake-up).
+Wake-up; architecture, Budgets: Wake-up), and the vdda ramp with enable high (design review
+DR6; review of release 0.1, R6).
 
-A command bench: signoff runs it once a corner from the project's root with SIGNOFF_DIR,
+A command bench, run by signoff once a corner from the project's root with SIGNOFF_DIR,
 SIGNOFF_HEADER (models, temperature, .param vdd and vddd) and SIGNOFF_NETLIST (the leaf cells).
-It builds the sequencer for d_cosim in SIGNOFF_DIR and runs three decks there:
+It builds the sequencer for d_cosim in SIGNOFF_DIR and runs its decks there. Two kinds of run,
+each a bench of its own in signoff/oshin.toml so that signoff runs them in parallel:
 
-  settled  the channel with its control lines held active by sources, as long after wake-up
-           (the operating point is taken with the CSA reset closed, released at 0.2 us, as in
-           benches/fixture_active.spice): the output before the pulse is the settled baseline
-           (and the CSA output's settled level); a 1 pC pulse at 2 us gives the reference
-           amplitude A_ref = full scale.
-  wake     from long standby (the operating point with en low), en rises at t = 0, the
-           sequencer runs from a 10 MHz clock source; the same 1 pC pulse starts at 10 us.
-           Baseline error = |output at 10 us - settled baseline| / FS; gain error =
-           |A_wake / A_ref - 1|, A_wake measured from the output at 10 us.
-  ramp     en held high while vdda ramps from 0 to vdd in T_RAMP = 10 us, 100 us and 1 ms
-           (issue "second review", case 2, and design review DR6), from a discharged chip
-           (uic, every node at 0): ramp<N>_baseline_pct and ramp<N>_csa_mv are the baseline
-           and the CSA output 10 us after the ramp ends, against the settled ones. The bias
-           holds ready low while csa_core flags its output saturated high with `in` below its
-           parked level (csa_sat), so the sequence re-runs until `in` has followed vdda.
-           Gear integration (see the deck). Printed for the record; no row judges them yet.
+  python3 benches/wake.py wake       decks `settled` and `wake`
+  python3 benches/wake.py ramp T     decks `settled` and `rampT` (T = 10, 100 or 1000 us)
 
-Prints `name = number` lines. Exits non-zero, printing no figure of a failed deck, when the
-build fails, ngspice fails, or a measure is missing (d_cosim without its .vvp runs on with the
-bridges at their DC levels: the csa_rst edge is checked for that reason).
+  settled  the reference (review R7): the channel with its control lines held active by
+           sources, from the enabled operating point with the CSA reset closed; the reset
+           opens at 0.2 us, as the sequencer opens it. The settled baseline, CSA output and
+           `in` level are the averages over 199.5-200 us (the CSA output settles with about
+           5 us, R_T1 x C1); a 1 pC pulse at 200 us gives the reference amplitude A_ref = full
+           scale. At least 200 us after enable, as the specification's Wake-up allows.
+  wake     from long standby (the operating point with en low, `in` parked high by the
+           leakage), en rises at t = 0, the sequencer runs from its 10 MHz clock; the same
+           1 pC pulse starts at 10 us. Baseline error = |output at 10 us - settled baseline|
+           / FS; gain error = |A_wake / A_ref - 1|, A_wake measured from the output at 10 us.
+  rampT    a discharged chip (uic, every node at 0), en held high while vdda ramps from 0 to
+           vdd in T; the sequencer runs from its clock throughout. baseline_pct and csa_mv
+           are the baseline and the CSA output 10 us after the ramp ends, against the settled
+           ones. The bias holds ready low until vdda is above its power-on threshold and the
+           reference current is up; `in` is brought to its level through the closed reset.
+
+Both runs print `in_rst_mv`, |(vdda - in) - (vdd - settled in)| when the reset opens (is `in`
+at its level below vdda?), and the times of the last rise of ready and of the last releases
+(us from enable, or from the start of the ramp); the ramp runs print vdda at ready's rise.
+
+Run time: the clock is a digital node (benches/seq_cosim.inc, oshin_clk10), so its edges
+put no breakpoints into the analog solution; the settled deck steps freely for 200 us and is
+held to 5 ns steps (breakpoints of an unconnected PWL source) only around its pulse; the wake
+deck steps at most 5 ns throughout (its pulse at 10 us), the ramp decks at most 50 ns.
+
+Prints `name = number` lines. Exits non-zero, printing no figure, when the build fails,
+ngspice fails or reports an error, or a measure is missing (d_cosim without its .vvp runs on
+with the bridges at their DC levels: the csa_rst edge is required for that reason).
 """
 import math
 import os
@@ -34,9 +47,10 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-RAMPS_US = [10.0, 100.0, 1000.0]  # vdda ramp times of the ramp case, a fixed count of runs
-T_PULSE = 10e-6              # the gain pulse starts 10 us after enable
-Q_PULSE = "1p"               # full-scale charge
+RAMPS_US = (10, 100, 1000)  # vdda ramp times of the ramp runs
+T_PULSE = 10e-6             # the gain pulse starts 10 us after enable
+T_REF = 200e-6              # the settled reference pulse: 200 us after enable
+Q_PULSE = "1p"              # full-scale charge
 
 
 def env(name):
@@ -47,9 +61,11 @@ def env(name):
 
 
 DIR = env("SIGNOFF_DIR")
+VDD = float(env("SIGNOFF_VDD"))    # the corner's analog supply
 VDDD = float(env("SIGNOFF_VDDD"))  # the corner's logic supply (control blocks need a number)
 HEADER = env("SIGNOFF_HEADER")
 NETLIST = env("SIGNOFF_NETLIST")
+HALF = VDDD / 2
 
 COMMON = f"""\
 .include {HEADER}
@@ -60,6 +76,13 @@ Rlp outp 0 20k
 Clp outp 0 10p
 Rln outn 0 20k
 Cln outn 0 10p
+"""
+
+# The sequencer with its clock (a digital node), for the wake and ramp decks.
+SEQ = f"""\
+.include {ROOT}/benches/seq_cosim.inc
+Xclk clk_d oshin_clk10
+Xseq clk_d en ready pwr_en csa_rst out_clamp oshin_seq_cosim_d
 """
 
 
@@ -91,14 +114,16 @@ def need(vals, deck, *names):
     return [vals[n] for n in names]
 
 
-def main():
-    build = subprocess.run(["bash", os.path.join(ROOT, "benches", "seq_build.sh"), DIR],
-                           capture_output=True, text=True)
-    if build.returncode != 0:
-        sys.exit("wake: seq_build.sh failed:\n" + build.stdout + build.stderr)
+def ticks(t0, t1, step):
+    """An unconnected PWL source whose corners (breakpoints) hold the step to `step` in
+    [t0, t1]; the solver steps freely elsewhere."""
+    n = int(round((t1 - t0) / step))
+    pts = " ".join(f"{t0 + k * step:.9g} {k % 2}" for k in range(n + 1))
+    return f"Vtick tick 0 PWL(0 0 {pts})\nRtick tick 0 1k\n"
 
-    # settled reference: control lines held active by sources
-    settled = run("settled", f"""\
+
+def settled():
+    vals = run("settled", f"""\
 Vdda vdda 0 {{vdd}}
 Vddd vddd 0 {{vddd}}
 Ven  pwr_en 0 {{vddd}}
@@ -106,110 +131,150 @@ Vrst csa_rst 0 PWL(0 {{vddd}} 0.2u {{vddd}} 0.21u 0)
 Vclp out_clamp 0 0
 .nodeset v(in)={{vdd-0.65}} v(xch.csa_out)={{vdd-0.38}}
 .nodeset v(xch.pwr_en_a)={{vdd}} v(xch.rst_a)={{vdd}} v(xch.clamp_a)=0
-Xdet in vdda apd qsig={Q_PULSE} tsig=2u
+Xdet in vdda apd qsig={Q_PULSE} tsig={T_REF}
 Xch  in outp outn pwr_en csa_rst out_clamp ready vdda vddd 0 oshin_channel
+{ticks(T_REF - 0.5e-6, T_REF + 4e-6, 5e-9)}
 .control
 set num_threads=1
-save v(outp) v(outn) v(xch.csa_out)
-tran 1n 6u 0 2n
+save v(outp) v(outn) v(xch.csa_out) v(in)
+tran 5n {T_REF + 4e-6}
 let vd = v(outp) - v(outn)
 let vc = v(xch.csa_out)
-meas tran vbase avg vd from=1.5u to=2u
-meas tran vcsa avg vc from=1.5u to=2u
-meas tran vmax max vd from=2u to=6u
+meas tran vbase avg vd from={T_REF - 0.5e-6} to={T_REF}
+meas tran vcsa avg vc from={T_REF - 0.5e-6} to={T_REF}
+meas tran vin avg v(in) from={T_REF - 0.5e-6} to={T_REF}
+meas tran vmax max vd from={T_REF} to={T_REF + 4e-6}
 let aref = vmax - vbase
 echo "s_base = $&vbase"
 echo "s_csa = $&vcsa"
+echo "s_in = $&vin"
 echo "s_aref = $&aref"
 .endc
 """)
-    s_base, s_csa, a_ref = need(settled, "settled", "s_base", "s_csa", "s_aref")
+    s_base, s_csa, s_in, a_ref = need(vals, "settled", "s_base", "s_csa", "s_in", "s_aref")
     if a_ref <= 0:
         sys.exit("wake: the settled reference pulse has no positive amplitude")
+    return s_base, s_csa, s_in, a_ref
 
-    # wake-up from long standby with the sequencer
-    wake = run("wake", f"""\
-.include {ROOT}/benches/seq_cosim.inc
+
+# Measures shared by the wake and ramp decks: ready and both releases, `in` at the reset's
+# release. TOFF is the time from which they count (0, or the start of the ramp).
+def seq_measures():
+    return f"""\
+meas tran t_rdy when v(ready)={HALF} rise=LAST
+meas tran t_rst when v(csa_rst)={HALF} fall=LAST
+meas tran t_clp when v(out_clamp)={HALF} fall=LAST
+meas tran in_rst find v(in) at=t_rst
+meas tran vdda_rst find v(vdda) at=t_rst
+meas tran vdda_rdy find v(vdda) at=t_rdy
+let vsg_rst = vdda_rst - in_rst
+echo "m_trdy = $&t_rdy"
+echo "m_trst = $&t_rst"
+echo "m_tclp = $&t_clp"
+echo "m_vsg_rst = $&vsg_rst"
+echo "m_vdda_rdy = $&vdda_rdy"
+"""
+
+
+def seq_figures(vals, deck, s_in):
+    """Times of the last ready rise and of the last releases (a sequence that re-ran is
+    judged by its last run); `in` at the reset's release against its settled level, both
+    taken below vdda (a ramp may release the reset before vdda has reached vdd)."""
+    t_rdy, t_rst, t_clp, vsg_rst, vdda_rdy = need(
+        vals, deck, "m_trdy", "m_trst", "m_tclp", "m_vsg_rst", "m_vdda_rdy")
+    return {
+        "ready_us": t_rdy * 1e6,
+        "ready_vdda_v": vdda_rdy,
+        "rst_release_us": t_rst * 1e6,
+        "clamp_release_us": t_clp * 1e6,
+        "in_rst_mv": abs(vsg_rst - (VDD - s_in)) * 1e3,
+    }
+
+
+def wake():
+    s_base, s_csa, s_in, a_ref = settled()
+    tend = T_PULSE + 4e-6
+    vals = run("wake", f"""\
+{SEQ}
 Vdda vdda 0 {{vdd}}
 Vddd vddd 0 {{vddd}}
-Vclk clk 0 PULSE(0 {{vddd}} 50n 0.2n 0.2n 49.8n 100n)
 Ven  en 0 PWL(0 0 1n {{vddd}})
-Xseq clk en ready pwr_en csa_rst out_clamp oshin_seq_cosim
 Xdet in vdda apd qsig={Q_PULSE} tsig={T_PULSE}
 Xch  in outp outn pwr_en csa_rst out_clamp ready vdda vddd 0 oshin_channel
 .control
 set num_threads=1
-save v(outp) v(outn) v(xch.csa_out) v(csa_rst) v(out_clamp) v(ready) v(in)
-tran 2n 14u 0 5n
+save v(outp) v(outn) v(xch.csa_out) v(csa_rst) v(out_clamp) v(ready) v(in) v(vdda)
+tran 2n {tend} 0 5n
 let vd = v(outp) - v(outn)
-let half = {VDDD/2}
-meas tran t_rdy when v(ready)=half rise=1
-meas tran t_rst when v(csa_rst)=half fall=1
-meas tran t_clp when v(out_clamp)=half fall=1
 meas tran w_base find vd at={T_PULSE}
 meas tran w_csa find v(xch.csa_out) at={T_PULSE}
-meas tran w_in find v(in) at={T_PULSE}
-meas tran w_max max vd from={T_PULSE} to=14u
+meas tran w_max max vd from={T_PULSE} to={tend}
 let awake = w_max - w_base
-let trdy = t_rdy*1e6
-let trst = t_rst*1e6
-let tclp = t_clp*1e6
 echo "w_base = $&w_base"
 echo "w_csa = $&w_csa"
 echo "w_awake = $&awake"
-echo "w_trdy = $&trdy"
-echo "w_trst = $&trst"
-echo "w_tclp = $&tclp"
+{seq_measures()}
 .endc
 """)
-    w_base, w_csa, a_wake, t_rdy, t_rst, t_clp = need(
-        wake, "wake", "w_base", "w_csa", "w_awake", "w_trdy", "w_trst", "w_tclp")
+    w_base, w_csa, a_wake = need(vals, "wake", "w_base", "w_csa", "w_awake")
+    out = {"fs_mv": a_ref * 1e3}
+    out.update(seq_figures(vals, "wake", s_in))
+    del out["ready_vdda_v"]
+    out["csa_settle_mv"] = abs(w_csa - s_csa) * 1e3
+    out["baseline_pct"] = abs(w_base - s_base) / a_ref * 100.0
+    out["gain_pct"] = abs(a_wake / a_ref - 1.0) * 100.0
+    return out
 
-    fs = a_ref
-    out = {
-        "fs_mv": fs * 1e3,
-        "ready_us": t_rdy,
-        "rst_release_us": t_rst,
-        "clamp_release_us": t_clp,
-        "csa_settle_mv": abs(w_csa - s_csa) * 1e3,
-        "baseline_pct": abs(w_base - s_base) / fs * 100.0,
-        "gain_pct": abs(a_wake / a_ref - 1.0) * 100.0,
-    }
 
-    # vdda ramp with en high
-    for tr in RAMPS_US:
-        tag = f"ramp{int(tr)}"
-        t_end = tr * 1e-6
-        t_meas = t_end + 10e-6
-        vals = run(tag, f"""\
-.include {ROOT}/benches/seq_cosim.inc
+def ramp(t_us):
+    s_base, s_csa, s_in, a_ref = settled()
+    tag = f"ramp{t_us}"
+    t_end = t_us * 1e-6
+    t_meas = t_end + 10e-6
+    tend = t_meas + 0.2e-6
+    vals = run(tag, f"""\
+{SEQ}
 Vdda vdda 0 PWL(0 0 {t_end} {{vdd}})
 Vddd vddd 0 {{vddd}}
-Vclk clk 0 PULSE(0 {{vddd}} 50n 0.2n 0.2n 49.8n 100n)
 Ven  en 0 {{vddd}}
-Xseq clk en ready pwr_en csa_rst out_clamp oshin_seq_cosim
 Xdet in vdda apd qsig=0 tsig=1
 Xch  in outp outn pwr_en csa_rst out_clamp ready vdda vddd 0 oshin_channel
 .control
 set num_threads=1
-* Gear integration in the ramp decks only: with the default trapezoidal rule the 1 ms ramp
+* Gear integration in the ramp decks: with the trapezoidal rule the 1 ms ramp of release 0.1
 * stopped with "timestep too small" on xch.xlsen.x some 20 ns after an out_clamp release
-* near vdda = 3.15 V (at 957.6 us with a 20 ns step limit, 947.97 us with 10 ns)
 option method=gear
-save v(outp) v(outn) v(xch.csa_out)
-tran 5n {t_meas + 0.2e-6} 0 20n uic
+save v(outp) v(outn) v(xch.csa_out) v(csa_rst) v(out_clamp) v(ready) v(in) v(vdda)
+tran 5n {tend} 0 50n uic
 let vd = v(outp) - v(outn)
 meas tran r_base find vd at={t_meas}
 meas tran r_csa find v(xch.csa_out) at={t_meas}
 echo "r_base = $&r_base"
 echo "r_csa = $&r_csa"
+{seq_measures()}
 .endc
 """)
-        r_base, r_csa = need(vals, tag, "r_base", "r_csa")
-        out[f"{tag}_baseline_pct"] = abs(r_base - s_base) / fs * 100.0
-        out[f"{tag}_csa_mv"] = abs(r_csa - s_csa) * 1e3
+    r_base, r_csa = need(vals, tag, "r_base", "r_csa")
+    out = {"fs_mv": a_ref * 1e3}
+    out.update(seq_figures(vals, tag, s_in))
+    out["baseline_pct"] = abs(r_base - s_base) / a_ref * 100.0
+    out["csa_mv"] = abs(r_csa - s_csa) * 1e3
+    return out
 
-    for k, v in out.items():
+
+def main():
+    args = sys.argv[1:]
+    if args == ["wake"]:
+        job = wake
+    elif len(args) == 2 and args[0] == "ramp" and args[1].isdigit() and int(args[1]) in RAMPS_US:
+        job = lambda: ramp(int(args[1]))  # noqa: E731
+    else:
+        sys.exit(f"usage: wake.py wake | wake.py ramp T  (T in {RAMPS_US}, us)")
+    build = subprocess.run(["bash", os.path.join(ROOT, "benches", "seq_build.sh"), DIR],
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        sys.exit("wake: seq_build.sh failed:\n" + build.stdout + build.stderr)
+    for k, v in job().items():
         print(f"{k} = {v:.6g}")
 
 
