@@ -21,15 +21,16 @@ each a bench of its own in signoff/oshin.toml so that signoff runs them in paral
            leakage), en rises at t = 0, the sequencer runs from its 10 MHz clock; the same
            1 pC pulse starts at 10 us. Baseline error = |output at 10 us - settled baseline|
            / FS; gain error = |A_wake / A_ref - 1|, A_wake measured from the output at 10 us.
-  rampT    a discharged chip (uic, every node at 0), en held high while vdda ramps from 0 to
-           vdd in T; the sequencer runs from its clock throughout. baseline_pct and csa_mv
+  rampT    a discharged chip (uic, every node at 0, vddd present), en high from 0.5 us, vdda
+           ramps from 0 to vdd in T from 1 us; the sequencer runs from its clock throughout. baseline_pct and csa_mv
            are the baseline and the CSA output 10 us after the ramp ends, against the settled
            ones. The bias holds ready low until vdda is above its power-on threshold and the
            reference current is up; `in` is brought to its level through the closed reset.
 
 Both runs print `in_rst_mv`, |(vdda - in) - (vdd - settled in)| when the reset opens (is `in`
 at its level below vdda?), and the times of the last rise of ready and of the last releases
-(us from enable, or from the start of the ramp); the ramp runs print vdda at ready's rise.
+(us from enable, or from the start of the vdda ramp); the ramp runs print vdda at ready's
+rise.
 
 Run time: the clock is a digital node (benches/seq_cosim.inc, oshin_clk10), so its edges
 put no breakpoints into the analog solution; the settled deck steps freely for 200 us and is
@@ -51,6 +52,13 @@ RAMPS_US = (10, 100, 1000)  # vdda ramp times of the ramp runs
 T_PULSE = 10e-6             # the gain pulse starts 10 us after enable
 T_REF = 200e-6              # the settled reference pulse: 200 us after enable
 Q_PULSE = "1p"              # full-scale charge
+# Ramp runs: en rises at 0.5 us, vdda ramps from 1 us. The chip starts discharged (uic) with
+# vddd present; its first few hundred nanoseconds (the 1.2 V side charging from zero) are over
+# before the sequencer raises pwr_en (at about 0.65 us). With en and the ramp both at t = 0,
+# pwr_en's rise at 150 ns fell into that start, the solver rejected steps across it, and the
+# Icarus shim of d_cosim (which cannot go back) reported "time reversal" (doc/failures.md).
+T_EN_RAMP = 0.5e-6
+T_RAMP0 = 1e-6
 
 
 def env(name):
@@ -229,14 +237,14 @@ echo "w_awake = $&awake"
 def ramp(t_us):
     s_base, s_csa, s_in, a_ref = settled()
     tag = f"ramp{t_us}"
-    t_end = t_us * 1e-6
+    t_end = T_RAMP0 + t_us * 1e-6
     t_meas = t_end + 10e-6
     tend = t_meas + 0.2e-6
     vals = run(tag, f"""\
 {SEQ}
-Vdda vdda 0 PWL(0 0 {t_end} {{vdd}})
+Vdda vdda 0 PWL(0 0 {T_RAMP0} 0 {t_end} {{vdd}})
 Vddd vddd 0 {{vddd}}
-Ven  en 0 {{vddd}}
+Ven  en 0 PWL(0 0 {T_EN_RAMP} 0 {T_EN_RAMP + 1e-9} {{vddd}})
 Xdet in vdda apd qsig=0 tsig=1
 Xch  in outp outn pwr_en csa_rst out_clamp ready vdda vddd 0 oshin_channel
 .control
@@ -257,6 +265,8 @@ echo "r_csa = $&r_csa"
     r_base, r_csa = need(vals, tag, "r_base", "r_csa")
     out = {"fs_mv": a_ref * 1e3}
     out.update(seq_figures(vals, tag, s_in))
+    for k in ("ready_us", "rst_release_us", "clamp_release_us"):
+        out[k] -= T_RAMP0 * 1e6  # from the start of the ramp
     out["baseline_pct"] = abs(r_base - s_base) / a_ref * 100.0
     out["csa_mv"] = abs(r_csa - s_csa) * 1e3
     return out

@@ -101,3 +101,37 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   10 ns). Cause not found: the saved nodes show no oscillation up to the stop, and with gear
   integration the same deck runs through. Fix: the ramp decks use gear (the 10 us and 100 us
   figures are the same as with the trapezoidal rule to five digits). Open: the cause.
+
+## Power-on and wake (release 0.2: bias ready, wake and ramp benches)
+- **ready rose at vdda = 1.08 V** (review of release 0.1, R6). Cause: ready tested only that a
+  reference current existed (MR2 against the weak MR1), which it does from about 1 V. Fix: ready
+  = NOR(xrd, cmp_b): the current check and a vdda comparator (an rppd divider tap against nb,
+  MN1's Vgs at the reference current, 1.04-1.07 V at every corner) with hysteresis; ready first
+  rises at vdda 2.70-2.74 V and falls at 2.56-2.60 V.
+- **The first comparator let ready rise at vdda 0.65-0.87 V** (scratch ramp, every corner).
+  Cause: at that supply no device decides; the NOR's inputs xrd and cmp_b floated low (xrd held
+  at 0 by a new delay capacitor to vssa). Fix: the delay capacitor CRD and a small CCB go from
+  vdda to xrd and cmp_b, so both follow a vdda ramp and hold ready low until the bias drives
+  them; a weak pull-up MGW on cmp_b.
+- **After enable, ready rose 0.1 us after en with the reference current 69 % above its settled
+  value** (tt; +63 % fast_hot): the beta multiplier overshoots in start-up and MR2 pulls xrd down
+  at once. Fix: CRD (1.2 pF) on xrd: ready rises 0.33-0.45 us after en with the current 1.8 to
+  2.6 % above its settled value (startup bench).
+- **The startup bench passed with a dead bias** (R3: enable tied low, 6e-16 A, t_us = 3.54 from
+  crossings of noise). Fix: the bench prints no figure unless both settled currents lie within
+  10 % of the design value at the corner and every crossing measure ran; the fault
+  bias_enable_low (tests/faults/) plants the dead bias.
+- **The wake bench's references were not settled** (R7: the settled CSA output 19.9 mV off, the
+  reference pulse 1.8 us after the reset opened). Fix: the settled deck runs 200 us after
+  enable (reset open from 0.2 us) before its baseline, CSA and `in` levels and its pulse.
+- **The 1 ms ramp took 24 minutes a corner.** Cause: the analog 10 MHz PULSE clock; each 0.2 ns
+  edge is a breakpoint that cuts the step to picoseconds (about 12 timepoints an edge). Fix: a
+  digital clock (d_osc) straight into d_cosim, and one bench per ramp.
+- **With the digital clock the wake deck stopped with "timestep too small"** at pwr_en's rise
+  (150 ns, xch.xlsen.ab), with gear as well. Cause: the solver met the D-to-A bridge's 100 ps
+  edge with a step of nanoseconds. Fix: 1 ns D-to-A edges.
+- **"time reversal ... in Icarus Shim VPI!" in the 100 us and 1 ms ramp decks** at pwr_en's rise
+  (150 ns). Cause: with the chip discharged at t = 0 and en high, the solver rejected steps across
+  that event, and d_cosim cannot go back. Fix: en rises at 0.5 us and vdda ramps from 1 us, after
+  the 1.2 V side's start from zero; the bench still fails on the message.
+

@@ -45,10 +45,23 @@ through one flop 5708, no clear on ready 518 086, wrong saturation 154 901.
   long-standby state (synchronisers low, count 0, holds high) and sends the two holds out
   inverted.
 - A deck: `.include .../benches/seq_cosim.inc`, `.param vddd` (signoff gives it),
-  `Xseq clk en ready pwr_en csa_rst out_clamp oshin_seq_cosim`, a clock source such as
-  `Vclk clk 0 PULSE(0 {vddd} 50n 0.2n 0.2n 49.8n 100n)`, and ngspice running in DIR.
-- Bridges: A-to-D threshold vddd/2 (10 ps), d_cosim delay 100 ps, D-to-A 0 / vddd with 100 ps
-  edges; no 1 ns default is left.
+  `Xclk clk_d oshin_clk10`, `Xseq clk_d en ready pwr_en csa_rst out_clamp oshin_seq_cosim_d`,
+  and ngspice running in DIR. The clock is a digital node (d_osc at a flat 10 MHz, first rising
+  edge at 50 ns, as `PULSE(0 {vddd} 50n 0.2n 0.2n 49.8n 100n)` crosses vddd/2). The variant
+  `oshin_seq_cosim` with an analog clock port (through an A-to-D bridge) is kept for a clock
+  source drawn as a waveform.
+- Why digital: each 0.2 ns edge of an analog PULSE clock is a breakpoint, and ngspice cuts its
+  step after a breakpoint to a tenth of the edge, then regrows it: about 12 timepoints an edge,
+  20 000 edges a millisecond. That was most of the 24 minutes of the 1 ms ramp in release 0.1.
+- Bridges: A-to-D threshold vddd/2 (10 ps), d_cosim delay 100 ps, D-to-A 0 / vddd with 1 ns
+  edges; no 1 ns default delay is left. With the digital clock the solver meets a D-to-A edge
+  with a step of nanoseconds; 100 ps edges then stopped the wake deck ("timestep too small" on
+  ls_up's input inverter at pwr_en's rise). 1 ns is short against the clock and the level
+  shifters' 1-5 ns.
+- d_cosim cannot go back in time: when the solver rejects a step across an event, the Icarus
+  shim prints "time reversal ... in Icarus Shim VPI!". The benches treat it as an error. It
+  happened at pwr_en's rise (150 ns) in the ramp decks when the chip started discharged at
+  t = 0 with en already high; en now rises at 0.5 us and vdda ramps from 1 us.
 - The DC operating point works: XSPICE digital nodes are 0 there, which gives pwr_en = 0 V and,
   through the inverted hold lines, csa_rst = out_clamp = vddd: the standby state, no `uic`.
 - Trap: with the .vvp file missing, ngspice prints "Unable to open input file" and "mismatched
