@@ -35,9 +35,12 @@ rise.
 Run time: the clock is a digital node (benches/seq_cosim.inc, oshin_clk10), so its edges
 put no breakpoints into the analog solution; the settled deck steps freely for 200 us and is
 held to 5 ns steps (breakpoints of an unconnected PWL source) only around its pulse; the wake
-deck steps at most 5 ns throughout (its pulse at 10 us), the ramp decks at most 50 ns.
+deck steps at most 5 ns throughout (its pulse at 10 us), the ramp decks at most 10 ns
+(longer steps let the solver reject steps across events that d_cosim had already run: see
+doc/failures.md).
 
-Prints `name = number` lines. Exits non-zero, printing no figure, when the build fails,
+Prints `name = number` lines (ngspice's `print`, at the run's numdgt; `echo` would give six
+digits, 0.1 mV on a CSA level). Exits non-zero, printing no figure, when the build fails,
 ngspice fails or reports an error, or a measure is missing (d_cosim without its .vvp runs on
 with the bridges at their DC levels: the csa_rst edge is required for that reason).
 """
@@ -153,10 +156,14 @@ meas tran vcsa avg vc from={T_REF - 0.5e-6} to={T_REF}
 meas tran vin avg v(in) from={T_REF - 0.5e-6} to={T_REF}
 meas tran vmax max vd from={T_REF} to={T_REF + 4e-6}
 let aref = vmax - vbase
-echo "s_base = $&vbase"
-echo "s_csa = $&vcsa"
-echo "s_in = $&vin"
-echo "s_aref = $&aref"
+let s_base = vbase
+print s_base
+let s_csa = vcsa
+print s_csa
+let s_in = vin
+print s_in
+let s_aref = aref
+print s_aref
 .endc
 """)
     s_base, s_csa, s_in, a_ref = need(vals, "settled", "s_base", "s_csa", "s_in", "s_aref")
@@ -176,11 +183,16 @@ meas tran in_rst find v(in) at=t_rst
 meas tran vdda_rst find v(vdda) at=t_rst
 meas tran vdda_rdy find v(vdda) at=t_rdy
 let vsg_rst = vdda_rst - in_rst
-echo "m_trdy = $&t_rdy"
-echo "m_trst = $&t_rst"
-echo "m_tclp = $&t_clp"
-echo "m_vsg_rst = $&vsg_rst"
-echo "m_vdda_rdy = $&vdda_rdy"
+let m_trdy = t_rdy
+print m_trdy
+let m_trst = t_rst
+print m_trst
+let m_tclp = t_clp
+print m_tclp
+let m_vsg_rst = vsg_rst
+print m_vsg_rst
+let m_vdda_rdy = vdda_rdy
+print m_vdda_rdy
 """
 
 
@@ -218,9 +230,10 @@ meas tran w_base find vd at={T_PULSE}
 meas tran w_csa find v(xch.csa_out) at={T_PULSE}
 meas tran w_max max vd from={T_PULSE} to={tend}
 let awake = w_max - w_base
-echo "w_base = $&w_base"
-echo "w_csa = $&w_csa"
-echo "w_awake = $&awake"
+print w_base
+print w_csa
+let w_awake = awake
+print w_awake
 {seq_measures()}
 .endc
 """)
@@ -253,12 +266,12 @@ set num_threads=1
 * stopped with "timestep too small" on xch.xlsen.x some 20 ns after an out_clamp release
 option method=gear
 save v(outp) v(outn) v(xch.csa_out) v(csa_rst) v(out_clamp) v(ready) v(in) v(vdda)
-tran 5n {tend} 0 50n uic
+tran 5n {tend} 0 10n uic
 let vd = v(outp) - v(outn)
 meas tran r_base find vd at={t_meas}
 meas tran r_csa find v(xch.csa_out) at={t_meas}
-echo "r_base = $&r_base"
-echo "r_csa = $&r_csa"
+print r_base
+print r_csa
 {seq_measures()}
 .endc
 """)

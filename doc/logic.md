@@ -72,6 +72,49 @@ through one flop 5708, no clear on ready 518 086, wrong saturation 154 901.
   out_clamp down 8.150 us, holds back 12.250 us, re-run 16.450 / 18.450 us, pwr_en down
   20.150 us, holds back 20.250 us: every edge on its expected clock edge.
 
+## Power-on: the bias cell's `ready` (cells/bias.sch; review of release 0.1, R6)
+
+ready = NOR(xrd, cmp_b), 3.3 V logic, shifted down by ls_down to the sequencer, which clears
+its count while ready is low. Both conditions must hold:
+
+- **The reference current is up and settled** (xrd low): MR2, a 0.3x copy of the reference
+  diode MN1, against the weak pull-up MR1 (0.3/30 u, about 1 uA). CRD, 1.2 pF from vdda to xrd,
+  delays the fall: after enable the beta multiplier overshoots (69 % at 0.1 us, tt), and MR2
+  needs 0.3-0.5 us to pull xrd down, by which time the current is back within a few % of its
+  settled value. No circuit here compares the current with an independent reference to a few %
+  (the only references on the chip are this current and voltages made from it); the condition
+  is met by the delay, and the startup bench prints how far the current is off when ready rises
+  (`ready_iref_pct`).
+- **vdda is above its threshold** (cmp_b low): RH + RT + RB (rppd, 0.5 um wide, about 510 kOhm,
+  6 uA at 3.3 V, switched off in standby by MVR) make tap = vdda x RB/(RH+RT+RB); a PMOS pair
+  MCA/MCB (10/2 u, tail MCT 5 uA from pb, NMOS mirror load) compares tap with nb, MN1's gate:
+  Vth + 1/(k'R) of the beta multiplier, 1.04-1.07 V at every corner (a DC sweep of the cell).
+  MG (NMOS, its load MGL from pb) turns the comparator's output cmp (0 to about 1.9 V) into
+  cmp_b. While cmp is high MH shorts RH: the falling threshold is about 5 % lower.
+- Power-up defaults: CRD and CCB (0.1 pF) tie xrd and cmp_b to vdda for fast edges, and MGW
+  (0.3/30 u) pulls cmp_b up, so on a vdda ramp from zero ready stays low until the bias drives
+  both nodes (before this, ready rose at vdda 0.65-0.87 V: doc/failures.md).
+- Standby (pwr_en_a low): MVR cuts the divider, pb at vdda cuts MCT and MGL, MCP holds cmp at 0,
+  MGP holds cmp_b at vdda: no static path. The whole bias cell draws 0.38 nA at tt and 0.60 nA
+  at fast_hot in standby (scratch transient, 70 us with en low).
+
+Figures (startup bench: `signoff sim signoff/oshin.toml startup --corner C`; thresholds from a
+ramp 0 to 3.6 V in 30 us and back to 2.0 V in 30 us; ready after enable with vdda present):
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| ready rises at vdda (V) | 2.708 | 2.714 | 2.738 |
+| ready falls at vdda (V) | 2.561 | 2.564 | 2.592 |
+| hysteresis (mV) | 147 | 150 | 146 |
+| ready after enable (us) | 0.419 | 0.448 | 0.334 |
+| reference current at ready's rise, against settled (%) | +1.8 | +2.3 | +2.6 |
+| start-up (t_us, 1 % band) | 0.475 | 0.535 | 0.413 |
+
+csa_sat: with the detector returning to vdda (review R4) a vdda ramp carries `in` up with it,
+so `in` starts high (as from standby) and the closed reset brings it down to its level; the
+ramp rows are met with the sat flag disconnected from bias (its input is gone; see the wake
+benches below), so the flag is no longer needed.
+
 ## ls_up and ls_down (cells/ls_up.sch, cells/ls_down.sch)
 
 ls_up: input inverter on vddd; Mn1 (a) and Mn2 (not a), 4/0.45, pull x and xb down against the
