@@ -35,9 +35,9 @@ rise.
 Run time: the clock is a digital node (benches/seq_cosim.inc, oshin_clk10), so its edges
 put no breakpoints into the analog solution; the settled deck steps freely for 200 us and is
 held to 5 ns steps (breakpoints of an unconnected PWL source) only around its pulse; the wake
-deck steps at most 5 ns throughout (its pulse at 10 us), the ramp decks at most 10 ns
-(longer steps let the solver reject steps across events that d_cosim had already run: see
-doc/failures.md).
+deck steps at most 5 ns throughout (its pulse at 10 us), the 10 us and 100 us ramp decks at
+most 2 ns and the 1 ms ramp deck at most 10 ns (longer steps let the solver reject steps
+across events that d_cosim had already run: see TMAX_RAMP).
 
 Prints `name = number` lines (ngspice's `print`, at the run's numdgt; `echo` would give six
 digits, 0.1 mV on a CSA level). Exits non-zero, printing no figure, when the build fails,
@@ -62,6 +62,12 @@ Q_PULSE = "1p"              # full-scale charge
 # Icarus shim of d_cosim (which cannot go back) reported "time reversal" (doc/failures.md).
 T_EN_RAMP = 0.5e-6
 T_RAMP0 = 1e-6
+# Largest step of each ramp deck. d_cosim cannot abandon a step: when the solver rejects a step
+# that ended on a clock edge the sequencer had already run ("time reversal ... in Icarus Shim
+# VPI!", doc/failures.md). With 10 ns the 100 us ramp at slow_cold hit it at the clock edge
+# after the clamp's release (97.35 us); 2 ns keeps the steps short enough there. The 1 ms ramp
+# keeps 10 ns (its run time; none seen there at any corner).
+TMAX_RAMP = {10: "2n", 100: "2n", 1000: "10n"}
 
 
 def env(name):
@@ -266,7 +272,7 @@ set num_threads=1
 * stopped with "timestep too small" on xch.xlsen.x some 20 ns after an out_clamp release
 option method=gear
 save v(outp) v(outn) v(xch.csa_out) v(csa_rst) v(out_clamp) v(ready) v(in) v(vdda)
-tran 5n {tend} 0 10n uic
+tran 1n {tend} 0 {TMAX_RAMP[t_us]} uic
 let vd = v(outp) - v(outn)
 meas tran r_base find vd at={t_meas}
 meas tran r_csa find v(xch.csa_out) at={t_meas}

@@ -32,24 +32,29 @@ reset is released 40 clocks later. But the CSA input has to follow vdda up to vd
 after the release only R_T1 and the leakage can supply that charge. The channel stays at a rail
 for about a millisecond while every hold is already released.
 
-*Status: held; fixed in the circuit for the 100 us and 1 ms ramps, still open for a 10 us
-ramp.* The wake bench's ramp case (en high, vdda ramping 0 to 3.3 V) measures the baseline
-10 us after the ramp ends. With the first cut it was 30 % of full scale off at tt (59 % at
-slow_cold), for a 10 us ramp and for a 100 us ramp alike. The CSA sat at its upper rail because
-``ready`` rose near vdda = 1 V and the reset fell with ``in`` still near 0 V (the cause is in
-``doc/failures.md``). The fix follows the suggestion: ``csa_core`` has a flag ``sat`` (its
-high-impedance node at vdda while ``in`` is not parked high; 1.3 uA, off in standby), and
-``bias`` gives ``ready = NOR(reference not up, sat)``. So the sequencer keeps the reset closed
-and re-runs until ``in`` has followed vdda. Figures from the sign-off run (tt / slow_cold /
-fast_hot, % of full scale):
+*Status: held; fixed in release 0.2 by a power-on condition in the bias cell.* In release 0.1
+the ramp case measured the baseline 30 % of full scale off at tt, because ``ready`` rose near
+vdda = 1 V and the reset fell with ``in`` still near 0 V. A first fix, ``csa_core``'s flag
+``sat`` holding ``ready`` low while the CSA was saturated, met the 100 us and 1 ms ramps but
+left the 10 us ramp at 1.01 / 1.79 / 0.32 % (tt / slow_cold / fast_hot): the re-run sequence
+came too late (review of release 0.1, R6).
 
-- 10 us ramp: 1.01 / 1.79 / 0.32. Missed at tt and slow_cold: row ``wake_ramp10``, listed in
-  ``signoff/pending``.
-- 100 us ramp: 0.002 / 0.92 / 0.002. Met: row ``wake_ramp100``.
-- 1 ms ramp: 0.0003 / 0.63 / 0.001. Met: row ``wake_ramp1000``.
+Release 0.2 gives ``ready`` a real power-on condition (``doc/logic.md``, Power-on):
+``ready = NOR(xrd, cmp_b)``, the reference current up and settled, and vdda above a threshold
+(an rppd divider against MN1's Vgs, with hysteresis). ``ready`` first rises at vdda 2.71 /
+2.71 / 2.74 V and falls again at 2.56 / 2.56 / 2.59 V (startup bench). With the detector's
+280 pF returned to vdda (review R4), a vdda ramp carries ``in`` up with it, so ``in`` starts
+high, as after standby, and the closed reset brings it to its level before the release.
+``sat`` no longer reaches ``ready``. Figures at the schematic, ``signoff sim`` of the benches
+``ramp10``, ``ramp100`` and ``ramp1000`` (tt / slow_cold / fast_hot, % of full scale, 10 us
+after the ramp's end; limit 1):
 
-After a 10 us ramp, the re-run sequence's clamp release comes so late that the baseline has not
-settled 10 us after the ramp's end.
+- 10 us ramp: 0.00069 / 0.00040 / 0.00086 (row ``wake_ramp10``).
+- 100 us ramp: RAMP100 (row ``wake_ramp100``).
+- 1 ms ramp: 0.075 / 0.039 / RAMP1000FH (row ``wake_ramp1000``).
+
+``in`` at the reset's release lies within IN_RST mV of its settled level below vdda in every
+ramp, and the clamp opens 4.7 to 6.3 us before the 10 us ramp's measurement.
 
 Case 3: the standby row leaves out the sequencer
 ------------------------------------------------

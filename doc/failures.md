@@ -130,8 +130,11 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
 - **With the digital clock the wake deck stopped with "timestep too small"** at pwr_en's rise
   (150 ns, xch.xlsen.ab), with gear as well. Cause: the solver met the D-to-A bridge's 100 ps
   edge with a step of nanoseconds. Fix: 1 ns D-to-A edges.
-- **"time reversal ... in Icarus Shim VPI!" in the 100 us and 1 ms ramp decks** at pwr_en's rise
-  (150 ns). Cause: with the chip discharged at t = 0 and en high, the solver rejected steps across
-  that event, and d_cosim cannot go back. Fix: en rises at 0.5 us and vdda ramps from 1 us, after
-  the 1.2 V side's start from zero; the bench still fails on the message.
-
+- **"time reversal ... in Icarus Shim VPI!" in the ramp decks.** Cause: d_cosim cannot abandon
+  a step; when the solver rejects a step that ended on a clock edge the sequencer had already
+  run, the Icarus shim is asked to go back. Seen at pwr_en's rise (150 ns) when the chip started
+  discharged at t = 0 with en high (100 us and 1 ms ramps, tt), and at the clock edge after the
+  clamp's release (97.35 us) in the 100 us ramp at slow_cold with 50 ns and with 10 ns steps.
+  Fix: en rises at 0.5 us and vdda ramps from 1 us, after the 1.2 V side's start from zero; the
+  10 us and 100 us ramp decks step at most 2 ns, the 1 ms ramp 10 ns. The bench still fails on
+  the message.

@@ -59,9 +59,12 @@ through one flop 5708, no clear on ready 518 086, wrong saturation 154 901.
   ls_up's input inverter at pwr_en's rise). 1 ns is short against the clock and the level
   shifters' 1-5 ns.
 - d_cosim cannot go back in time: when the solver rejects a step across an event, the Icarus
-  shim prints "time reversal ... in Icarus Shim VPI!". The benches treat it as an error. It
-  happened at pwr_en's rise (150 ns) in the ramp decks when the chip started discharged at
-  t = 0 with en already high; en now rises at 0.5 us and vdda ramps from 1 us.
+  shim prints "time reversal ... in Icarus Shim VPI!" (the digital side stays ahead by the
+  rejected step, and an output it gave there may be lost). The benches treat it as an error.
+  It happened at pwr_en's rise (150 ns) when a ramp deck started the chip discharged at t = 0
+  with en already high, and after the clamp's release in the 100 us ramp at slow_cold with
+  10 ns steps. The ramp decks now raise en at 0.5 us and ramp vdda from 1 us, and step at most
+  2 ns (10 us and 100 us ramps) or 10 ns (1 ms ramp).
 - The DC operating point works: XSPICE digital nodes are 0 there, which gives pwr_en = 0 V and,
   through the inverted hold lines, csa_rst = out_clamp = vddd: the standby state, no `uic`.
 - Trap: with the .vvp file missing, ngspice prints "Unable to open input file" and "mismatched
