@@ -118,6 +118,53 @@ so `in` starts high (as from standby) and the closed reset brings it down to its
 ramp rows are met with the sat flag disconnected from bias (its input is gone; see the wake
 benches below), so the flag is no longer needed.
 
+## The wake and ramp benches (benches/wake.py; review of release 0.1, R6 and R7)
+
+Four command benches, one run each a corner, which signoff runs in parallel threads: `wake`
+(decks settled and wake) and `ramp10`, `ramp100`, `ramp1000` (decks settled and rampT). The
+settled deck is the reference of every row (R7): the channel enabled from its operating point
+with the reset closed, the reset opened at 0.2 us, baseline, CSA output and `in` averaged over
+199.5-200 us, and the 1 pC reference pulse at 200 us (at least 200 us after enable, as the
+specification's Wake-up allows). Each ramp bench runs its own settled deck (benches share no
+results). The ramp decks start the chip discharged (uic) with vddd present, raise en at
+0.5 us and ramp vdda from 0 to vdd from 1 us; times below are from the start of the ramp.
+
+Figures (`signoff sim signoff/oshin.toml BENCH --corner C`, schematic netlists), tt /
+slow_cold / fast_hot:
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| wake: baseline at 10 us (% FS), row wake_baseline | 6.1e-5 | 9.8e-4 | 4.4e-5 |
+| wake: gain at 10 us (%), row wake_gain | 0.032 | 0.032 | 0.061 |
+| wake: CSA output at 10 us against settled (mV), row wake_csa_settled | 8.49 | 12.49 | 5.84 |
+| wake: ready / csa_rst / out_clamp (us after en) | 0.54 / 4.65 / 6.65 | 0.58 / 4.75 / 6.75 | 0.45 / 4.55 / 6.55 |
+| wake: `in` at the reset's release against settled (mV) | 0.005 | 0.010 | 0.005 |
+| full scale, settled deck (mV) | 1015.9 | 921.4 | 1131.5 |
+| ramp10: baseline 10 us after the ramp (% FS), row wake_ramp10 | 0.00069 | 0.00040 | 0.00086 |
+| ramp10: ready at (us / vdda V) | 8.25 / 2.722 | 9.09 / 2.727 | 7.64 / 2.752 |
+| ramp10: csa_rst / out_clamp (us) | 12.35 / 14.35 | 13.25 / 15.25 | 11.75 / 13.75 |
+| ramp10: CSA output at the measure / `in` at the reset's release, against settled (mV) | 5.19 / 0.004 | 9.58 / 0.006 | 2.73 / 0.004 |
+| ramp100: baseline (% FS), row wake_ramp100 | 0.149 | 0.032 | 0.233 |
+| ramp100: ready at (us / vdda V) | 81.84 / 2.701 | 90.19 / 2.706 | 75.86 / 2.731 |
+| ramp100: CSA output / `in` (as ramp10) (mV) | 1.46 / 1.55 | 5.17 / 0.55 | 2.18 / 2.48 |
+| ramp1000: baseline (% FS), row wake_ramp1000 | 0.075 | 0.039 | 0.069 |
+| ramp1000: ready at (us / vdda V) | 817.1 / 2.696 | 900.5 / 2.702 | 757.4 / 2.727 |
+| ramp1000: CSA output / `in` (as ramp10) (mV) | 0.94 / 2.01 | 0.004 / 0.94 | 1.14 / 3.05 |
+
+Run time of each bench a corner (CPU seconds of `signoff sim`, one ngspice thread, at the
+schematic, on a machine shared with other runs):
+
+| bench | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| wake | 147 | 137 | 144 |
+| ramp10 | 167 | 178 | 164 |
+| ramp100 | 282 | 276 | 290 |
+| ramp1000 | 418 | 425 | 426 |
+
+In release 0.1 the one wake bench took about 35 minutes a corner, 24 of them the 1 ms ramp with
+an analog clock and 20 ns steps. Each bench is given 30 minutes (`minutes`), for the extracted
+CSA core's capacitors to come.
+
 ## ls_up and ls_down (cells/ls_up.sch, cells/ls_down.sch)
 
 ls_up: input inverter on vddd; Mn1 (a) and Mn2 (not a), 4/0.45, pull x and xb down against the
