@@ -5,8 +5,8 @@
 * Ports: in            detector input (positive charge in)
 *        outp outn     differential output, each to drive 10 pF || 20 kOhm
 *        pwr_en csa_rst out_clamp   1.2 V logic from the sequencer (oshin_seq)
-*        ready         1.2 V logic to the sequencer: the bias reference is up and the CSA is not
-*                      saturated (csa_sat low)
+*        ready         1.2 V logic to the sequencer: vdda above its power-on threshold and the
+*                      bias reference current up
 *        vdda vddd vssa             3.3 V analog, 1.2 V logic, ground
 *
 * Polarity: positive charge into in gives a negative step at the CSA output, a positive pulse
@@ -18,9 +18,10 @@ Xlsen  pwr_en    pwr_en_a  vddd vdda vssa ls_up
 Xlsrst csa_rst   rst_a     vddd vdda vssa ls_up
 Xlsclp out_clamp clamp_a   vddd vdda vssa ls_up
 Xlsrdy ready_a   ready     vdda vddd vssa ls_down
-* bias: the 10 uA lines, vocm and ready; ready is held low while the CSA flags csa_sat (its
-* output saturated high with `in` below its parked level: a vdda ramp with en high), so the
-* sequencer keeps the reset closed until `in` has reached its operating level
+* bias: the 10 uA lines, vocm and ready; ready is high once vdda is above its power-on
+* threshold (about 2.7 V rising, 2.56 V falling) and the reference current is up and settled,
+* so on a vdda ramp with en high the sequencer holds the reset and the clamps until then
+* (doc/logic.md, Power-on); csa_core's flag csa_sat is no longer read
 Xbias  vdda vssa pwr_en_a ib_csa ib_rt ib_se ib_fd ib_sfp ib_sfn vocm ready_a bias
 * replica: vg_rt for the R_T gates, vrefb for fd_int's reference network
 Xrt    vdda vssa pwr_en_a ib_rt vg_rt vrefb rt_bias
