@@ -279,9 +279,9 @@ C {sg13g2_pr/cap_cmim.sym} 600 2420 0 0 {name=CRD w=28u l=28u model=cap_cmim m=1
 C {lab_pin.sym} 600 2390 0 1 {name=l251 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 600 2450 0 1 {name=l252 sig_type=std_logic lab=xrd}
 T {CRD: ~1.2 pF from vdda to xrd. On a vdda ramp xrd follows vdda
-(ready low while the devices cannot yet decide); after enable MR2 (2-5 uA
-net) takes 0.5-1 us to pull xrd down: ready rises once the reference
-current has settled from its start-up overshoot} 640 2360 0 0 0.15 0.15 {}
+(ready low while the devices cannot yet decide); after enable MR2 takes
+0.33-0.45 us to pull xrd down: ready rises with the reference current within
+3 % of its settled value, past its start-up overshoot (+50-70 % at 0.1 us)} 640 2360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 2420 0 0 {name=MGW w=0.3u l=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 2390 0 1 {name=l301 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 880 2420 0 0 {name=l302 sig_type=std_logic lab=vssa}
