@@ -119,8 +119,9 @@ def bench_band():
 # ---- the netlists: which device an ngspice noise generator belongs to ---------------------------
 
 def read_scopes(paths):
-    """{subckt (lower case; '' the top level): {instance (lower case): (name, model)}}; the
-    model of a subcircuit call is its last positional token, of a primitive its letter."""
+    """{subckt (lower case; '' the top level): {instance (lower case): (name, model, nodes)}};
+    the model of a subcircuit call is its last positional token, of a primitive its letter;
+    nodes are a subcircuit call's positional nodes (a MOS: d g s b)."""
     scopes = {"": {}}
     for path in paths:
         cur, control = "", False
@@ -147,15 +148,17 @@ def read_scopes(paths):
                     plain = [t for t in tok[1:] if "=" not in t]
                     if not plain:
                         raise BenchError(f"{path}: unparsed instance line {line.strip()!r}")
-                    scopes[cur][key] = (tok[0], plain[-1].lower())
+                    scopes[cur][key] = (tok[0], plain[-1].lower(),
+                                        [t.lower() for t in plain[:-1]])
                 else:
-                    scopes[cur][key] = (tok[0], key[0])
+                    scopes[cur][key] = (tok[0], key[0], [])
     return scopes
 
 
 def locate(dev, scopes, channel_cells):
-    """(block, instance, device, model) of an ngspice device name (e.g.
-    n.xch.xcsa.xm1_1.nsg13_hv_pmos: csa_core, Xcsa, M1_1, sg13_hv_pmos)."""
+    """(block, instance, device, model, gate) of an ngspice device name (e.g.
+    n.xch.xcsa.xm1_1.nsg13_hv_pmos: csa_core, Xcsa, M1_1, sg13_hv_pmos, in); gate is the
+    net on a MOS device's gate inside its block ('' for other devices)."""
     parts = dev.split(".")
     if len(parts) > 1:
         parts = parts[1:]                      # the type letter ngspice puts in front
@@ -164,13 +167,15 @@ def locate(dev, scopes, channel_cells):
         if comp not in scopes.get(scope, {}):
             raise BenchError(f"device {dev}: {comp} is not an instance of "
                              f"{scope or 'the top level'}")
-        name, model = scopes[scope][comp]
-        trail.append((scope, name, model))
+        name, model, nodes = scopes[scope][comp]
+        trail.append((scope, name, model, nodes))
         if comp.startswith("x") and model in scopes:
             scope = model                      # a subcircuit of the project: go down
             continue
         break
-    scope, name, model = trail[-1]
+    scope, name, model, nodes = trail[-1]
+    gate = nodes[1] if model.startswith("sg13_") and model.endswith("mos") and len(nodes) == 4 \
+        else ""
     label = name[1:] if name[0] in "xX" else name   # kit devices: xschem's X prefix off
     if trail[0][2] == "oshin_channel":
         if len(trail) < 3:
@@ -182,7 +187,7 @@ def locate(dev, scopes, channel_cells):
         block, inst = "fixture", ""
     else:
         block, inst = trail[0][2], trail[0][1]
-    return block, inst, label, model
+    return block, inst, label, model, gate
 
 
 # ---- ngspice's ASCII raw file -------------------------------------------------------------------
@@ -358,12 +363,12 @@ def split(dirname, gain, lo, hi):
     fc = 1e3 / gain                                          # sqrt(V^2) -> fC
     rows = []
     for d in devs:
-        block, inst, label, model = locate(d, scopes, cells)
+        block, inst, label, model, gate = locate(d, scopes, cells)
         s2 = data[:, names.index("onoise_" + d)] ** 2
         fl2 = sum((data[:, k] ** 2 for s, k in srcs[d] if any(w in s for w in FLICKER)),
                   np.zeros_like(f))
         p = band_power(f, s2, lo, hi)
-        rows.append(dict(dev=d, block=block, inst=inst, label=label, model=model, p=p,
+        rows.append(dict(dev=d, block=block, inst=inst, label=label, model=model, gate=gate, p=p,
                          p_fl=band_power(f, fl2, lo, hi), p_lf=band_power(f, s2, lo, LF_EDGE)))
     p_on = band_power(f, on ** 2, lo, hi)
     return rows, p_on, fc
@@ -372,19 +377,27 @@ def split(dirname, gain, lo, hi):
 # ---- tables -------------------------------------------------------------------------------------
 
 # The architecture's noise budget rows (architecture, Budgets), each with the devices it
-# counts: the CSA input device is csa_core's M1_k units (white: all its sources but the 1/f
-# ones), R_T1 and R_T2 are csa_core's RT* units. Rows with budget "-" have none of their own.
+# counts. csa_core is simulated from its extracted netlist, whose devices carry no schematic
+# names, so its devices are told apart by their gate net: the CSA input device is every MOS of
+# csa_core with its gate on `in` (white: all its sources but the 1/f ones), R_T1 and R_T2 every
+# MOS with its gate on vg_rt (the R_T row's dummies, gate on vdda and shorted, make no noise). csa_bias, the core's own bias (a
+# part of csa_core in release 0.1), counts with the rest of the CSA. Rows with budget "-" have
+# none of their own.
 def input_device(r):
-    return r["block"] == "csa_core" and re.fullmatch(r"M1_\d+", r["label"])
+    return r["block"] == "csa_core" and r["gate"] == "in"
+
+
+def rt_units(r):
+    return r["block"] == "csa_core" and r["gate"] == "vg_rt"
 
 
 def rest_of_csa(r):
-    return r["block"] == "csa_core" and not re.fullmatch(r"M1_\d+|RT\w*", r["label"])
+    return (r["block"] == "csa_core" and not input_device(r) and not rt_units(r)) \
+        or r["block"] == "csa_bias"
 
 
 def rt_and_shot(r):
-    return (r["block"] == "csa_core" and re.fullmatch(r"RT\w*", r["label"])) \
-        or r["block"] == "apd"
+    return rt_units(r) or r["block"] == "apd"
 
 
 def shaper_vref(r):
@@ -400,10 +413,11 @@ def the_rest(r):
 
 
 BUDGET = [
-    ("input device, white", "csa_core M1_k, all but 1/f", "0.45", input_device, "white"),
-    ("input device, 1/f", "csa_core M1_k, 1/f", "0.30", input_device, "p_fl"),
-    ("rest of the CSA, white and 1/f", "csa_core, the others", "0.25", rest_of_csa, "p"),
-    ("R_T1, R_T2, APD shot noise", "csa_core RT*, apd", "0.10", rt_and_shot, "p"),
+    ("input device, white", "csa_core, gate on in, all but 1/f", "0.45", input_device, "white"),
+    ("input device, 1/f", "csa_core, gate on in, 1/f", "0.30", input_device, "p_fl"),
+    ("rest of the CSA, white and 1/f", "csa_core, the others; csa_bias", "0.25", rest_of_csa,
+     "p"),
+    ("R_T1, R_T2, APD shot noise", "csa_core, gate on vg_rt; apd", "0.10", rt_and_shot, "p"),
     ("shaper and vref path", "se_int, fd_int, sf_buf, rt_bias", "0.25", shaper_vref, "p"),
     ("bias lines", "bias", "-", bias_lines, "p"),
     ("the rest", "ls_up, ls_down, the bench's loads", "-", the_rest, "p"),

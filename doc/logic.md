@@ -45,10 +45,26 @@ through one flop 5708, no clear on ready 518 086, wrong saturation 154 901.
   long-standby state (synchronisers low, count 0, holds high) and sends the two holds out
   inverted.
 - A deck: `.include .../benches/seq_cosim.inc`, `.param vddd` (signoff gives it),
-  `Xseq clk en ready pwr_en csa_rst out_clamp oshin_seq_cosim`, a clock source such as
-  `Vclk clk 0 PULSE(0 {vddd} 50n 0.2n 0.2n 49.8n 100n)`, and ngspice running in DIR.
-- Bridges: A-to-D threshold vddd/2 (10 ps), d_cosim delay 100 ps, D-to-A 0 / vddd with 100 ps
-  edges; no 1 ns default is left.
+  `Xclk clk_d oshin_clk10`, `Xseq clk_d en ready pwr_en csa_rst out_clamp oshin_seq_cosim_d`,
+  and ngspice running in DIR. The clock is a digital node (d_osc at a flat 10 MHz, first rising
+  edge at 50 ns, as `PULSE(0 {vddd} 50n 0.2n 0.2n 49.8n 100n)` crosses vddd/2). The variant
+  `oshin_seq_cosim` with an analog clock port (through an A-to-D bridge) is kept for a clock
+  source drawn as a waveform.
+- Why digital: each 0.2 ns edge of an analog PULSE clock is a breakpoint, and ngspice cuts its
+  step after a breakpoint to a tenth of the edge, then regrows it: about 12 timepoints an edge,
+  20 000 edges a millisecond. That was most of the 24 minutes of the 1 ms ramp in release 0.1.
+- Bridges: A-to-D threshold vddd/2 (10 ps), d_cosim delay 100 ps, D-to-A 0 / vddd with 1 ns
+  edges; no 1 ns default delay is left. With the digital clock the solver meets a D-to-A edge
+  with a step of nanoseconds; 100 ps edges then stopped the wake deck ("timestep too small" on
+  ls_up's input inverter at pwr_en's rise). 1 ns is short against the clock and the level
+  shifters' 1-5 ns.
+- d_cosim cannot go back in time: when the solver rejects a step across an event, the Icarus
+  shim prints "time reversal ... in Icarus Shim VPI!" (the digital side stays ahead by the
+  rejected step, and an output it gave there may be lost). The benches treat it as an error.
+  It happened at pwr_en's rise (150 ns) when a ramp deck started the chip discharged at t = 0
+  with en already high, and after the clamp's release in the 100 us ramp at slow_cold with
+  10 ns steps. The ramp decks now raise en at 0.5 us and ramp vdda from 1 us, and step at most
+  2 ns (10 us and 100 us ramps) or 10 ns (1 ms ramp).
 - The DC operating point works: XSPICE digital nodes are 0 there, which gives pwr_en = 0 V and,
   through the inverted hold lines, csa_rst = out_clamp = vddd: the standby state, no `uic`.
 - Trap: with the .vvp file missing, ngspice prints "Unable to open input file" and "mismatched
@@ -58,6 +74,96 @@ through one flop 5708, no clear on ready 518 086, wrong saturation 154 901.
   en low at 20 us), at vddd 1.2 V and 1.08 V: pwr_en up 0.150 us, csa_rst down 6.150 us,
   out_clamp down 8.150 us, holds back 12.250 us, re-run 16.450 / 18.450 us, pwr_en down
   20.150 us, holds back 20.250 us: every edge on its expected clock edge.
+
+## Power-on: the bias cell's `ready` (cells/bias.sch; review of release 0.1, R6)
+
+ready = NOR(xrd, cmp_b), 3.3 V logic, shifted down by ls_down to the sequencer, which clears
+its count while ready is low. Both conditions must hold:
+
+- **The reference current is up and settled** (xrd low): MR2, a 0.3x copy of the reference
+  diode MN1, against the weak pull-up MR1 (0.3/30 u, about 1 uA). CRD, 1.2 pF from vdda to xrd,
+  delays the fall: after enable the beta multiplier overshoots (69 % at 0.1 us, tt), and MR2
+  needs 0.3-0.5 us to pull xrd down, by which time the current is back within a few % of its
+  settled value. No circuit here compares the current with an independent reference to a few %
+  (the only references on the chip are this current and voltages made from it); the condition
+  is met by the delay, and the startup bench prints how far the current is off when ready rises
+  (`ready_iref_pct`).
+- **vdda is above its threshold** (cmp_b low): RH + RT + RB (rppd, 0.5 um wide, about 510 kOhm,
+  6 uA at 3.3 V, switched off in standby by MVR) make tap = vdda x RB/(RH+RT+RB); a PMOS pair
+  MCA/MCB (10/2 u, tail MCT 5 uA from pb, NMOS mirror load) compares tap with nb, MN1's gate:
+  Vth + 1/(k'R) of the beta multiplier, 1.04-1.07 V at every corner (a DC sweep of the cell).
+  MG (NMOS, its load MGL from pb) turns the comparator's output cmp (0 to about 1.9 V) into
+  cmp_b. While cmp is high MH shorts RH: the falling threshold is about 5 % lower.
+- Power-up defaults: CRD and CCB (0.1 pF) tie xrd and cmp_b to vdda for fast edges, and MGW
+  (0.3/30 u) pulls cmp_b up, so on a vdda ramp from zero ready stays low until the bias drives
+  both nodes (before this, ready rose at vdda 0.65-0.87 V: doc/failures.md).
+- Standby (pwr_en_a low): MVR cuts the divider, pb at vdda cuts MCT and MGL, MCP holds cmp at 0,
+  MGP holds cmp_b at vdda: no static path. The whole bias cell draws 0.38 nA at tt and 0.60 nA
+  at fast_hot in standby (scratch transient, 70 us with en low).
+
+Figures (startup bench: `signoff sim signoff/oshin.toml startup --corner C`; thresholds from a
+ramp 0 to 3.6 V in 30 us and back to 2.0 V in 30 us; ready after enable with vdda present):
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| ready rises at vdda (V) | 2.708 | 2.714 | 2.738 |
+| ready falls at vdda (V) | 2.561 | 2.564 | 2.592 |
+| hysteresis (mV) | 147 | 150 | 146 |
+| ready after enable (us) | 0.419 | 0.448 | 0.334 |
+| reference current at ready's rise, against settled (%) | +1.8 | +2.3 | +2.6 |
+| start-up (t_us, 1 % band) | 0.475 | 0.535 | 0.413 |
+
+csa_sat: with the detector returning to vdda (review R4) a vdda ramp carries `in` up with it,
+so `in` starts high (as from standby) and the closed reset brings it down to its level; the
+ramp rows are met with the sat flag disconnected from bias (its input is gone; see the wake
+benches below), so the flag is no longer needed.
+
+## The wake and ramp benches (benches/wake.py; review of release 0.1, R6 and R7)
+
+Four command benches, one run each a corner, which signoff runs in parallel threads: `wake`
+(decks settled and wake) and `ramp10`, `ramp100`, `ramp1000` (decks settled and rampT). The
+settled deck is the reference of every row (R7): the channel enabled from its operating point
+with the reset closed, the reset opened at 0.2 us, baseline, CSA output and `in` averaged over
+199.5-200 us, and the 1 pC reference pulse at 200 us (at least 200 us after enable, as the
+specification's Wake-up allows). Each ramp bench runs its own settled deck (benches share no
+results). The ramp decks start the chip discharged (uic) with vddd present, raise en at
+0.5 us and ramp vdda from 0 to vdd from 1 us; times below are from the start of the ramp.
+
+Figures (`signoff sim signoff/oshin.toml BENCH --corner C`, schematic netlists), tt /
+slow_cold / fast_hot:
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| wake: baseline at 10 us (% FS), row wake_baseline | 6.1e-5 | 9.8e-4 | 4.4e-5 |
+| wake: gain at 10 us (%), row wake_gain | 0.032 | 0.032 | 0.061 |
+| wake: CSA output at 10 us against settled (mV), row wake_csa_settled | 8.49 | 12.49 | 5.84 |
+| wake: ready / csa_rst / out_clamp (us after en) | 0.54 / 4.65 / 6.65 | 0.58 / 4.75 / 6.75 | 0.45 / 4.55 / 6.55 |
+| wake: `in` at the reset's release against settled (mV) | 0.005 | 0.010 | 0.005 |
+| full scale, settled deck (mV) | 1015.9 | 921.4 | 1131.5 |
+| ramp10: baseline 10 us after the ramp (% FS), row wake_ramp10 | 0.00069 | 0.00040 | 0.00086 |
+| ramp10: ready at (us / vdda V) | 8.25 / 2.722 | 9.09 / 2.727 | 7.64 / 2.752 |
+| ramp10: csa_rst / out_clamp (us) | 12.35 / 14.35 | 13.25 / 15.25 | 11.75 / 13.75 |
+| ramp10: CSA output at the measure / `in` at the reset's release, against settled (mV) | 5.19 / 0.004 | 9.58 / 0.006 | 2.73 / 0.004 |
+| ramp100: baseline (% FS), row wake_ramp100 | 0.149 | 0.032 | 0.233 |
+| ramp100: ready at (us / vdda V) | 81.84 / 2.701 | 90.19 / 2.706 | 75.86 / 2.731 |
+| ramp100: CSA output / `in` (as ramp10) (mV) | 1.46 / 1.55 | 5.17 / 0.55 | 2.18 / 2.48 |
+| ramp1000: baseline (% FS), row wake_ramp1000 | 0.075 | 0.039 | 0.069 |
+| ramp1000: ready at (us / vdda V) | 817.1 / 2.696 | 900.5 / 2.702 | 757.4 / 2.727 |
+| ramp1000: CSA output / `in` (as ramp10) (mV) | 0.94 / 2.01 | 0.004 / 0.94 | 1.14 / 3.05 |
+
+Run time of each bench a corner (CPU seconds of `signoff sim`, one ngspice thread, at the
+schematic, on a machine shared with other runs):
+
+| bench | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| wake | 147 | 137 | 144 |
+| ramp10 | 167 | 178 | 164 |
+| ramp100 | 282 | 276 | 290 |
+| ramp1000 | 418 | 425 | 426 |
+
+In release 0.1 the one wake bench took about 35 minutes a corner, 24 of them the 1 ms ramp with
+an analog clock and 20 ns steps. Each bench is given 30 minutes (`minutes`), for the extracted
+CSA core's capacitors to come.
 
 ## ls_up and ls_down (cells/ls_up.sch, cells/ls_down.sch)
 
