@@ -126,7 +126,13 @@ def read_scopes(paths):
     for path in paths:
         cur, control = "", False
         with open(path) as fh:
+            logical = []                       # continuation lines (+ ...) joined
             for line in fh:
+                if line.startswith("+") and logical:
+                    logical[-1] += " " + line[1:].strip()
+                else:
+                    logical.append(line.rstrip("\n"))
+            for line in logical:
                 tok = line.split()
                 if not tok:
                     continue

@@ -23,7 +23,7 @@ Evg vg 0 vrefb 0 1
 Rs pz vg 3.4k
 Xdet in vdda apd
 Vrst rst 0 0
-Xb ib rst in out sat rstb vb1 nbf nbc pbc pbf pbs act vdda 0 csa_bias
+Xb ib rst rstb vb1 nbf nbc pbc pbf pbs act vdda 0 csa_bias
 Xdut in out fo pz vg_rt rstb vb1 nbf nbc pbc pbf pbs ib act vdda 0 csa_core
 Vlp fo out dc 0 ac 0
 Ilp 0 out dc 0 ac 0

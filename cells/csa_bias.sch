@@ -9,13 +9,10 @@ T {csa_bias: the bias of csa_core (release 0.2: split from the drawn core; schem
 T {ib (10 uA from bias ib_csa) into Mib + Rr; every current of csa_core is a ratio of it. ib = 0: no current path, act low (csa_core x to vdda).} -400 -568 0 0 0.25 0.25 {}
 T {Outputs to csa_core: vb1 (input cascode), nbf (folding sink, RC-filtered), nbc (NMOS cascode), pbc (PMOS cascode), pbf (load, RC-filtered),} -400 -546 0 0 0.25 0.25 {}
 T {pbs (follower source), rstb (reset switch gate, from the rst inverter), act (standby pull-up gate). The sink and load filters are bypassed while rst is high.} -400 -524 0 0 0.25 0.25 {}
-T {sat (3.3 V logic, to bias csa_sat: ready is held low while it is high): csa_core out near vdda (the output saturated high; x at vdda in release 0.1)} -400 -502 0 0 0.25 0.25 {}
-T {while in is not parked high. Off in standby (sat = 0, no current). Design notes: doc/csa_core.md.} -400 -480 0 0 0.25 0.25 {}
+T {Release 0.2: the saturation flag sat (release 0.1: ready held low while the CSA output was saturated) is retired: bias's own power-on} -400 -502 0 0 0.25 0.25 {}
+T {condition (vdda threshold with hysteresis, settled reference) and the reset held until then do its work (doc/logic.md). Design notes: doc/csa_core.md.} -400 -480 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -418 0 0 {name=p1 lab=ib}
 C {ipin.sym} -400 -388 0 0 {name=p2 lab=rst}
-C {ipin.sym} -400 -358 0 0 {name=p3 lab=in}
-C {ipin.sym} -400 -328 0 0 {name=p4 lab=out}
-C {opin.sym} -400 -298 0 0 {name=p5 lab=sat}
 C {opin.sym} -400 -268 0 0 {name=p6 lab=rstb}
 C {opin.sym} -400 -238 0 0 {name=p7 lab=vb1}
 C {opin.sym} -400 -208 0 0 {name=p8 lab=nbf}
@@ -244,118 +241,3 @@ C {lab_pin.sym} 1020 1742 0 0 {name=l136 sig_type=std_logic lab=vb1}
 C {lab_pin.sym} 1060 1772 0 0 {name=l137 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1060 1742 0 0 {name=l138 sig_type=std_logic lab=vdda}
 T {vb1 bypass ~10 pF: vb1 noise moves d1, and M1 at Vsd 0.25 V has gds = gm/100} 1110 1682 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1742 0 0 {name=Mde l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 1712 0 0 {name=l139 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1540 1742 0 0 {name=l140 sig_type=std_logic lab=h}
-C {lab_pin.sym} 1580 1772 0 0 {name=l141 sig_type=std_logic lab=vdet}
-C {lab_pin.sym} 1580 1742 0 0 {name=l142 sig_type=std_logic lab=vdda}
-T {saturation detector supply: on while ib flows (h low); off in
-standby, so no detector path} 1630 1682 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2080 1742 0 0 {name=Mwr l=20u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 1712 0 0 {name=l143 sig_type=std_logic lab=vr}
-C {lab_pin.sym} 2060 1742 0 0 {name=l144 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 2100 1772 0 0 {name=l145 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 2100 1742 0 0 {name=l146 sig_type=std_logic lab=vssa}
-T {reference sink ~1.3 uA from the ib gate (two Mwa widths)} 2150 1682 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 1742 0 0 {name=Mdr l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 1712 0 0 {name=l147 sig_type=std_logic lab=vdet}
-C {lab_pin.sym} 2580 1742 0 0 {name=l148 sig_type=std_logic lab=vr}
-C {lab_pin.sym} 2620 1772 0 0 {name=l149 sig_type=std_logic lab=vr}
-C {lab_pin.sym} 2620 1742 0 0 {name=l150 sig_type=std_logic lab=vdda}
-T {out comparator reference: diode, W/L 1/10 of Mdx at 2 x its current (Mwr):
-vr = vdda - Vsg(Mdr); off in standby (source at vdet)} 2670 1682 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2002 0 0 {name=Mvr l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1972 0 0 {name=l151 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -20 2002 0 0 {name=l152 sig_type=std_logic lab=act}
-C {lab_pin.sym} 20 2032 0 0 {name=l153 sig_type=std_logic lab=vr}
-C {lab_pin.sym} 20 2002 0 0 {name=l154 sig_type=std_logic lab=vdda}
-T {vr to vdda in standby (act low): Mdx off, no path from out} 70 1942 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 2002 0 0 {name=Mdx l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1972 0 0 {name=l155 sig_type=std_logic lab=out}
-C {lab_pin.sym} 500 2002 0 0 {name=l156 sig_type=std_logic lab=vr}
-C {lab_pin.sym} 540 2032 0 0 {name=l157 sig_type=std_logic lab=xs}
-C {lab_pin.sym} 540 2002 0 0 {name=l158 sig_type=std_logic lab=vdda}
-T {out comparator: source at out, gate at vr; xs high once vdda - out < Vsg(Mdr) - Vsg(Mdx):
-0.155 V tt, 0.145 slow_cold, 0.155 fast_hot (scratch DC sweep); out sits 0.38 / 0.47 / 0.30 V
-below vdda, about 0.04 V when saturated high: 0.11 V margin or more; draws from out only then (<= 0.65 uA)} 590 1942 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 2002 0 0 {name=Mwa l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1972 0 0 {name=l159 sig_type=std_logic lab=xs}
-C {lab_pin.sym} 1020 2002 0 0 {name=l160 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 1060 2032 0 0 {name=l161 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1060 2002 0 0 {name=l162 sig_type=std_logic lab=vssa}
-T {xs sink ~0.65 uA from the ib gate (0.55-0.8 uA over corners); off in standby} 1110 1942 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 2002 0 0 {name=Mha l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1972 0 0 {name=l163 sig_type=std_logic lab=xs}
-C {lab_pin.sym} 1540 2002 0 0 {name=l164 sig_type=std_logic lab=h}
-C {lab_pin.sym} 1580 2032 0 0 {name=l165 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1580 2002 0 0 {name=l166 sig_type=std_logic lab=vssa}
-T {xs low in standby} 1630 1942 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2080 2002 0 0 {name=Mxp l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 1972 0 0 {name=l167 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 2060 2002 0 0 {name=l168 sig_type=std_logic lab=xs}
-C {lab_pin.sym} 2100 2032 0 0 {name=l169 sig_type=std_logic lab=xa}
-C {lab_pin.sym} 2100 2002 0 0 {name=l170 sig_type=std_logic lab=vdda}
-T {inverter xs -> xa (xa low = out saturated high, as before)} 2150 1942 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 2002 0 0 {name=Mxn l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 1972 0 0 {name=l171 sig_type=std_logic lab=xa}
-C {lab_pin.sym} 2580 2002 0 0 {name=l172 sig_type=std_logic lab=xs}
-C {lab_pin.sym} 2620 2032 0 0 {name=l173 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 2620 2002 0 0 {name=l174 sig_type=std_logic lab=vssa}
-T {inverter} 2670 1942 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2262 0 0 {name=Md l=0.5u w=25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2232 0 0 {name=l175 sig_type=std_logic lab=vdet}
-C {lab_pin.sym} -20 2262 0 0 {name=l176 sig_type=std_logic lab=in}
-C {lab_pin.sym} 20 2292 0 0 {name=l177 sig_type=std_logic lab=na}
-C {lab_pin.sym} 20 2262 0 0 {name=l178 sig_type=std_logic lab=vdda}
-T {in comparator: one M1 finger (25 um, L 0.5 u), M1's density:
-na high while vdda - in > 0.55 V tt (0.42 fast_hot, 0.69 slow_cold),
-so at the in level (0.65 / 0.54 / 0.77) and below; low while in is
-parked high (standby, first microsecond of a wake)} 70 2202 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 2262 0 0 {name=Mwb l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 2232 0 0 {name=l179 sig_type=std_logic lab=na}
-C {lab_pin.sym} 500 2262 0 0 {name=l180 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 540 2292 0 0 {name=l181 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 540 2262 0 0 {name=l182 sig_type=std_logic lab=vssa}
-T {na sink ~0.65 uA, as Mwa} 590 2202 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 2262 0 0 {name=Mhb l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 2232 0 0 {name=l183 sig_type=std_logic lab=na}
-C {lab_pin.sym} 1020 2262 0 0 {name=l184 sig_type=std_logic lab=h}
-C {lab_pin.sym} 1060 2292 0 0 {name=l185 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1060 2262 0 0 {name=l186 sig_type=std_logic lab=vssa}
-T {na low in standby} 1110 2202 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 2262 0 0 {name=Mnp l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 2232 0 0 {name=l187 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1540 2262 0 0 {name=l188 sig_type=std_logic lab=na}
-C {lab_pin.sym} 1580 2292 0 0 {name=l189 sig_type=std_logic lab=nab}
-C {lab_pin.sym} 1580 2262 0 0 {name=l190 sig_type=std_logic lab=vdda}
-T {inverter na -> nab (switching current only)} 1630 2202 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2080 2262 0 0 {name=Mnn l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 2232 0 0 {name=l191 sig_type=std_logic lab=nab}
-C {lab_pin.sym} 2060 2262 0 0 {name=l192 sig_type=std_logic lab=na}
-C {lab_pin.sym} 2100 2292 0 0 {name=l193 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 2100 2262 0 0 {name=l194 sig_type=std_logic lab=vssa}
-T {inverter} 2150 2202 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 2262 0 0 {name=Msp1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 2232 0 0 {name=l195 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 2580 2262 0 0 {name=l196 sig_type=std_logic lab=xa}
-C {lab_pin.sym} 2620 2292 0 0 {name=l197 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 2620 2262 0 0 {name=l198 sig_type=std_logic lab=vdda}
-T {sat = NOR(xa, nab): high while out is near vdda (saturated high) and in is not parked high} 2670 2202 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2522 0 0 {name=Msp2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2492 0 0 {name=l199 sig_type=std_logic lab=sp}
-C {lab_pin.sym} -20 2522 0 0 {name=l200 sig_type=std_logic lab=nab}
-C {lab_pin.sym} 20 2552 0 0 {name=l201 sig_type=std_logic lab=sat}
-C {lab_pin.sym} 20 2522 0 0 {name=l202 sig_type=std_logic lab=vdda}
-T {NOR series PMOS (twice the inverter width)} 70 2462 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 2522 0 0 {name=Msn1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 2492 0 0 {name=l203 sig_type=std_logic lab=sat}
-C {lab_pin.sym} 500 2522 0 0 {name=l204 sig_type=std_logic lab=xa}
-C {lab_pin.sym} 540 2552 0 0 {name=l205 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 540 2522 0 0 {name=l206 sig_type=std_logic lab=vssa}
-T {NOR} 590 2462 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 2522 0 0 {name=Msn2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 2492 0 0 {name=l207 sig_type=std_logic lab=sat}
-C {lab_pin.sym} 1020 2522 0 0 {name=l208 sig_type=std_logic lab=nab}
-C {lab_pin.sym} 1060 2552 0 0 {name=l209 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1060 2522 0 0 {name=l210 sig_type=std_logic lab=vssa}
-T {NOR; sat = 0 in standby (nab high), no static current} 1110 2462 0 0 0.18 0.18 {}

@@ -21,7 +21,7 @@ Xlsrdy ready_a   ready     vdda vddd vssa ls_down
 * bias: the 10 uA lines, vocm and ready; ready is high once vdda is above its power-on
 * threshold (about 2.7 V rising, 2.56 V falling) and the reference current is up and settled,
 * so on a vdda ramp with en high the sequencer holds the reset and the clamps until then
-* (doc/logic.md, Power-on); csa_core's flag csa_sat is no longer read
+* (doc/logic.md, Power-on)
 Xbias  vdda vssa pwr_en_a ib_csa ib_rt ib_se ib_fd ib_sfp ib_sfn vocm ready_a bias
 * replica: vg_rt for the R_T gates, vrefb for fd_int's reference network. vrefb twice: the
 * follower's source (vrefb_f) joins the loop's sense node here; benches/stab_rep.spice opens
@@ -33,10 +33,10 @@ Xrt    vdda vssa pwr_en_a ib_rt vg_rt vrefb vrefb rt_bias
 * feeding the tap sink).
 Xcsa   in csa_out csa_out pz vg_rt csa_rstb csa_vb1 csa_nbf csa_nbc csa_pbc csa_pbf csa_pbs
 +      ib_csa csa_act vdda vssa csa_core
-* its bias: mirrors and filters, the rst inverter, the standby logic, and the saturation flag
-* csa_sat (out near vdda while `in` is not parked high)
-Xcsab  ib_csa rst_a in csa_out csa_sat csa_rstb csa_vb1 csa_nbf csa_nbc csa_pbc csa_pbf
-+      csa_pbs csa_act vdda vssa csa_bias
+* its bias: mirrors and filters, the rst inverter and the standby logic (the saturation flag
+* of release 0.1 is retired: bias's power-on condition holds ready, review R6)
+Xcsab  ib_csa rst_a csa_rstb csa_vb1 csa_nbf csa_nbc csa_pbc csa_pbf csa_pbs csa_act
++      vdda vssa csa_bias
 * shaper: CR (C2 R_s) - RC (se_int) - RC^2 (fd_int)
 * Each amplifier's loop is closed here: se_int's follower output (se_f) joins se, fd_int's
 * output-stage drains (oap, oan) join outp_i and outn_i; benches/stab_se.spice and
