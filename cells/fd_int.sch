@@ -182,7 +182,7 @@ C {sg13g2_pr/rppd.sym} 0 2100 0 0 {name=R3n w=1e-6 l=111.94u model=rppd body=vss
 C {lab_pin.sym} 0 2070 0 0 {name=l109 sig_type=std_logic lab=outn_i}
 C {lab_pin.sym} 0 2130 0 0 {name=l110 sig_type=std_logic lab=mn}
 T {MFB R3 29 kOhm: common-mode current (vrefb - vocm)/(R1+R3) = 43 uA at tt} 70 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 2100 0 0 {name=C2n model=cap_cmim w=30.45u l=30.45u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 2100 0 0 {name=C2n model=cap_cmim w=30.31u l=30.31u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 2070 0 0 {name=l111 sig_type=std_logic lab=outn_i}
 C {lab_pin.sym} 600 2130 0 0 {name=l112 sig_type=std_logic lab=vgn}
 T {MFB C2 1.40 pF: 2 tau = C2 (R2 + R3 + R2 R3/R1)} 670 2040 0 0 0.2 0.2 {}
@@ -198,11 +198,11 @@ C {sg13g2_pr/rppd.sym} 2400 2100 0 0 {name=R3p w=1e-6 l=111.94u model=rppd body=
 C {lab_pin.sym} 2400 2070 0 0 {name=l117 sig_type=std_logic lab=outp_i}
 C {lab_pin.sym} 2400 2130 0 0 {name=l118 sig_type=std_logic lab=mp}
 T {matched reference network R3} 2470 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=C2p model=cap_cmim w=30.45u l=30.45u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=C2p model=cap_cmim w=30.31u l=30.31u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2370 0 0 {name=l119 sig_type=std_logic lab=outp_i}
 C {lab_pin.sym} 0 2430 0 0 {name=l120 sig_type=std_logic lab=vgp}
 T {matched reference network C2} 70 2340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 2400 0 0 {name=C1 model=cap_cmim w=68.92u l=68.92u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 2400 0 0 {name=C1 model=cap_cmim w=68.61u l=68.61u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 2370 0 0 {name=l121 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 600 2430 0 0 {name=l122 sig_type=std_logic lab=mp}
 T {MFB C1 7.14 pF across the two sides (= 14.3 pF to ground each for DM): tau^2 = C1 C2 R2 R3} 670 2340 0 0 0.2 0.2 {}

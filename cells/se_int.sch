@@ -76,15 +76,15 @@ C {lab_pin.sym} -20 600 0 0 {name=l40 sig_type=std_logic lab=x}
 C {lab_pin.sym} 20 570 0 0 {name=l41 sig_type=std_logic lab=se_f}
 C {lab_pin.sym} 20 600 0 0 {name=l42 sig_type=std_logic lab=se_f}
 T {project standard PMOS follower (matches rt_bias's vrefb follower), body tied to its source, 200 uA} 70 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 600 0 0 {name=Rs w=1e-6 l=11.85u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 600 0 0 {name=Rs w=1e-6 l=11.74u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 570 0 0 {name=l47 sig_type=std_logic lab=pz}
 C {lab_pin.sym} 1800 630 0 0 {name=l48 sig_type=std_logic lab=vg}
-T {R_s 3.13 kOhm: tau_d = C2 R_s = 75 ns; with the shaper capacitors scaled alike it centres tpeak at 247 ns at tt (amplifier delays included), so the R x C spread of -18 % to +20 % stays inside 200 to 300 ns} 1870 540 0 0 0.2 0.2 {}
+T {R_s 3.10 kOhm: tau_d = C2 R_s = 74 ns; with the shaper capacitors scaled alike it centres tpeak at 247 ns at tt (amplifier delays included), so the R x C spread of -18 % to +20 % stays inside 200 to 300 ns. Release 0.2: R_s, C_i1 and fd_int's capacitors scaled by 0.991, as the extracted core and the wider fd_int pair had moved tpeak to 249 ns (slow_cold 298.3)} 1870 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2400 600 0 0 {name=Ri1 w=1e-6 l=67.33u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 570 0 0 {name=l49 sig_type=std_logic lab=se}
 C {lab_pin.sym} 2400 630 0 0 {name=l50 sig_type=std_logic lab=vg}
 T {R_i1 17.5 kOhm: gain R_i1/R_s = 5.5} 2470 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=Ci1 model=cap_cmim w=53.78u l=53.78u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=Ci1 model=cap_cmim w=53.54u l=53.54u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l51 sig_type=std_logic lab=se}
 C {lab_pin.sym} 0 930 0 0 {name=l52 sig_type=std_logic lab=vg}
 T {C_i1 4.34 pF: tau_1 = R_i1 C_i1 = 76 ns} 70 840 0 0 0.2 0.2 {}
