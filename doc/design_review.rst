@@ -51,7 +51,7 @@ after the ramp's end; limit 1):
 
 - 10 us ramp: 0.00069 / 0.00040 / 0.00086 (row ``wake_ramp10``).
 - 100 us ramp: 0.149 / 0.032 / 0.233 (row ``wake_ramp100``).
-- 1 ms ramp: 0.075 / 0.039 / 0.149 / 0.032 / 0.2330FH (row ``wake_ramp1000``).
+- 1 ms ramp: 0.075 / 0.039 / 0.069 (row ``wake_ramp1000``).
 
 ``in`` at the reset's release lies within 3.1 mV of its settled level below vdda in every
 ramp, and the clamp opens 4.7 to 6.3 us before the 10 us ramp's measurement.

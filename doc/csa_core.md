@@ -237,16 +237,14 @@ pwr_en_a low: PMOS gates to vdda, NMOS gates and vg_rt to vssa, no current path.
 - The stand-ins in stab_csa (se_int's virtual ground, fd_int's reference load, ideal ib) are
   replaced by the real blocks in the channel benches.
 - in - vrefb = -1 to -2 mV systematic (a current-ratio difference, trimmable by sizes).
-- The saturation flag on `out` (release 0.2) is checked by a DC sweep of csa_bias alone and by
-  the 10 us ramp deck at tt with the detector returned to ground (sat high 5-14 us, 0.9 % of full
-  scale, as release 0.1). With the detector on vdda (review R4) the ramp saturates the output
-  low, which `sat` does not flag: 11.5 % of full scale at tt (doc/failures.md, csa_core layout).
-  Another helper is re-designing `ready` so that `sat` may be retired.
-- The extracted netlist names its devices X0..X941, not M1_k and RT*: benches/noise_split.py,
-  which sorts csa_core's devices by those names, needs another key (or --schematic) once csa_core
-  is simulated from its layout; csa_bias's devices are a block of their own there now.
-- The extracted netlist keeps every finger as a transistor of its own (942 devices):
-  channel benches run 4 to 13 times longer than on the schematic (Layout, Run times).
+- The saturation flag of release 0.1 (`sat`, moved to csa_bias on `out` in the split) is
+  retired: with the detector returned to vdda (review R4) a 10 us ramp saturated the output
+  low, which `sat` did not flag; bias's power-on condition (vdda above about 2.7 V, settled
+  reference) now holds `ready`, and the closed reset brings `in` to its level (doc/logic.md,
+  doc/failures.md).
+- The channel's benches simulate the extracted core with its parallel fingers joined into
+  devices of 20 (the schematic's unit; section "Simulating the extracted core" below); the
+  noise split tells csa_core's input device and R_T units by their gate nets.
 
 ## Layout (release 0.2)
 
@@ -310,3 +308,26 @@ still running after about 40 minutes of its own when the bench was stopped; so n
 10 us ramp deck alone, run apart: 136 s extracted, 27.5 s schematic.
 
 Layout failures met on the way are in doc/failures.md (csa_core layout).
+
+## Simulating the extracted core
+
+Magic's extraction (`signoff extract signoff/csa_core.toml csa_core`, `make extracted`) keeps
+each of the 902 MOS fingers as a device of its own, and the channel's benches ran four to five
+times slower on it than on the schematic (pulse 102 s against 22 s at tt), too slow for the 30
+mismatch samples and the wake runs within CI's time. `layout/merge_fingers.py` joins parallel
+fingers (same gate, bulk, length and source/drain nets) into devices of at most 20 fingers,
+the schematic's unit, summing w and the junction areas, and leaves groups of fewer than four
+alone (the three R_T2 units keep their own devices and mismatch draws); the capacitors are
+Magic's, unchanged. signoff/oshin.toml names the result as csa_core's `extracted` netlist, and
+signoff matches it with the schematic. The unit matters for noise, not for the pulse: at tt,
+
+| csa_core netlist | enc_fc (noise bench) | tpeak (pulse bench) | noise bench time |
+|---|---|---|---|
+| Magic's, one device a finger | 0.7137 | 249.13 ns | 77 s |
+| fingers joined in units of 20 (signed off) | 0.7225 | 249.13 ns | 21 s |
+| all parallel fingers joined (the input one device of 400) | 0.870 | 249.13 ns | 21 s |
+
+(`signoff sim signoff/oshin.toml noise|pulse --corner tt`, before the shaper's re-centring by
+0.991.) The kit's model gives a device a white noise that does not fall as 1/ng when fingers
+are joined, so one device of 400 fingers overstates the noise; units of 20 keep the
+schematic's representation and read 1.2 % above Magic's netlist, the higher of the two.

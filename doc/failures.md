@@ -141,7 +141,7 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   showed it before LVS did).
 - **V1.a/V1.b on the resistor terminals.** A via stack started on Metal1 of an rppd head, where
   the generator already has via1: overlapping cuts. Fix: stacks from Metal2 there.
-- **Open: a 10 us vdda ramp with en high leaves the CSA saturated low** (found with the split
+- **A 10 us vdda ramp with en high left the CSA saturated low** (found with the split
   channel, not caused by it). Measured at tt by a copy of the wake bench's ramp10 deck with more
   nodes saved: 10 us after the ramp the differential output is 0.117 V (about 11.5 % of full
   scale) off and the CSA output at 0.95 V against 2.944 V settled; the same on csa_core's
@@ -151,8 +151,10 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   rises at 4 us and the reset opens at 8 us with `in` about 90 mV high, which R_T1 (about
   0.4 uA) takes tens of microseconds to remove. With the detector returned to ground (release
   0.1's bench) the same deck gives 9.1 mV (0.9 % of full scale), sat high from 5 to 14 us, as
-  in release 0.1. Fix: with the re-design of `ready` (another helper's), which must also hold
-  the sequence while the output is saturated low or `in` is off its level.
+  in release 0.1. Fix: bias's power-on condition (see "Power-on and wake" below): ready now
+  rises only once vdda is above about 2.7 V and the reference has settled, so the reset is
+  held until after the ramp and brings `in` to its level first (ramp10 at tt: `in` 0.007 mV
+  off at the release, baseline 7e-5 % of full scale). `sat` was then retired.
 
 ## Power-on and wake (release 0.2: bias ready, wake and ramp benches)
 - **ready rose at vdda = 1.08 V** (review of release 0.1, R6). Cause: ready tested only that a
@@ -190,3 +192,28 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   Fix: en rises at 0.5 us and vdda ramps from 1 us, after the 1.2 V side's start from zero; the
   10 us and 100 us ramp decks step at most 2 ns, the 1 ms ramp 10 ns. The bench still fails on
   the message.
+
+## Integration of release 0.2 (lead)
+- **Differential output offset at rest: 3 sigma of 8 % of full scale** (30 mismatch samples at
+  tt, schematic; the architecture's budget is 60 mV, 6 %). Cause: fd_int's input pair
+  (60u/0.5u), whose offset reaches the output times the noise gain 1 + R3/R1 = 8; a scratch
+  deck split the output offset (sigma 25 mV) into se - vrefb (1.3 mV sigma, x 7) and the pair's
+  own (3.3 mV sigma, x 8). Fix: the pair at four times the area (120u/1u, same W/L): sigma
+  11 mV in 12 scratch samples. With the PMOS loads enlarged as well, stab_fd found no 0 dB
+  crossing of the CMFB loop gain (no margin printed), so the loads stay as they were. Row
+  offset_mismatch.
+- **Peaking time 298.3 ns at slow_cold** (249.1 at tt, 204.8 at fast_hot) on the extracted core
+  with the wider fd_int pair: 0.6 % of margin. Fix: R_s, C_i1 and fd_int's capacitors scaled by
+  0.991: 247.2 / 296.0 / 203.2 ns.
+- **The channel's benches ran four to five times slower on the extracted core** (pulse 102 s
+  against 22 s at tt): Magic extracts each of csa_core's 902 MOS fingers as a device of its own.
+  A netlist with all parallel fingers joined (one input device of 400 fingers) ran as fast but
+  read 0.870 fC at tt against 0.714 for Magic's netlist: the kit's model gives a device a white
+  noise that does not fall as 1/ng when fingers are joined. Fix: layout/merge_fingers.py joins
+  parallel fingers into devices of 20, the schematic's unit: 0.7225 fC (Magic's netlist 0.7137)
+  and the same pulse within 0.01 ns, 21 s for the noise bench; signoff/oshin.toml names it as
+  csa_core's extracted netlist.
+- **noise_split stopped on the split channel** ("not inside a block of the channel"). Cause: it
+  read the channel's Xcsa line without its continuation line, and named csa_core's devices by
+  their schematic names, which the extraction does not keep. Fix: continuation lines joined;
+  the input device and R_T units told by their gate nets (in, vg_rt).
