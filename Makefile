@@ -34,7 +34,7 @@ setup:
 	@for t in make python3 bash; do command -v $$t >/dev/null || \
 	  { apt-get update -qq && apt-get install -y -qq make python3 bash; break; }; done
 	python3 -m pip install --quiet --disable-pip-version-check 'pytest>=8,<10' numpy
-	@for t in ngspice xschem iverilog vvp verilator signoff; do command -v $$t >/dev/null || \
+	@for t in ngspice xschem iverilog vvp verilator magic klayout signoff; do command -v $$t >/dev/null || \
 	  { echo "missing tool: $$t"; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice || { echo "missing kit: $(PDK_ROOT)/ihp-sg13g2"; exit 1; }
 	@mkdir -p $(HOME)/.xschem
