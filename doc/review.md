@@ -1,18 +1,34 @@
-# Review table: the plan's faults DR1 to DR8
+# Review table: the plan's faults DR1 to DR8 and release 0.1's R1 to R9
 
-Each fault found by the plan's design review (design review of the plan, its table) is listed
-with the test or run that answers it and its present figure. Figures come from the whole
-sign-off run (`signoff run signoff/oshin.toml`, the README's results table) unless another
-command is named. "Worst" is over tt, slow_cold and fast_hot. All figures are from schematic
-netlists; no layout is drawn yet.
+Each fault found by the plan's design review (design review of the plan, its table) and by the
+review of release 0.1 (the same document, its second table) is listed with the test or run that
+answers it and its present figure. Figures come from the whole sign-off run of release 0.2 on a
+clean clone (`.ci/run`: `signoff run signoff/oshin.toml`, the README's results table, and
+`signoff run signoff/csa_core.toml`) unless another command is named. "Worst" is over tt,
+slow_cold and fast_hot. The channel runs on csa_core's extracted layout (capacitance only) and
+the other blocks' schematics.
 
 | id | fault | answered by | present figure | state |
 |---|---|---|---|---|
-| DR1 | se_int's amplifier and the replica, as scaled copies of the CSA amplifier, would oscillate at loop factors of 0.5 and 1 | stab_se (row stability_se) and the project's row stability_rep (stab_rep), every corner | se_int 62.7 deg worst (slow_cold); replica 62.8 deg worst (fast_hot); limit 45 | met |
-| DR2 | vref through an RC filter: common-mode current drop, signal-dependent vref, slow wake | no filter in the vref path: vrefb is the replica's matched PMOS follower (cells/rt_bias.sch); the undershoot and wake benches at every corner; the fd_int common-mode current table in doc/shaper.md | undershoot 0.038 % worst (fast_hot); wake baseline 0.0009 % FS worst (slow_cold); common-mode current 33 to 56 uA a side (doc/shaper.md, by a scratch deck of the block's first cut) | met; 56.2 uA at fast_hot is 1 uA over the plan's 55 uA budget (a budget, not a limit) |
-| DR3 | too little current in the CSA cascode branch and follower: poles near the crossover | stab_csa (row stability_csa), every corner | 56.2 deg worst (slow_cold), 59.3 at tt (design target 60) | met |
-| DR4 | the NMOS folding-node sink's 1/f noise had no budget | the noise bench (row enc) at every corner; gm_sink/gm_in = 0.11 with rppd degeneration and 2300 um^2 of sink area against the rule's 484 um^2 (doc/csa_core.md); the per-device contribution table at fast_hot and tt, doc/noise_split.md (the noise_split bench) | ENC 0.773 fC worst (fast_hot), limit 1.0; the sink's 1/f 0.031 fC, 0.16 % of the noise power at fast_hot | met; the bias cell's 0.40 fC has no budget line (an open item in doc/noise_split.md) |
-| DR5 | the output followers stay on in standby into their 20 kOhm loads | sf_buf's power-down (gate to vdda, current source off); the standby bench with both loads and the detector leakage | 0.041 uA at fast_hot; limit 10 | met for the transistor netlist; the sequencer's own vddd current is not in it yet (second review, case 3; signoff/pending) |
-| DR6 | no power-on reset: a vdda ramp with en high, random flops at power-up, ls_up with vddd absent | ready from bias through ls_down, and held low while csa_core's flag sat says the CSA is saturated; the sequencer clears its count while en or ready is low (tb/run.sh: 2000 random register states); ls_up defaults low with vddd absent (doc/logic.md); startup after a ramp (startup.t_ramp_us); the wake bench's ramp cases (rows wake_ramp10, wake_ramp100, wake_ramp1000) | sequencer bench 0 failures; start-up 0.52 us worst; baseline 10 us after a vdda ramp: 1.79 % FS worst after 10 us (slow_cold), 0.92 % after 100 us, 0.63 % after 1 ms | the 10 us ramp is open (wake_ramp10 on signoff/pending); the rest met |
-| DR7 | CSA output at the input level leaves the folding node without headroom: INL at slow_cold | the tap lifts the CSA output above `in` (0.27 V in this cut, which is what vdda - 0.3 V leaves at fast_hot); the headroom table at slow_cold in doc/csa_core.md; the inl bench at every corner | INL 0.029 % FS worst (slow_cold); limit 1 | met |
+| DR1 | se_int's amplifier and the replica, as scaled copies of the CSA amplifier, would oscillate at loop factors of 0.5 and 1 | stab_se (row stability_se) and the project's row stability_rep (stab_rep), every corner | se_int 63.3 deg worst (slow_cold); replica 62.8 deg worst (fast_hot); limit 45 | met |
+| DR2 | vref through an RC filter: common-mode current drop, signal-dependent vref, slow wake | no filter in the vref path: vrefb is the replica's matched PMOS follower (cells/rt_bias.sch); the undershoot and wake benches at every corner; the fd_int common-mode current table in doc/shaper.md | undershoot 0.019 % worst (fast_hot); wake baseline 0.0016 % FS worst (slow_cold); common-mode current 33 to 56 uA a side (doc/shaper.md, by a scratch deck of the block's first cut) | met; 56.2 uA at fast_hot is 1 uA over the plan's 55 uA budget (a budget, not a limit) |
+| DR3 | too little current in the CSA cascode branch and follower: poles near the crossover | stab_csa (row stability_csa), every corner | 56.5 deg worst (slow_cold), 59.6 at tt (design target 60) in the channel; 56.7 / 59.7 on the extracted core alone (signoff/csa_core.toml) | met |
+| DR4 | the NMOS folding-node sink's 1/f noise had no budget | the noise bench (row enc) at every corner; gm_sink/gm_in = 0.11 with rppd degeneration and 2300 um^2 of sink area against the rule's 484 um^2 (doc/csa_core.md); the per-device contribution table at fast_hot and tt, doc/noise_split.md (the noise_split bench, remade for release 0.2) | ENC 0.750 fC worst (fast_hot), limit 1.0, integrated from 1 Hz; the sink's 1/f 0.031 fC, 0.16 % of the noise power at fast_hot (release 0.1's split) | met; the bias cell's 0.40 fC has no budget line (an open item in doc/noise_split.md) |
+| DR5 | the output followers stay on in standby into their 20 kOhm loads | sf_buf's power-down (gate to vdda, current source off); the standby bench with both loads and the detector leakage | 0.077 uA at fast_hot (the larger of the runs with 50 nA and zero leakage, R9); limit 10 | met for the transistor netlist; the sequencer's own vddd current is not in it yet (second review, case 3; signoff/pending) |
+| DR6 | no power-on reset: a vdda ramp with en high, random flops at power-up, ls_up with vddd absent | ready from bias through ls_down: vdda above about 2.7 V with hysteresis and the reference current up and settled (release 0.2, R6); the sequencer clears its count while en or ready is low (tb/run.sh: 2000 random register states); ls_up defaults low with vddd absent (doc/logic.md); startup after a ramp (startup.t_ramp_us); the ramp benches (rows wake_ramp10, wake_ramp100, wake_ramp1000) | sequencer bench 0 failures; start-up 0.53 us worst; baseline 10 us after a vdda ramp: 0.001 % FS worst after 10 us, 0.22 % after 100 us, 0.072 % after 1 ms | met |
+| DR7 | CSA output at the input level leaves the folding node without headroom: INL at slow_cold | the tap lifts the CSA output above `in` (0.27 V in this cut, which is what vdda - 0.3 V leaves at fast_hot); the headroom table at slow_cold in doc/csa_core.md; the inl bench at every corner | INL 0.031 % FS worst (slow_cold); limit 1 | met |
 | DR8 | "baseline shift under rate" read as the pile-up mean | the specification's definition (quiet gaps, no event for 2 us); the rate bench on the real-number model, with the pile-up figure beside it | not built yet (release 0.3) | on signoff/pending: rate_bench |
+
+## Review of release 0.1: R1 to R9
+
+| id | fault | answered by | present figure | state |
+|---|---|---|---|---|
+| R1 | fd_int's clamp shorted each output to its own input node: the pair starved, vrefb and vg_rt sagged, the output swung to -1.8 V at the clamp's release | fd_int clamps differentially: outp_i to outn_i, the virtual grounds to each other, the first-stage outputs to each other (cells/fd_int.sch, doc/shaper.md); the clamp bench, rows clamp_release, clamp_vrefb, clamp_vg_rt at every corner | excursion after the release 1.37 % FS worst (slow_cold), limit 5; vrefb within 0.009 %, vg_rt within 0.070 % while held, limit 1 (release 0.1's clamp: 179 %, 5.6 %, 19 % at tt in the same deck) | met |
+| R2 | the inl bench took its baseline with the reset closed and searched its peak across the reset's release; inl_fit.py printed a figure for nine equal amplitudes | baseline the mean of the last microsecond before the charge, peak after its start (benches/inl.spice); inl_fit.py refuses a set that does not rise with the charge or whose A(1 pC)/A(10 fC) is not within 10 % of 100; tool tests test_inl_fit_* (tools/tests/test_tools.py, `make check`) | INL 0.031 % FS worst (slow_cold); full scale 1020.7 mV at tt; the flat, non-rising and compressed sets give no figure | met |
+| R3 | the startup bench printed t_us = 3.54 with the bias enable tied low | the bench prints no figure unless both settled reference currents are within 10 % of their design value and every measure ran; the planted fault tests/faults/bias_enable_low.patch ([[fault]] in signoff/oshin.toml) | start-up 0.53 us worst; the faults check passed: with the patch the startup row has no value at any corner ("no line 't_us = number'") | met |
+| R4 | noise on vdda entered as input charge: the detector returned to ground while the input device's source is on vdda | the detector model's 280 pF returns to vdda (benches/apd.spice, every channel bench); the psrr bench: the ENC that 10 nV/rtHz on vdda adds, and the output error after a 1 mV vdda step (rows psrr_enc, psrr_step) | 0.0085 fC worst (fast_hot), limit 0.1; 0.025 % FS worst (slow_cold), limit 1 | met |
+| R5 | ideal elements (loop-break sources, wire-load capacitors) in product cells | loop breaks are port pairs joined by spice/oshin_channel.spice and opened by the stability benches (csa_core fo/out, se_int se_f/se, fd_int oap,oan/outp_i,outn_i, rt_bias vrefb_f/vrefb); csa_core, drawn, holds no ideal element, and its extraction replaces the estimated wire loads; the undrawn cells' estimated wire loads (fd_int Cwp/Cwn, rt_bias Cwf) are marked to leave when drawn | csa_core: lvs passed (signoff/csa_core.toml); stability rows printed from the benches' probes: CSA 56.5, se_int 63.3, fd_int DM 77.3 and CM 91.0, replica 62.8 deg worst | met |
+| R6 | ready rose at vdda = 1.08 V; after a 10 us ramp with en high the reset fell with `in` far from its level (1.0 % FS, the clamp still held at the measurement) | bias's ready needs vdda above its threshold (rising 2.71 / 2.71 / 2.74 V, falling 2.56 / 2.56 / 2.59 V) and the reference current up and settled (cells/bias.sch, doc/logic.md); the closed reset brings `in` to its level before the release; csa_core's saturation flag retired | baseline 10 us after the ramp's end: 0.001 % FS worst after 10 us, 0.22 % after 100 us, 0.072 % after 1 ms (rows wake_ramp10/100/1000); `in` within 3.0 mV of its level at the reset's release | met |
+| R7 | the wake bench's references were not settled (the CSA 19.9 mV off, the reference pulse 1.8 us after the reset's release) | the settled references come from a run 200 us after enable (benches/wake.py) | wake baseline 0.0016 % FS, gain 0.057 %, CSA 12.0 mV from its settled level, worst | met |
+| R8 | the ENC's lower band edge (10 Hz) cut a growing 1/f tail | the noise bench integrates from 1 Hz (the specification) and prints the figure from 0.1 Hz beside it (enc_0p1hz_fc, not a row) | 0.7216 / 0.6589 / 0.7503 fC from 1 Hz; 0.7288 / 0.6664 / 0.7568 fC from 0.1 Hz | met (stretch 0.72 missed at tt and fast_hot) |
+| R9 | the standby figure netted out the detector leakage flowing back into vdda | the standby bench runs with the leakage at 50 nA and at zero, each supply by magnitude, and prints the larger | 0.077 uA at fast_hot (zero leakage; 0.035 uA with 50 nA); limit 10; the sequencer's own vddd current is release 0.3's (signoff/pending) | met for the transistor netlist |
