@@ -20,8 +20,8 @@ error above 1 % of full scale.
 tap to ``in``, not across C1. During reset it ties the tap to ``in``, so C1 and C2 keep their
 operating voltages. (The first cut's lift is 0.27 V, not 0.7 V; see ``doc/csa_core.md``.) When
 the reset opens, only the leakage moves onto R_T1. The wake bench prints
-``wake.csa_settle_mv``, the CSA output 10 us after enable against its settled level: 12 mV at
-tt. The project's row ``wake_csa_settled`` bounds it at 100 mV, the level at which a 14 %
+``wake.csa_settle_mv``, the CSA output 10 us after enable against its settled level: 8.8 mV at
+tt, 12.0 mV at slow_cold (release 0.2's CI run, extracted core). The project's row ``wake_csa_settled`` bounds it at 100 mV, the level at which a 14 %
 pole-zero error would leave about 1 % of full scale.
 
 Case 2: a supply ramp with enable high releases the reset too early
@@ -45,16 +45,16 @@ Release 0.2 gives ``ready`` a real power-on condition (``doc/logic.md``, Power-o
 2.71 / 2.74 V and falls again at 2.56 / 2.56 / 2.59 V (startup bench). With the detector's
 280 pF returned to vdda (review R4), a vdda ramp carries ``in`` up with it, so ``in`` starts
 high, as after standby, and the closed reset brings it to its level before the release.
-``sat`` no longer reaches ``ready``. Figures at the schematic, ``signoff sim`` of the benches
+``sat`` is retired. Figures from release 0.2's clean-clone CI run (csa_core extracted), benches
 ``ramp10``, ``ramp100`` and ``ramp1000`` (tt / slow_cold / fast_hot, % of full scale, 10 us
 after the ramp's end; limit 1):
 
-- 10 us ramp: 0.00069 / 0.00040 / 0.00086 (row ``wake_ramp10``).
-- 100 us ramp: 0.149 / 0.032 / 0.233 (row ``wake_ramp100``).
-- 1 ms ramp: 0.075 / 0.039 / 0.069 (row ``wake_ramp1000``).
+- 10 us ramp: 0.000065 / 0.0010 / 0.00036 (row ``wake_ramp10``).
+- 100 us ramp: 0.139 / 0.029 / 0.219 (row ``wake_ramp100``).
+- 1 ms ramp: 0.072 / 0.035 / 0.067 (row ``wake_ramp1000``).
 
-``in`` at the reset's release lies within 3.1 mV of its settled level below vdda in every
-ramp, and the clamp opens 4.7 to 6.3 us before the 10 us ramp's measurement.
+``in`` at the reset's release lies within 3.0 mV of its settled level in every ramp, and the
+clamp opens 5.7 to 7.3 us before the 10 us ramp's measurement.
 
 Case 3: the standby row leaves out the sequencer
 ------------------------------------------------
@@ -70,5 +70,5 @@ does not exist yet. The rule for it stands in ``signoff/pending``: ``standby.i_u
 include the routed sequencer's vddd current, simulated from its gate netlist at 1.32 V and
 70 C with en low and the clock running, and the standby budget is to get a line for it. The
 standby bench says in its header that this current is not yet included. Until then, its
-figure of 0.03 uA at tt (analog part, loads and leakage included) is no measure of the product
-in standby.
+figure of 0.077 uA at fast_hot (analog part with the loads, the larger of the runs with the
+leakage at 50 nA and at zero) is no measure of the product in standby.

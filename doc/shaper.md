@@ -171,7 +171,24 @@ the ramp10 deck with release 0.1's shaper cells, and with the detector returned 
 (release 0.1's bench) the ramp10 deck gives -0.12 mV with these cells against -9.1 mV with
 release 0.1's (its clamp was still held at the measure, review R6). Scratch runs of the wake
 bench's ramp10 deck; the cause of the miss lies upstream of the shaper (the detector's return
-to vdda during a supply ramp).
+to vdda during a supply ramp). It was closed by bias's power-on condition (doc/logic.md): in
+release 0.2's CI run the ramp rows read 0.001 % FS worst after 10 us, 0.22 % after 100 us.
+
+## Output offset at rest (release 0.2, mismatch)
+
+The project's row offset_mismatch bounds the differential output at rest over 30 fixed-seed
+mismatch samples at tt (mean -/+ 3 sigma within the architecture's 60 mV, 6 % of full scale).
+With fd_int's first-cut pair (60u/0.5u) the undershoot bench's samples gave sigma 2.66 % FS
+(3 sigma 8 %, schematic). A scratch deck that prints inner differences split it: se - vrefb
+(sigma 1.3 mV) reaches the output times about 7, fd_int's own input offset (sigma 3.3 mV)
+times its noise gain 1 + R3/R1 = 8. The pair went to 120u/1u (four times the area, same W/L;
+stability and peaking re-checked at three corners). In release 0.2's CI run (extracted core):
+mean -/+ 3 sigma = -5.56 / +5.76 % FS, met with little margin; the same scratch deck on 30
+samples then gave sigma 19 mV at the output, with se - vrefb sigma 1.6 mV and fd_int's input
+offset sigma 1.8 mV, about equal shares. Next levers, not taken in this release: the matching of
+se_int's input device and sink against the replica's (se - vrefb), fd_int's PMOS loads (made
+larger as well, they left the CMFB loop gain with no 0 dB crossing in stab_fd), and the 1 um
+wide rppd of the MFB networks, whose ratio mismatch multiplies the common-mode current.
 
 ## rt_bias's loop break (release 0.2, review R5)
 
@@ -207,6 +224,6 @@ it carries under 1e-7 of the mean square up to 100 GHz, which psrr_enc.py checks
 - CMFB loop gain only 12-13 dB: the output common mode misses vocm by -57 mV (slow_cold) to
   +56 mV (fast_hot). Inside the window, but a second gain stage in the CMFB (or control of the
   stage-1 loads) would tighten it.
-- INL, noise and mismatch not run (the lead's channel benches). Resistors are 1 um wide rppd;
-  matching of R1/R3 between the sides sets part of the output offset: not yet sized for it.
+- Resistors are 1 um wide rppd; matching of R1/R3 between the sides sets part of the output
+  offset: not yet sized for it (Output offset at rest, above).
 - The stand-in C2 is ideal; the corner gain spread above should shrink with the real csa_core.
