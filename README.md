@@ -35,9 +35,10 @@ with its parallel fingers joined into units of 20, doc/csa_core.md) and the sche
 other blocks, whose wire loads are estimated. tt is 3.3 V and 27 C; slow_cold is ss, 3.0 V and
 -30 C; fast_hot is ff, 3.6 V and 70 C. Rows with one corner are bound at that corner. Mismatch
 rows run 30 fixed-seed samples at tt: undershoot_mismatch shows the worst sample, offset_mismatch
-the mean -/+ 3 sigma and gain_mismatch sigma/mean. Rows from wake_csa_settled on are the
-project's own (doc/review.md says which review each answers). A row not met, and a part not
-built yet, stands in `signoff/pending` with its reason; stretch rows gate nothing.
+the mean -/+ 3 sigma and gain_mismatch sigma/mean. Rows from stability_rep on are the
+project's own (doc/review.md and doc/design_review.rst say which review each answers). A row
+not met, and a part not built yet, stands in `signoff/pending` with its reason; stretch rows
+gate nothing.
 
 The drawn core alone, `signoff run signoff/csa_core.toml`: drc, lvs and pex of the layout and
 stability_csa on the extracted cell at the three corners (see below the table).
