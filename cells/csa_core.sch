@@ -11,7 +11,7 @@ T {NMOS cascode to the high-impedance node x, cascoded PMOS load, PMOS follower 
 T {fo and out are two ports: the level above joins them (the loop); benches/stab_csa.spice opens them for its probe (review R5).} -400 -524 0 0 0.25 0.25 {}
 T {C1 out-in; tap = out - I_a R_a at the in potential; R_T1 tap-in (1 unit), R_T2 tap-pz (3 units); C2 out-pz; reset switch tap-in.} -400 -502 0 0 0.25 0.25 {}
 T {C1 and C2 are 4 and 12 equal MIM units of one 4 x 4 common-centroid array (C1 at its centre) in a ring of 20 shorted dummies.} -400 -480 0 0 0.25 0.25 {}
-T {Bias voltages come from csa_bias (mirrors, filters, rst inverter, standby logic, saturation flag): vb1 nbf nbc pbc pbf pbs, nb (the ib diode gate), rstb, act.} -400 -458 0 0 0.25 0.25 {}
+T {Bias voltages come from csa_bias (mirrors, filters, rst inverter, standby logic): vb1 nbf nbc pbc pbf pbs, nb (the ib diode gate), rstb, act.} -400 -458 0 0 0.25 0.25 {}
 T {No ideal element: the wire loads of release 0.1 (Cwin, Cwf) are replaced by the layout extraction. Design notes: doc/csa_core.md.} -400 -436 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -374 0 0 {name=p1 lab=in}
 C {iopin.sym} -400 -344 0 0 {name=p2 lab=out}

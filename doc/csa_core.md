@@ -14,7 +14,8 @@ its source, C1, R_T1, the tap (R_a and its sink Ma + R_sa), the reset switch Mrs
 the standby pull-up Mxu of x (a switch on x; its gate `act` comes from csa_bias). Everything else
 moved unchanged into `csa_bias`: the ib diode and every mirror branch, the RC filters of nbf and
 pbf with their bypass switches, the cascode-gate bypass capacitors, the rst inverter (csa_core
-takes `rstb`), the standby detector and its inverter (`act`), and the saturation flag `sat`.
+takes `rstb`), the standby detector and its inverter (`act`), and at first the saturation flag `sat`,
+since retired (below).
 No ideal element is left in csa_core: the loop-break probes Vlp/Ilp are gone (the loop break is
 the port pair `fo`, the follower's output, and `out`, the node of C1, C2 and the divider top;
 spice/oshin_channel.spice joins them, benches/stab_csa.spice puts its probe between them), and
@@ -23,14 +24,15 @@ the estimated wire loads Cwin (2 pF on in) and Cwf (0.3 pF on f) are replaced by
 | cell | ports, in order |
 |---|---|
 | csa_core | in out fo pz vg_rt rstb vb1 nbf nbc pbc pbf pbs nb act vdda vssa |
-| csa_bias | ib rst in out sat rstb vb1 nbf nbc pbc pbf pbs act vdda vssa |
+| csa_bias | ib rst rstb vb1 nbf nbc pbc pbf pbs act vdda vssa |
 
 csa_core's `nb` is the gate of csa_bias's ib diode, i.e. the ib_csa line itself (the tap sink Ma
 mirrors it). C1 and C2 are now 4 and 12 equal units of 36.5 x 36.5 um (2.0 pF each: C1 = 8.0 pF,
 C2/C1 = 3 exactly) with 20 shorted dummy units; the R_T row has two shorted dummies (all
 terminals at vdda). Both appear in the schematic so that LVS matches.
 
-The saturation flag now senses `out` (a core port) in place of the inner node x: x at vdda is
+(Retired later in release 0.2, kept here for the record.) In the split the saturation flag
+sensed `out` (a core port) in place of the inner node x: x at vdda is
 the output at its upper rail, `out` within about 0.04 V of vdda (the follower off, Mfs in
 triode). Mdx (20/1 u) has its source at `out` and its gate at vr, the drain of a diode Mdr (2/1 u)
 fed 2 x the sink current (Mwr); xs rises once vdda - out < Vsg(Mdr) - Vsg(Mdx): 0.155 V at tt,
@@ -62,7 +64,7 @@ about 92 dB (scratch, tt), PMOS follower (body at its source) to `out`.
 | reset | Mrs PMOS 1.2/0.45 u tap-in, gate rstb (inverter from rst in csa_bias) | | R_on 5.6 k tt (4.35 k fast_hot, 7.3 k slow_cold) |
 | bias (csa_bias) | ib 10 uA into Mib + Rr 50 k; 10-20 uA branches; a 50 uA sink reference (Mp7, Mrefs + Rrefs) | 0.17 mA | every current is a ratio of ib |
 | standby detector (csa_bias; Mxu in csa_core) | Msd, Mhl, inverter (act), Mxu | ~1 uA | ib = 0: x to vdda, follower off (see wake-up) |
-| saturation flag `sat` (csa_bias) | Mde 1/0.45 u (supply switch, gate h), Mdx 20/1 u (source out, gate vr) with Mdr 2/1 u and Mwr 0.6/20 u, Md 25/0.5 u (gate in, one M1 finger), two 0.3/20 u sinks from ib, two inverters, NOR | 2.6 uA | to bias: ready held low while the output is saturated high with `in` not parked high (vdda ramp); off in standby |
+| saturation flag `sat` (csa_bias; retired in release 0.2) | Mde 1/0.45 u (supply switch, gate h), Mdx 20/1 u (source out, gate vr) with Mdr 2/1 u and Mwr 0.6/20 u, Md 25/0.5 u (gate in, one M1 finger), two 0.3/20 u sinks from ib, two inverters, NOR | 2.6 uA | to bias: ready held low while the output is saturated high with `in` not parked high (vdda ramp); off in standby |
 
 Supply current of csa_core at tt: 3.05 mA (input 2.01, cascode branch 0.30, follower and tap 0.60,
 bias 0.14), 10.1 mW at 3.3 V; budget 2.9 mA (architecture, Budgets): 0.15 mA over. rt_bias:
@@ -155,7 +157,7 @@ With rst high (reset loop through R_on, scratch): 55.9 / 54.2 / 57.3 deg.
 - The standby operating point of a bench with `in` floating (leakage only) does not converge in
   ngspice (gmin and source stepping fail); the wake check started from `.ic v(in)=3.4` with uic.
 
-## Saturation flag and the vdda ramp (`sat`)
+## Saturation flag and the vdda ramp (`sat`; release 0.1, retired in 0.2)
 
 The case (design review DR6; second review, case 2): en held high while vdda ramps from 0. The
 bias raises ready at vdda 0.95-1.1 V (tt), when its reference comparator already works; 40

@@ -116,7 +116,7 @@ ramp 0 to 3.6 V in 30 us and back to 2.0 V in 30 us; ready after enable with vdd
 csa_sat: with the detector returning to vdda (review R4) a vdda ramp carries `in` up with it,
 so `in` starts high (as from standby) and the closed reset brings it down to its level; the
 ramp rows are met with the sat flag disconnected from bias (its input is gone; see the wake
-benches below), so the flag is no longer needed.
+benches below), so the flag is no longer needed: it was then removed from csa_bias.
 
 ## The wake and ramp benches (benches/wake.py; review of release 0.1, R6 and R7)
 
