@@ -7,18 +7,18 @@ Reads what `signoff run signoff/oshin.toml` leaves in RUN/spec/<bench>/<corner>/
 folder on a clean clone) and writes, into doc/:
 
   pulses.png    the differential output pulse of the inl bench's nine charges at tt (each over
-                its own peak), and the 1 pC pulse at tt, slow_cold and fast_hot
-  noise.png     the differential output noise density of the noise bench, three corners
+                its own peak), and the 1 pC pulse at every corner
+  noise.png     the differential output noise density of the noise bench, every corner
   cdet.png      ENC (noise bench) and the CSA loop's phase margin (stab_csa bench) against the
-                detector capacitance, 0 to 400 pF, three corners
+                detector capacitance, 0 to 400 pF, every corner
   inl.png       INL residuals (inl bench): A(Q) minus the least-squares line, in % of FS
   wake.png      the wake-up from standby (wake bench): differential output, CSA output and
-                the control lines, three corners
-  model.png     the real-number model against the transistors at 1 pC (model bench), three
+                the control lines, every corner
+  model.png     the real-number model against the transistors at 1 pC (model bench), every
                 corners, and their difference
 
 and replaces the text between the `datasheet:NAME` markers of doc/datasheet.md with the tables
-made here (characteristics at three corners, ENC and phase margin against Cdet, the model and
+made here (characteristics at every corner, ENC and phase margin against Cdet, the model and
 rate benches' figures, the logic's figures). Every value
 comes from the run; a missing or unreadable file stops the script (exit 1), no curve or row is
 left out in silence. The README's table (doc/results_table.py) reads the same run.
@@ -29,6 +29,7 @@ import math
 import os
 import re
 import sys
+import tomllib
 
 import numpy as np
 
@@ -40,8 +41,20 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import enc as enc_tool  # noqa: E402  the ENC integrator's own segment rule
 
-CORNERS = ["tt", "slow_cold", "fast_hot"]
-COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
+
+
+def limits_corners():
+    """The corners of the locked limits file, in its order (tt first)."""
+    with open(os.path.join(ROOT, "signoff", "oshin.limits.toml"), "rb") as f:
+        names = [c["name"] for c in tomllib.load(f).get("corner", [])]
+    if not names:
+        sys.exit("datasheet: signoff/oshin.limits.toml names no corner")
+    return names
+
+
+CORNERS = limits_corners()
+COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red",
+           "slow_hot": "tab:orange", "fast_cold": "tab:purple"}
 CHARGES = [2, 5, 10, 20, 50, 100, 200, 500, 1000]
 CDET = ["0.001", "50", "100", "150", "200", "250", "300", "350", "400"]
 CDET_STAB = ["0.001", "25", "50", "100", "150", "200", "250", "300", "350", "400"]
@@ -135,7 +148,7 @@ def fig_pulses(run, out):
         t, v = pulse(run, c, 1000)
         ax[1].plot(t, v, color=COLOURS[c], lw=1, label=c)
     ax[1].set(xlim=(-100, 1500), xlabel="time after the charge (ns)",
-              ylabel="differential output (mV)", title="1 pC at three corners")
+              ylabel="differential output (mV)", title="1 pC at each corner")
     ax[1].legend(fontsize=7)
     for a in ax:
         a.grid(alpha=0.3)
@@ -278,9 +291,10 @@ def fig_model(run, out):
 
 
 def table_printed(run, rows):
-    """A table of printed figures: rows of (label, bench, name, unit), three corners, or the
+    """A table of printed figures: rows of (label, bench, name, unit), every corner, or the
     bench's own single run where it has no corners ("-" for a corner it was not run at)."""
-    lines = ["| figure | bench | unit | tt | slow_cold | fast_hot |", "|---|---|---|---|---|---|"]
+    lines = ["| figure | bench | unit | " + " | ".join(CORNERS) + " |",
+             "|---|---|---|" + "---|" * len(CORNERS)]
     for label, bench, name, unit in rows:
         cells = []
         for c in CORNERS:
@@ -359,8 +373,8 @@ def table_characteristics(run):
     with open(os.path.join(run, "spec", "values.csv"), newline="") as f:
         for r in csv.DictReader(f):
             vals.setdefault(r["row"], []).append(r)
-    lines = ["| figure | limit | bench | unit | tt | slow_cold | fast_hot |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| figure | limit | bench | unit | " + " | ".join(CORNERS) + " |",
+             "|---|---|---|---|" + "---|" * len(CORNERS)]
     for row, rs in vals.items():
         by = {r["where"]: float(r["value"]) for r in rs}
         if any(c in by for c in CORNERS):

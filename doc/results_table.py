@@ -6,7 +6,7 @@
 Reads the per-corner values that `signoff run signoff/oshin.toml` leaves in
 build/signoff/oshin/spec/values.csv, and each row's limit from the configuration (the locked
 limits and the project's own rows), and prints one Markdown row for each row of the
-specification: its limit, its bench, its value at tt, slow_cold and fast_hot (mismatch rows:
+specification: its limit, its bench, its value at each corner of the locked limits file (mismatch rows:
 the worst sample; statistic rows: the statistic, for 3sigma the mean -/+ 3 sigma), and whether
 every value meets the limit. A row with no value is printed as
 not measured. The README's table between its `results-table` markers is this output.
@@ -15,7 +15,14 @@ import csv
 import sys
 import tomllib
 
-CORNERS = ["tt", "slow_cold", "fast_hot"]
+
+def corners():
+    """The corners of the locked limits file, in its order (tt first)."""
+    with open("signoff/oshin.limits.toml", "rb") as f:
+        names = [c["name"] for c in tomllib.load(f).get("corner", [])]
+    if not names:
+        sys.exit("results_table: signoff/oshin.limits.toml names no corner")
+    return names
 
 
 def specs():
@@ -46,8 +53,9 @@ def main(values_path):
     with open(values_path, newline="") as f:
         for r in csv.DictReader(f):
             vals.setdefault(r["row"], []).append((r["where"], float(r["value"]), r["unit"]))
-    print("| row | limit | bench | tt | slow_cold | fast_hot | status |")
-    print("|---|---|---|---|---|---|---|")
+    CORNERS = corners()
+    print("| row | limit | bench | " + " | ".join(CORNERS) + " | status |")
+    print("|---|---|---|" + "---|" * len(CORNERS) + "---|")
     for s in specs():
         got = vals.get(s["name"], [])
         unit = s.get("unit", "")
