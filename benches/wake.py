@@ -11,12 +11,18 @@ each a bench of its own in signoff/oshin.toml so that signoff runs them in paral
   python3 benches/wake.py wake       decks `settled` and `wake`
   python3 benches/wake.py ramp T     decks `settled` and `rampT` (T = 10, 100 or 1000 us)
 
-  settled  the reference (review R7): the channel with its control lines held active by
-           sources, from the enabled operating point with the CSA reset closed; the reset
-           opens at 0.2 us, as the sequencer opens it. The settled baseline, CSA output and
-           `in` level are the averages over 199.5-200 us (the CSA output settles with about
-           5 us, R_T1 x C1); a 1 pC pulse at 200 us gives the reference amplitude A_ref = full
-           scale. At least 200 us after enable, as the specification's Wake-up allows.
+  settled  the reference (review R7): a run that starts from the enabled, settled operating
+           point, as the specification's Wake-up allows. The channel's control lines are held
+           active by sources; the operating point is found with the CSA reset closed (a strong
+           DC loop), then found again with the reset open, starting from the first (the open
+           loop's point alone is hard to find: doc/failures.md), and the transient starts
+           from it. The settled baseline, CSA output and `in` level are the averages over
+           0.5-1 us; a 1 pC pulse at 1 us gives the reference amplitude A_ref = full scale.
+           The deck fails unless the run starts settled: the baseline over 0.1-0.5 us must
+           equal that over 0.5-1 us within 0.01 % of A_ref (SETTLED_PCT). Release 0.3 ran 200 us
+           of transient from the closed reset instead (5.6 minutes at tt against under one);
+           at tt both gave the same baseline, CSA output and `in` within 0.1 uV and A_ref within
+           0.03 %.
   wake     from long standby (the operating point with en low, `in` parked high by the
            leakage), en rises at t = 0, the sequencer runs from its 10 MHz clock; the same
            1 pC pulse starts at 10 us. Baseline error = |output at 10 us - settled baseline|
@@ -36,8 +42,7 @@ at its level below vdda?), and the times of the last rise of ready and of the la
 rise.
 
 Run time: the clock is a digital node (benches/seq_cosim.inc, oshin_clk10), so its edges
-put no breakpoints into the analog solution; the settled deck steps freely for 200 us and is
-held to 5 ns steps (breakpoints of an unconnected PWL source) only around its pulse; the wake
+put no breakpoints into the analog solution; the settled deck steps at most 5 ns; the wake
 deck steps at most 5 ns throughout (its pulse at 10 us), the 10 us and 100 us ramp decks at
 most 2 ns and the 1 ms ramp deck at most 10 ns (longer steps let the solver reject steps
 across events that d_cosim had already run: see TMAX_RAMP).
@@ -56,7 +61,8 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RAMPS_US = (10, 100, 1000)  # vdda ramp times of the ramp runs
 T_PULSE = 10e-6             # the gain pulse starts 10 us after enable
-T_REF = 200e-6              # the settled reference pulse: 200 us after enable
+T_REF = 1e-6                # the settled reference pulse, 1 us into a run from the settled point
+SETTLED_PCT = 0.01          # the settled run's baseline may move this much (% of A_ref) before it
 Q_PULSE = "1p"              # full-scale charge
 # Ramp runs: en rises at 0.5 us, vdda ramps from 1 us. The chip starts discharged (uic) with
 # vddd present; its first few hundred nanoseconds (the 1.2 V side charging from zero) are over
@@ -134,39 +140,38 @@ def need(vals, deck, *names):
     return [vals[n] for n in names]
 
 
-def ticks(t0, t1, step):
-    """An unconnected PWL source whose corners (breakpoints) hold the step to `step` in
-    [t0, t1]; the solver steps freely elsewhere."""
-    n = int(round((t1 - t0) / step))
-    pts = " ".join(f"{t0 + k * step:.9g} {k % 2}" for k in range(n + 1))
-    return f"Vtick tick 0 PWL(0 0 {pts})\nRtick tick 0 1k\n"
-
-
 def settled():
     vals = run("settled", f"""\
 Vdda vdda 0 {{vdd}}
 Vddd vddd 0 {{vddd}}
 Ven  pwr_en 0 {{vddd}}
-Vrst csa_rst 0 PWL(0 {{vddd}} 0.2u {{vddd}} 0.21u 0)
+Vrst csa_rst 0 {{vddd}}
 Vclp out_clamp 0 0
 .nodeset v(in)={{vdd-0.65}} v(xch.csa_out)={{vdd-0.38}}
 .nodeset v(xch.pwr_en_a)={{vdd}} v(xch.rst_a)={{vdd}} v(xch.clamp_a)=0
 Xdet in vdda apd qsig={Q_PULSE} tsig={T_REF}
 Xch  in outp outn pwr_en csa_rst out_clamp ready vdda vddd 0 oshin_channel
-{ticks(T_REF - 0.5e-6, T_REF + 4e-6, 5e-9)}
 .control
 set num_threads=1
+* the operating point with the reset closed, then with it open, starting from the first;
+* the transient's own operating point starts from that settled one
+op
+alter vrst dc=0
+op
 save v(outp) v(outn) v(xch.csa_out) v(in)
-tran 5n {T_REF + 4e-6}
+tran 5n {T_REF + 4e-6} 0 5n
 let vd = v(outp) - v(outn)
 let vc = v(xch.csa_out)
-meas tran vbase avg vd from={T_REF - 0.5e-6} to={T_REF}
-meas tran vcsa avg vc from={T_REF - 0.5e-6} to={T_REF}
-meas tran vin avg v(in) from={T_REF - 0.5e-6} to={T_REF}
+meas tran vbase0 avg vd from={0.1e-6} to={T_REF / 2}
+meas tran vbase avg vd from={T_REF / 2} to={T_REF}
+meas tran vcsa avg vc from={T_REF / 2} to={T_REF}
+meas tran vin avg v(in) from={T_REF / 2} to={T_REF}
 meas tran vmax max vd from={T_REF} to={T_REF + 4e-6}
 let aref = vmax - vbase
 let s_base = vbase
 print s_base
+let s_drift = vbase - vbase0
+print s_drift
 let s_csa = vcsa
 print s_csa
 let s_in = vin
@@ -175,9 +180,14 @@ let s_aref = aref
 print s_aref
 .endc
 """)
-    s_base, s_csa, s_in, a_ref = need(vals, "settled", "s_base", "s_csa", "s_in", "s_aref")
+    s_base, s_drift, s_csa, s_in, a_ref = need(
+        vals, "settled", "s_base", "s_drift", "s_csa", "s_in", "s_aref")
     if a_ref <= 0:
         sys.exit("wake: the settled reference pulse has no positive amplitude")
+    if abs(s_drift) > SETTLED_PCT / 100 * a_ref:
+        sys.exit(f"wake: the settled run does not start settled: its baseline moved "
+                 f"{s_drift * 1e3:.4g} mV before the pulse (limit {SETTLED_PCT} % of "
+                 f"{a_ref * 1e3:.4g} mV)")
     return s_base, s_csa, s_in, a_ref
 
 

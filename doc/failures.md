@@ -178,6 +178,9 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
 - **The wake bench's references were not settled** (R7: the settled CSA output 19.9 mV off, the
   reference pulse 1.8 us after the reset opened). Fix: the settled deck runs 200 us after
   enable (reset open from 0.2 us) before its baseline, CSA and `in` levels and its pulse.
+  (Release 0.4: the 200 us took 5.6 minutes a run, four runs a corner; the settled deck now
+  starts from the open-reset operating point, found from the closed-reset one, and checks
+  that its baseline does not move: doc/logic.md.)
 - **The 1 ms ramp took 24 minutes a corner.** Cause: the analog 10 MHz PULSE clock; each 0.2 ns
   edge is a breakpoint that cuts the step to picoseconds (about 12 timepoints an edge). Fix: a
   digital clock (d_osc) straight into d_cosim, and one bench per ramp.

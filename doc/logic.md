@@ -242,11 +242,16 @@ benches below), so the flag is no longer needed: it was then removed from csa_bi
 
 Four command benches, one run each a corner, which signoff runs in parallel threads: `wake`
 (decks settled and wake) and `ramp10`, `ramp100`, `ramp1000` (decks settled and rampT). The
-settled deck is the reference of every row (R7): the channel enabled from its operating point
-with the reset closed, the reset opened at 0.2 us, baseline, CSA output and `in` averaged over
-199.5-200 us, and the 1 pC reference pulse at 200 us (at least 200 us after enable, as the
-specification's Wake-up allows). Each ramp bench runs its own settled deck (benches share no
-results). The ramp decks start the chip discharged (uic) with vddd present, raise en at
+settled deck is the reference of every row (R7): a run that starts from the enabled, settled
+operating point (as the specification's Wake-up allows): the operating point found with the
+reset closed, then again with it open, starting from the first; baseline, CSA output and `in`
+averaged over 0.5-1 us, and the 1 pC reference pulse at 1 us; the deck fails unless the
+baseline over 0.1-0.5 us equals that over 0.5-1 us within 0.01 % of full scale (the run starts
+settled). Until release 0.4 the deck ran 200 us from the closed reset instead (reset opened at
+0.2 us, averages over 199.5-200 us, pulse at 200 us): 5.6 minutes at tt against 36 s, and the
+same baseline, CSA output and `in` within 0.1 uV and full scale within 0.03 % (ramp10 at tt,
+`signoff sim signoff/oshin.toml ramp10 --corner tt`, the two versions of benches/wake.py).
+Each ramp bench runs its own settled deck (benches share no results). The ramp decks start the chip discharged (uic) with vddd present, raise en at
 0.5 us and ramp vdda from 0 to vdd from 1 us; times below are from the start of the ramp.
 
 Figures (`signoff sim signoff/oshin.toml BENCH --corner C`, schematic netlists), tt /

@@ -30,7 +30,7 @@ the other blocks' schematics.
 | R4 | noise on vdda entered as input charge: the detector returned to ground while the input device's source is on vdda | the detector model's 280 pF returns to vdda (benches/apd.spice, every channel bench); the psrr bench: the ENC that 10 nV/rtHz on vdda adds, and the output error after a 1 mV vdda step (rows psrr_enc, psrr_step) | 0.0089 fC worst (fast_hot), limit 0.1; 0.028 % FS worst (slow_cold), limit 1 | met |
 | R5 | ideal elements (loop-break sources, wire-load capacitors) in product cells | loop breaks are port pairs joined by spice/oshin_channel.spice and opened by the stability benches (csa_core fo/out, se_int se_f/se, fd_int oap,oan/outp_i,outn_i, rt_bias vrefb_f/vrefb); csa_core, drawn, holds no ideal element, and its extraction replaces the estimated wire loads; the undrawn cells' estimated wire loads (fd_int Cwp/Cwn, rt_bias Cwf) are marked to leave when drawn | csa_core: lvs passed (signoff/csa_core.toml); stability rows printed from the benches' probes: CSA 56.5, se_int 63.5, fd_int DM 53.1 and CM 65.6, replica 62.8 deg worst | met |
 | R6 | ready rose at vdda = 1.08 V; after a 10 us ramp with en high the reset fell with `in` far from its level (1.0 % FS, the clamp still held at the measurement) | bias's ready needs vdda above its threshold (rising 2.71 / 2.71 / 2.74 V, falling 2.56 / 2.56 / 2.59 V) and the reference current up and settled (cells/bias.sch, doc/logic.md); the closed reset brings `in` to its level before the release; csa_core's saturation flag retired | baseline 10 us after the ramp's end: 0.0007 % FS worst after 10 us, 0.22 % after 100 us, 0.072 % after 1 ms (rows wake_ramp10/100/1000); `in` within 3.0 mV of its level at the reset's release | met |
-| R7 | the wake bench's references were not settled (the CSA 19.9 mV off, the reference pulse 1.8 us after the reset's release) | the settled references come from a run 200 us after enable (benches/wake.py) | wake baseline 0.0033 % FS, gain 0.051 %, CSA 12.0 mV from its settled level, worst | met |
+| R7 | the wake bench's references were not settled (the CSA 19.9 mV off, the reference pulse 1.8 us after the reset's release) | the settled references come from a run 200 us after enable (release 0.4: a run from the enabled, settled operating point, which the deck checks; benches/wake.py) | wake baseline 0.0033 % FS, gain 0.051 %, CSA 12.0 mV from its settled level, worst | met |
 | R8 | the ENC's lower band edge (10 Hz, chosen by the bench) cut a growing 1/f tail | the noise bench integrates from 1 Hz (the specification) and prints the figure from 0.1 Hz beside it (enc_0p1hz_fc, not a row) | 0.6041 / 0.5438 / 0.6430 fC from 1 Hz; 0.6088 / 0.5487 / 0.6472 fC from 0.1 Hz | met (stretch 0.72 met) |
 | R9 | the standby figure netted out the detector leakage flowing back into vdda | the standby bench runs with the leakage at 50 nA and at zero, each supply by magnitude, takes the larger, and adds the routed sequencer's vddd current (release 0.3) | 2.28 uA at fast_hot (0.077 uA from the channel with zero leakage, 0.035 uA with 50 nA; 2.20 uA from the sequencer); limit 10 | met |
 
