@@ -12,14 +12,15 @@
 * The bench fails with no figure (review R3) unless both settled reference currents lie within
 * 10 % of the design value at this corner and every crossing measure ran: a dead bias (enable
 * tied low: 6e-16 A) once printed t_us = 3.54 from crossings of noise. Design value: the
-* current that R1 and the K = 4 beta multiplier give with each corner's model cards, 10.2 uA
-* at tt (3.3 V), 7.8 uA at slow_cold (3.0 V) and 13.6 uA at fast_hot (3.6 V) (the
-* specification's corners pair each supply with one process and temperature; the supply
-* picks the value here).
-.param idesign = {vdd < 3.15 ? 7.8u : (vdd > 3.45 ? 13.6u : 10.2u)}
+* current that R1 and the K = 4 beta multiplier give with each corner's model cards (the bias
+* cell's settled current, this bench): 10.2 uA at tt (3.3 V, 27 C), 7.6 uA at slow_cold
+* (3.0 V, -30 C), 13.6 uA at fast_hot (3.6 V, 70 C), 10.0 uA at slow_hot (3.0 V, 70 C) and
+* 10.3 uA at fast_cold (3.6 V, -30 C). The current follows the temperature as much as the
+* process (the mobility falls as it warms), so the supply and the temperature together pick
+* the value here: a B source, since only its expressions know the temperature (temper).
 .param tramp=10u
 * the design value as a voltage (1 V per A), to read it in the control section
-Vid  idn 0 {idesign}
+Bid  idn 0 V = {vdd} < 3.15 ? (temper > 20 ? 10.0u : 7.6u) : ({vdd} > 3.45 ? (temper > 20 ? 13.6u : 10.3u) : 10.2u)
 V1   vdda1 0 {vdd}
 VE1  en1 0 PWL(0 0 1u 0 1.01u {vdd})
 X1   vdda1 0 en1 c1 r1 s1 f1 p1 n1 vocm1 rdy1 bias
