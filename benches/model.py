@@ -60,14 +60,12 @@ def main():
     rundir = mf.env("SIGNOFF_DIR")
     corner = mf.env("SIGNOFF_CORNER")
     vdd = float(mf.env("SIGNOFF_VDD"))
-    if corner not in mf.T_READY_US:
-        raise mf.BenchError(f"no bias start-up time for corner {corner}")
     if set(TEST_Q_FC) & set(mf.FIT_Q_FC):
         raise mf.BenchError("a test charge is a fitting charge")
     runs = mf.run_transistors(rundir, mf.FIT_Q_FC + TEST_Q_FC)
     fitted = {q: runs["pulses"][q] for q in mf.FIT_Q_FC}
-    par = mf.fit({"pulses": fitted, "leak": runs["leak"], "enc_fc": runs["enc_fc"]}, corner,
-                 vdd)
+    par = mf.fit({"pulses": fitted, "leak": runs["leak"], "enc_fc": runs["enc_fc"],
+                  "t_ready": runs["t_ready"]}, corner, vdd)
     params = os.path.join(rundir, "model_params.txt")
     mf.write_params(params, par, corner, "the model bench's run, `signoff sim "
                     f"signoff/oshin.toml model --corner {corner}`; model/params/ keeps a copy")

@@ -15,6 +15,11 @@ does, both outputs loaded with 10 pF || 20 kOhm, the 280 pF / 50 nA detector on 
            more (the mean signal current of 350 kHz x 100 fC) from 40 us, to 80 us; the CSA
            output and outp - outn averaged over the last 2 us before the step and before the
            end (each 8 tau_f after its change), and the common mode at rest.
+A second ngspice run (deck `ready.sp`) is the start-up run: the channel of the same fixture held
+in standby (pwr_en low, csa_rst and out_clamp high, the operating point with the detector's
+leakage parking `in` high), pwr_en rising at T_EN = 0.1 us; t_ready is the time from pwr_en's
+crossing of vddd/2 to ready's last rise through vddd/2 (through ls_up, the bias start-up and
+its power-on condition, and ls_down: the model's pwr_en-to-ready).
 Transient runs carry no noise (the detector's shot noise is a .noise source only); the model
 runs with its noise off in every comparison.
 
@@ -31,7 +36,7 @@ Fit (doc/model.md, "How the parameters are fitted"):
              own step equations, from the reset's release to T_STOP, each pulse against its
              value at the charge, over T_Q - 0.2 us to T_STOP, in units of its peak)
   out_min, out_max  the rails (0, vdd): the transistor runs do not reach the outputs' limits
-  t_ready  pwr_en to ready at the corner, from the wake bench's figures (doc/logic.md)
+  t_ready  pwr_en to ready, from the start-up run (below)
   enc      the ENC at the corner as the noise bench makes it: the same deck's .noise run
            (after the leak run, the reset open, 0.1 Hz to 1 GHz) integrated by tools/enc.py from
            1 Hz, over the 10 fC fitting pulse's gain (maximum 2-4 us less the mean 1-2 us)
@@ -63,10 +68,8 @@ I_LEAK = 50e-9         # the detector's leakage
 I_MEAN = 35e-9         # 350 kHz x 100 fC
 FIT_Q_FC = (10, 700)   # fitting charges (never test charges)
 BASE_WIN = 100e-9      # baseline: mean over this time before the charge
-# Bias start-up, pwr_en to ready, per corner (us): the wake bench's
-# ready time after en (0.54 / 0.58 / 0.45 us, doc/logic.md, wake table) less pwr_en's rise
-# 0.15 us after en (the sequencer's synchroniser, doc/logic.md).
-T_READY_US = {"tt": 0.39, "slow_cold": 0.43, "fast_hot": 0.30}
+T_EN = 0.1e-6          # start-up run: pwr_en rises here
+T_EN_STOP = 3e-6       # and the run ends here (ready rises 0.3-0.6 us after pwr_en)
 NGSPICE_TIMEOUT_S = 1500
 PARAM_NAMES = ("c1", "r_t1", "i_leak0", "eps", "tau_d", "tau_1", "tau_2", "tau_3", "tau_a",
                "gain", "k2", "vd0", "vcm", "out_min", "out_max", "t_ready", "enc", "noise_seed")
@@ -140,34 +143,86 @@ def deck_text(header, netlist, charges_fc):
     return "\n".join(lines) + "\n"
 
 
-def run_transistors(rundir, charges_fc):
-    """Run the fit deck in rundir; return {'pulses': {q: (t, vd, csa)}, 'leak': {...}}."""
+def ready_deck_text(header, netlist, half):
+    """The start-up deck: the channel in standby, pwr_en rising at T_EN; half = vddd/2 (V)."""
+    return "\n".join([
+        "* model_fit: start-up run for the model's t_ready (benches/model_fit.py)",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/spice/oshin_channel.spice",
+        f".include {ROOT}/benches/apd.spice",
+        "Vdda vdda 0 {vdd}",
+        "Vddd vddd 0 {vddd}",
+        f"Ven  pwr_en 0 PWL(0 0 {T_EN:g} 0 {T_EN + 1e-9:g} {{vddd}})",
+        "Vrst csa_rst 0 {vddd}",
+        "Vclp out_clamp 0 {vddd}",
+        "Xdet in vdda apd",
+        "Xch  in outp outn pwr_en csa_rst out_clamp ready vdda vddd 0 oshin_channel",
+        "Rlp  outp 0 20k",
+        "Clp  outp 0 10p",
+        "Rln  outn 0 20k",
+        "Cln  outn 0 10p",
+        ".control",
+        "set num_threads=1",
+        "save v(pwr_en) v(ready)",
+        f"tran 1n {T_EN_STOP:g} 0 5n",
+        f"meas tran r_ten when v(pwr_en)={half:g} rise=1",
+        f"meas tran r_trdy when v(ready)={half:g} rise=LAST",
+        "let r_tready = r_trdy - r_ten",
+        "print r_tready",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def run_ready(rundir):
+    """Run the start-up deck in rundir; return t_ready (s)."""
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
-    deck = os.path.join(rundir, "fit.sp")
+    half = float(env("SIGNOFF_VDDD")) / 2
+    vals = run_ngspice(rundir, "ready", ready_deck_text(header, netlist, half), ("r_tready",))
+    t_ready = vals["r_tready"]
+    if not 0 < t_ready < T_EN_STOP - T_EN:
+        raise BenchError(f"ready.sp: pwr_en to ready {t_ready:g} s, not within the run")
+    return t_ready
+
+
+def run_ngspice(rundir, name, text, names):
+    """Write rundir/name.sp, run ngspice on it, check its exit and log, and return the
+    measures `names` it printed (each must be there and finite)."""
+    deck = os.path.join(rundir, name + ".sp")
     with open(deck, "w") as fh:
-        fh.write(deck_text(header, netlist, charges_fc))
+        fh.write(text)
     try:
         res = subprocess.run(["ngspice", "-b", deck], cwd=rundir, capture_output=True,
                              text=True, timeout=NGSPICE_TIMEOUT_S)
     except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice did not finish fit.sp in {NGSPICE_TIMEOUT_S} s")
+        raise BenchError(f"ngspice did not finish {name}.sp in {NGSPICE_TIMEOUT_S} s")
     log = res.stdout + res.stderr
-    with open(os.path.join(rundir, "fit.log"), "w") as fh:
+    with open(os.path.join(rundir, name + ".log"), "w") as fh:
         fh.write(log)
     if res.returncode != 0:
-        raise BenchError(f"ngspice failed on fit.sp (exit {res.returncode}); see fit.log")
+        raise BenchError(f"ngspice failed on {name}.sp (exit {res.returncode}); see {name}.log")
     for line in log.splitlines():
         if re.search(r"^\s*Error|error on line|Unable to open|timestep too small", line,
                      re.IGNORECASE):
-            raise BenchError(f"ngspice reported an error in fit.sp: {line.strip()}")
+            raise BenchError(f"ngspice reported an error in {name}.sp: {line.strip()}")
     vals = {}
     for line in res.stdout.splitlines():
-        m = re.match(r"^\s*(l_\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        m = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
         if m:
             vals[m.group(1)] = float(m.group(2))
-    for n in ("l_vd1", "l_vc1", "l_cm1", "l_vd2", "l_vc2"):
+    for n in names:
         if n not in vals or not math.isfinite(vals[n]):
-            raise BenchError(f"fit.sp: measure {n} of the leak run did not run")
+            raise BenchError(f"{name}.sp: measure {n} did not run")
+    return vals
+
+
+def run_transistors(rundir, charges_fc):
+    """Run the fit deck in rundir; return {'pulses': {q: (t, vd, csa)}, 'leak': {...}}."""
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    t_ready = run_ready(rundir)
+    vals = run_ngspice(rundir, "fit", deck_text(header, netlist, charges_fc),
+                       ("l_vd1", "l_vc1", "l_cm1", "l_vd2", "l_vc2"))
     pulses = {}
     for q in charges_fc:
         try:
@@ -178,7 +233,8 @@ def run_transistors(rundir, charges_fc):
         if t[-1] < T_STOP * (1 - 1e-6) or len(t) != len(tc):
             raise BenchError(f"pulse {q} fC: the waveform stops before {T_STOP:g} s")
         pulses[q] = (t, vd, vc)
-    return {"pulses": pulses, "leak": vals, "enc_fc": enc_of_run(rundir, pulses)}
+    return {"pulses": pulses, "leak": vals, "enc_fc": enc_of_run(rundir, pulses),
+            "t_ready": t_ready}
 
 
 def enc_of_run(rundir, pulses):
@@ -359,7 +415,7 @@ def fit(runs, corner, vdd):
         "tau_d": 76e-9, "tau_1": 80e-9, "tau_2": 78e-9, "tau_3": 78e-9, "tau_a": 3e-9,
         "gain": 37.0, "k2": 0.0, "vd0": lk["l_vd1"], "vcm": lk["l_cm1"],
         "out_min": 0.0, "out_max": vdd,
-        "t_ready": T_READY_US[corner] * 1e-6, "enc": runs["enc_fc"] * 1e-15,
+        "t_ready": runs["t_ready"], "enc": runs["enc_fc"] * 1e-15,
         "noise_seed": 1.0,
     }
     # the transistor pulses on the model's grid, each against its value at the charge

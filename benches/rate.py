@@ -51,8 +51,6 @@ def main():
     rundir = mf.env("SIGNOFF_DIR")
     corner = mf.env("SIGNOFF_CORNER")
     vdd = float(mf.env("SIGNOFF_VDD"))
-    if corner not in mf.T_READY_US:
-        raise mf.BenchError(f"no bias start-up time for corner {corner}")
     runs = mf.run_transistors(rundir, mf.FIT_Q_FC)
     par = mf.fit(runs, corner, vdd)
     params = os.path.join(rundir, "model_params.txt")

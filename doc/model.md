@@ -66,7 +66,7 @@ out of range stops the model with `$fatal` (test `test_sv_model_refuses_a_missin
 | k2 | output stage's second-order term (1/V) | fit |
 | vd0, vcm | differential output and common mode at rest, 50 nA (V) | leak run |
 | out_min, out_max | each output's limits (V) | the rails 0 and vdd (not reached by the transistor runs) |
-| t_ready | pwr_en to ready (s) | the wake bench's figures (below) |
+| t_ready | pwr_en to ready (s) | the start-up run (below) |
 | enc | ENC (C rms) | the fit deck's .noise run, as the noise bench (below) |
 | noise_seed | the noise generator's seed | 1 |
 
@@ -102,9 +102,12 @@ tau_1 and tau_2 apart (the pulse is symmetric in them): the fit finds them equal
 
 The noise is sized from the same deck: its .noise run after the leak run (the reset open, as
 in the noise bench) integrated by tools/enc.py from 1 Hz to 1 GHz over the 10 fC fitting pulse's
-gain, the noise bench's ENC made the same way. Start-up is not fitted: t_ready is the
-wake bench's ready time after en (0.54 / 0.58 / 0.45 us, doc/logic.md) less pwr_en's rise 0.15 us
-after en. Woken by the sequencer (`make model`, model/tb_wake.sv with rtl/oshin_seq.sv) the
+gain, the noise bench's ENC made the same way. Start-up is fitted from the bench's own
+start-up run (deck ready.sp, release 0.4; before it, t_ready was copied from the wake bench's
+figures): the channel held in standby, pwr_en rising at 0.1 us, t_ready the time from pwr_en's
+crossing of vddd/2 to ready's last rise through it (ls_up, the bias start-up and its power-on
+condition, ls_down). At tt it gives 0.389 us, slow_hot 0.465 us (`signoff sim
+signoff/oshin.toml model --corner slow_hot,tt -j 2`), against the 0.39 us copied before. Woken by the sequencer (`make model`, model/tb_wake.sv with rtl/oshin_seq.sv) the
 tt model's ready rises at 0.54 us and the releases fall at 4.65 and 6.65 us, the wake bench's
 times.
 
