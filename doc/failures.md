@@ -331,3 +331,23 @@ sample decks (same cells, seeds and fixture): `op`, or a transient to 2 us with 
   45 deg below about 150 pF (tt) and negative below about 25 pF; the ENC bench's 10 fC gain at
   0 pF read 20 % high (ringing). Not fixed in this release (the compensation is in the drawn
   core): the datasheet bounds the detector capacitance to 200-400 pF (doc/review.md, F1).
+
+## Five corners and run time (release 0.4)
+- **noise_split ran nothing for a release.** When the noise bench gained its detector-capacitance
+  loops (release 0.3's datasheet data), benches/noise.spice held ten .noise commands and
+  noise_split, which includes that deck and repeats its one .noise, stopped at every corner
+  ("holds 2 noise commands, expected one"). Cause: the bench had no row, so its failure judged
+  nothing and CI passed; doc/noise_split.md was not remade. Fix: the capacitance sweep moved to
+  a bench of its own (enc_cdet), and noise_split has a row (noise_split_sum: its split adds up
+  to the noise bench's ENC within 1 %, at fast_hot): -0.03 % at fast_hot (`signoff sim
+  signoff/oshin.toml noise_split --corner fast_hot` with the sweep moved out).
+- **startup, model and rate printed no figure at slow_hot and fast_cold.** Cause: each held a
+  table of the three old corners: the start-up bench's design reference current picked by the
+  supply alone (slow_hot, 3.0 V, was judged against slow_cold's 7.8 uA and settles at 10.0 uA),
+  the model's ready time copied per corner from a document. Fix: the design value picked by
+  supply and temperature (five entries, doc in the deck), and the model's t_ready fitted from
+  its own start-up run (doc/model.md).
+- **The wake benches' settled reference took 5.6 minutes a run**, four runs a corner (200 us of
+  transient from the closed reset). Fix: the run starts from the enabled, settled operating
+  point (the open-reset operating point found from the closed-reset one) and checks that its
+  baseline does not move: 36 s, the same figures (doc/logic.md).
