@@ -8,11 +8,7 @@
 * the common-mode current) are DC-coupled, so their 1/f noise reaches the output down to DC and
 * its integral has no floor: below 1 Hz it is baseline drift. The spectrum starts at 0.1 Hz,
 * and the post prints the figure from 0.1 Hz beside the row's (enc_0p1hz_fc, not a row).
-* For the datasheet's ENC against detector capacitance the same two runs follow at Cdet = 0
-* (1 fF) to 400 pF: the 10 fC gain of each into enc_cdet_gain.txt (pF, mV/fC), its spectrum
-* into onoise_c<C>.txt; doc/datasheet.py integrates them as tools/enc.py does. The list ends
-* at 280 pF so that the noise operating point starts from the row's own settled state; the
-* row's figures come from the first two runs alone.
+* The ENC against detector capacitance is the enc_cdet bench's (benches/enc_cdet.spice).
 .param qsig=10f tsig=2u
 .include fixture_active.spice
 * the input named by .noise: a source of its own, outside the channel (only onoise is used)
@@ -28,17 +24,6 @@ meas tran vm max vd from=2u to=4u
 let gain_mv_fc = (vm - vb)*1e3/10
 echo "gain_mv_fc = $&gain_mv_fc"
 echo "$&gain_mv_fc" > gain_mv_fc.txt
-echo "# cdet_pf gain_mv_fc" > enc_cdet_gain.txt
-foreach c 0.001 50 100 150 200 250 300 350 400 280
-  let cf = $c*1e-12
-  alter c.xdet.cdet = $&cf
-  tran 0.5n 4u 0 2n
-  let vd = v(outp) - v(outn)
-  meas tran vbc avg vd from=1u to=2u
-  meas tran vmc max vd from=2u to=4u
-  let gc = (vmc - vbc)*1e3/10
-  echo "$c $&gc" >> enc_cdet_gain.txt
-end
 * the noise operating point has the reset open: the PWL is made 0 at all times, and that
 * operating point starts from the transient's last, settled state
 alter @vrst[pwl] = [ 0 0 1 0 ]
@@ -47,13 +32,5 @@ noise v(outp,outn) Vnin dec 20 0.1 1g
 * the spectrum is the plot made just before the integrated noise (the current one)
 setplot previous
 wrdata onoise.txt onoise_spectrum
-foreach c 0.001 50 100 150 200 250 300 350 400
-  let cf = $c*1e-12
-  alter c.xdet.cdet = $&cf
-  noise v(outp,outn) Vnin dec 20 0.1 1g
-  setplot previous
-  wrdata onoise_c{$c}.txt onoise_spectrum
-end
-alter c.xdet.cdet = 280p
 .endc
 .end

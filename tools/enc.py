@@ -86,41 +86,24 @@ def end_slope(f, s2, top):
     return math.log(s2[j] / s2[i]) / math.log(f[j] / f[i])
 
 
-def run():
-    ap = argparse.ArgumentParser(prog="enc.py", description=__doc__,
-                                 epilog=EPILOG, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("spectrum", help="wrdata file: frequency (Hz), noise density (V/rtHz)")
-    ap.add_argument("--gain-mv-fc", type=float, required=True, metavar="G",
-                    help="small-charge gain of the channel in mV/fC (> 0)")
-    ap.add_argument("--fmin", type=float, help="lower integration limit (Hz); the data must reach it")
-    ap.add_argument("--band-low", type=float,
-                    help="declared lower band edge (Hz), in place of --fmin: integrated from "
-                         "there, no bottom-end check (see below)")
-    ap.add_argument("--fmax", type=float, help="upper integration limit (Hz); the data must reach it")
-    ap.add_argument("--name", default="enc_fc",
-                    help="name of the printed figure (default enc_fc), for a second band of "
-                         "the same spectrum")
-    args = ap.parse_args()
-    if not re.fullmatch(r"[A-Za-z_]\w*", args.name):
-        raise ToolError(f"--name {args.name!r} is not a figure name")
-    if not (args.gain_mv_fc > 0 and math.isfinite(args.gain_mv_fc)):
-        raise ToolError("--gain-mv-fc must be a positive number")
-
-    f, s = wrdata.read(args.spectrum, "frequency")
+def mean_square(spectrum, fmin=None, band_low=None, fmax=None):
+    """The checked mean-square output noise (V^2) of a wrdata spectrum over [fmin or
+    band_low, fmax], as the command line computes it; raises ToolError on a defect."""
+    f, s = wrdata.read(spectrum, "frequency")
     if len(f) < 3:
-        raise ToolError(f"{args.spectrum}: {len(f)} points, too few for a spectrum")
+        raise ToolError(f"{spectrum}: {len(f)} points, too few for a spectrum")
     if f[0] <= 0:
-        raise ToolError(f"{args.spectrum}: frequency {f[0]:g} Hz <= 0")
+        raise ToolError(f"{spectrum}: frequency {f[0]:g} Hz <= 0")
     if np.any(s < 0):
-        raise ToolError(f"{args.spectrum}: negative noise density")
+        raise ToolError(f"{spectrum}: negative noise density")
     s2 = s * s
 
-    if args.fmin is not None and args.band_low is not None:
+    if fmin is not None and band_low is not None:
         raise ToolError("give --fmin or --band-low, not both")
-    lo = f[0] if args.fmin is None else args.fmin
-    if args.band_low is not None:
-        lo = args.band_low
-    hi = f[-1] if args.fmax is None else args.fmax
+    lo = f[0] if fmin is None else fmin
+    if band_low is not None:
+        lo = band_low
+    hi = f[-1] if fmax is None else fmax
     if not (0 < lo < hi):
         raise ToolError(f"integration range {lo:g} to {hi:g} Hz is empty")
     tol = 1e-9
@@ -145,11 +128,35 @@ def run():
         raise ToolError(f"truncated: the density has not fallen at the top end ({fr[-1]:g} Hz, "
                         f"density squared ~ f^{k_top:.2f}; the tail beyond would be "
                         f"{tail / ms:.2g} of the integral)")
-    if args.band_low is None and head > END_FRACTION * ms:
+    if band_low is None and head > END_FRACTION * ms:
         raise ToolError(f"truncated: the density has not fallen at the bottom end ({fr[0]:g} Hz, "
                         f"density squared ~ f^{k_bot:.2f}; the part below would be "
                         f"{head / ms:.2g} of the integral)")
 
+    return ms
+
+
+def run():
+    ap = argparse.ArgumentParser(prog="enc.py", description=__doc__,
+                                 epilog=EPILOG, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("spectrum", help="wrdata file: frequency (Hz), noise density (V/rtHz)")
+    ap.add_argument("--gain-mv-fc", type=float, required=True, metavar="G",
+                    help="small-charge gain of the channel in mV/fC (> 0)")
+    ap.add_argument("--fmin", type=float, help="lower integration limit (Hz); the data must reach it")
+    ap.add_argument("--band-low", type=float,
+                    help="declared lower band edge (Hz), in place of --fmin: integrated from "
+                         "there, no bottom-end check (see below)")
+    ap.add_argument("--fmax", type=float, help="upper integration limit (Hz); the data must reach it")
+    ap.add_argument("--name", default="enc_fc",
+                    help="name of the printed figure (default enc_fc), for a second band of "
+                         "the same spectrum")
+    args = ap.parse_args()
+    if not re.fullmatch(r"[A-Za-z_]\w*", args.name):
+        raise ToolError(f"--name {args.name!r} is not a figure name")
+    if not (args.gain_mv_fc > 0 and math.isfinite(args.gain_mv_fc)):
+        raise ToolError("--gain-mv-fc must be a positive number")
+
+    ms = mean_square(args.spectrum, args.fmin, args.band_low, args.fmax)
     enc = math.sqrt(ms) * 1e3 / args.gain_mv_fc       # V -> mV, / (mV/fC) -> fC
     return [(args.name, enc)]
 
