@@ -9,8 +9,9 @@ folder on a clean clone) and writes, into doc/:
   pulses.png    the differential output pulse of the inl bench's nine charges at tt (each over
                 its own peak), and the 1 pC pulse at tt, slow_cold and fast_hot
   noise.png     the differential output noise density of the noise bench, three corners
-  cdet.png      ENC (noise bench) and the CSA loop's phase margin (stab_csa bench) against the
-                detector capacitance, 0 to 400 pF, three corners
+  cdet.png      ENC against the detector capacitance at -20 C (enc_cdet bench, tt) beside the
+                prototype's measured line, and the CSA loop's phase margin (stab_csa bench)
+                against the detector capacitance at three corners
   inl.png       INL residuals (inl bench): A(Q) minus the least-squares line, in % of FS
   wake.png      the wake-up from standby (wake bench): differential output, CSA output and
                 the control lines, three corners
@@ -19,9 +20,11 @@ folder on a clean clone) and writes, into doc/:
 
 and replaces the text between the `datasheet:NAME` markers of doc/datasheet.md with the tables
 made here (characteristics at three corners, ENC and phase margin against Cdet, the model and
-rate benches' figures, the logic's figures). Every value
-comes from the run; a missing or unreadable file stops the script (exit 1), no curve or row is
-left out in silence. The README's table (doc/results_table.py) reads the same run.
+rate benches' figures, the logic's figures). Every value comes from the run. The script reads
+and checks every input (the run's files and doc/datasheet.md's markers) before it writes any
+file: a missing, empty, cut or unreadable input stops it (exit 1) with nothing written, and no
+curve or row is left out in silence. The README's table (doc/results_table.py) reads the same
+run.
 """
 import csv
 import glob
@@ -37,17 +40,18 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "tools"))
-import enc as enc_tool  # noqa: E402  the ENC integrator's own segment rule
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
 CHARGES = [2, 5, 10, 20, 50, 100, 200, 500, 1000]
-CDET = ["0.001", "50", "100", "150", "200", "250", "300", "350", "400"]
+E_PER_FC = 6241.509   # electrons in 1 fC (1e-15 C / 1.602176634e-19 C)
+# The prototype's measured ENC at -20 C ("Development of a charge-sensitive preamplifier for the
+# readout of avalanche photodiodes", chapter 8, section 8.3.3, equation 8.6):
+# (2486 +- 72) e- + (6.5 +- 0.8) e-/pF x Cdet
+PROTO = (2486.0, 72.0, 6.5, 0.8)
+CDET_HEADER = "cdet_pf,gain_mv_fc,enc_fc,enc_e,proto_e,ratio"
 CDET_STAB = ["0.001", "25", "50", "100", "150", "200", "250", "300", "350", "400"]
 T_SIG = 2e-6          # the inl bench's charge starts at 2 us, its baseline is 1-2 us
-BAND_LOW = 1.0        # the ENC row's lower band edge (specification, Definitions: ENC)
-FMAX = 1e9
 DPI = 90
 
 
@@ -82,15 +86,6 @@ def printed(run, bench, corner):
     return vals
 
 
-def enc_fc(spectrum_path, gain_mv_fc):
-    """ENC as the noise bench's post computes it (tools/enc.py), from BAND_LOW to FMAX."""
-    a = load(spectrum_path)
-    f, d = a[:, 0], a[:, 1]
-    keep = (f >= BAND_LOW * (1 - 1e-9)) & (f <= FMAX * (1 + 1e-9))
-    ms = float(np.sum(enc_tool.segment_integrals(f[keep], d[keep] ** 2)))
-    return math.sqrt(ms) * 1e3 / gain_mv_fc
-
-
 def loop_pm(run, corner, c):
     """Phase margin (deg) and unity-gain frequency (MHz) of the CSA loop at Cdet = c pF, from
     the stab_csa bench's T_v and T_i (Middlebrook's double injection, as the bench computes
@@ -123,16 +118,21 @@ def pulse(run, corner, q):
     return (t[keep] - T_SIG) * 1e9, (v[keep] - base) * 1e3   # at 0.2 us is left out)
 
 
-def fig_pulses(run, out):
+def read_pulses(run):
+    return {"charges": {q: pulse(run, "tt", q) for q in CHARGES},
+            "fs": {c: pulse(run, c, 1000) for c in CORNERS}}
+
+
+def fig_pulses(data, out):
     fig, ax = plt.subplots(1, 2, figsize=(9, 3.4))
     for q in CHARGES:
-        t, v = pulse(run, "tt", q)
+        t, v = data["charges"][q]
         ax[0].plot(t, v / v.max(), lw=0.8, label=f"{q} fC")
     ax[0].set(xlim=(-100, 1500), xlabel="time after the charge (ns)", ylabel="output / peak",
               title="tt: nine charges, each over its peak")
     ax[0].legend(fontsize=6, ncol=2)
     for c in CORNERS:
-        t, v = pulse(run, c, 1000)
+        t, v = data["fs"][c]
         ax[1].plot(t, v, color=COLOURS[c], lw=1, label=c)
     ax[1].set(xlim=(-100, 1500), xlabel="time after the charge (ns)",
               ylabel="differential output (mV)", title="1 pC at three corners")
@@ -144,10 +144,14 @@ def fig_pulses(run, out):
     plt.close(fig)
 
 
-def fig_noise(run, out):
+def read_noise(run):
+    return {c: load(path(run, "noise", c, "onoise.txt")) for c in CORNERS}
+
+
+def fig_noise(data, out):
     fig, ax = plt.subplots(figsize=(6, 3.4))
     for c in CORNERS:
-        a = load(path(run, "noise", c, "onoise.txt"))
+        a = data[c]
         ax.loglog(a[:, 0], a[:, 1] * 1e9, color=COLOURS[c], lw=1, label=c)
     ax.set(xlim=(1, 1e9), xlabel="frequency (Hz)", ylabel="output noise (nV/rtHz)",
            title="differential output noise density, 280 pF, 50 nA")
@@ -158,45 +162,86 @@ def fig_noise(run, out):
     plt.close(fig)
 
 
+def enc_cdet_run(run):
+    """The enc_cdet bench's one run folder (tt at -20 C)."""
+    found = sorted(glob.glob(os.path.join(run, "spec", "enc_cdet", "tt_temp_-20*")))
+    if len(found) != 1:
+        raise Missing(f"datasheet: {run}/spec/enc_cdet/: expected one run at tt and -20 C, "
+                      f"found {len(found)}")
+    return os.path.basename(found[0])
+
+
+def read_enc_cdet(run):
+    """ENC against Cdet at -20 C: enc_cdet.csv as benches/enc_cdet.py wrote it, checked line
+    by line (the header, six finite numbers a line, the capacitance rising, the last line
+    whole, the electrons and the prototype's line consistent with the file's own columns)."""
+    p = path(run, "enc_cdet", enc_cdet_run(run), "enc_cdet.csv")
+    text = open(p, encoding="ascii", errors="strict").read()
+    if not text.endswith("\n"):
+        raise Missing(f"datasheet: {p}: the last line is cut off")
+    lines = text.split("\n")[:-1]
+    if not lines or lines[0] != CDET_HEADER:
+        raise Missing(f"datasheet: {p}: not the enc_cdet bench's table (header {CDET_HEADER})")
+    rows = []
+    for n, line in enumerate(lines[1:], 2):
+        f = line.split(",")
+        try:
+            v = [float(x) for x in f]
+        except ValueError:
+            raise Missing(f"datasheet: {p}, line {n}: {line!r} is not six numbers")
+        if len(v) != 6 or not all(math.isfinite(x) for x in v):
+            raise Missing(f"datasheet: {p}, line {n}: {line!r} is not six finite numbers")
+        cd, gain, enc_fc, enc_e, proto_e, ratio = v
+        if rows and cd <= rows[-1][0]:
+            raise Missing(f"datasheet: {p}, line {n}: the capacitance does not rise")
+        if not (gain > 0 and enc_fc > 0):
+            raise Missing(f"datasheet: {p}, line {n}: a gain or an ENC that is not positive")
+        if (abs(enc_e / (enc_fc * E_PER_FC) - 1) > 1e-4
+                or abs(proto_e / (PROTO[0] + PROTO[2] * cd) - 1) > 1e-4
+                or abs(ratio / (enc_e / proto_e) - 1) > 1e-4):
+            raise Missing(f"datasheet: {p}, line {n}: electrons, prototype line and ratio do not "
+                          "agree with the ENC and the capacitance")
+        rows.append(v)
+    if len(rows) < 2:
+        raise Missing(f"datasheet: {p}: fewer than two detector capacitances")
+    return np.array(rows)
+
+
 def cdet_data(run):
-    data = {}
-    for c in CORNERS:
-        gains = {}
-        for row in load(path(run, "noise", c, "enc_cdet_gain.txt")):
-            gains[f"{row[0]:g}"] = row[1]
-        encs = {}
-        for cd in CDET:
-            key = f"{float(cd):g}"
-            if key not in gains:
-                raise Missing(f"datasheet: noise bench at {c}: no gain at {cd} pF")
-            encs[cd] = enc_fc(path(run, "noise", c, f"onoise_c{cd}.txt"), gains[key])
-        pms = {cd: loop_pm(run, c, cd) for cd in CDET_STAB}
-        data[c] = (encs, gains, pms)
-    return data
+    """enc: the enc_cdet table at -20 C; pms: the CSA loop's margin at each corner."""
+    return {"enc": read_enc_cdet(run),
+            "pms": {c: {cd: loop_pm(run, c, cd) for cd in CDET_STAB} for c in CORNERS}}
 
 
 def fig_cdet(data, out):
+    enc, pms = data["enc"], data["pms"]
     fig, ax = plt.subplots(1, 2, figsize=(9, 3.4))
+    x = enc[:, 0]
+    xs = np.linspace(0, max(400.0, x.max()), 50)
+    a0, da0, a1, da1 = PROTO
+    ax[0].fill_between(xs, a0 - da0 + (a1 - da1) * xs, a0 + da0 + (a1 + da1) * xs,
+                       color="0.85", lw=0)
+    ax[0].plot(xs, a0 + a1 * xs, "k--", lw=1,
+               label="prototype, measured (2486 e- + 6.5 e-/pF x Cdet; band: its uncertainty)")
+    xp = [0.0 if c < 1 else c for c in x]
+    ax[0].plot(xp, enc[:, 3], "o-", color=COLOURS["tt"], ms=3, lw=1,
+               label="this channel, tt, 3.3 V (enc_cdet bench)")
+    ax[0].set(xlabel="detector capacitance (pF)", ylabel="ENC (e- rms)",
+              title="ENC at -20 C, 50 nA, from 1 Hz")
+    sec = ax[0].secondary_yaxis("right", functions=(lambda e: e / E_PER_FC,
+                                                    lambda q: q * E_PER_FC))
+    sec.set_ylabel("ENC (fC rms)")
+    ax[0].set_ylim(bottom=0)
     for c in CORNERS:
-        encs, _, pms = data[c]
-        x = [float(cd) if float(cd) >= 1 else 0.0 for cd in CDET]
-        stable = [pms[cd][0] >= 45 for cd in CDET]
-        y = [encs[cd] for cd in CDET]
-        ax[0].plot([xi for xi, s in zip(x, stable) if s], [yi for yi, s in zip(y, stable) if s],
-                   "o-", color=COLOURS[c], ms=3, lw=1, label=c)
-        ax[0].plot([xi for xi, s in zip(x, stable) if not s],
-                   [yi for yi, s in zip(y, stable) if not s], "x", color=COLOURS[c], ms=5)
-        xs = [float(cd) if float(cd) >= 1 else 0.0 for cd in CDET_STAB]
-        ax[1].plot(xs, [pms[cd][0] for cd in CDET_STAB], "o-", color=COLOURS[c], ms=3, lw=1,
+        xc = [float(cd) if float(cd) >= 1 else 0.0 for cd in CDET_STAB]
+        ax[1].plot(xc, [pms[c][cd][0] for cd in CDET_STAB], "o-", color=COLOURS[c], ms=3, lw=1,
                    label=c)
-    ax[0].set(xlabel="detector capacitance (pF)", ylabel="ENC (fC rms)",
-              title="ENC (x: CSA loop margin < 45 deg)")
     ax[1].axhline(45, color="k", lw=0.8, ls="--")
     ax[1].set(xlabel="detector capacitance (pF)", ylabel="phase margin (deg)",
               title="CSA loop phase margin")
     for a in ax:
         a.grid(alpha=0.3)
-        a.legend(fontsize=7)
+        a.legend(fontsize=6)
     fig.tight_layout()
     fig.savefig(os.path.join(out, "cdet.png"), dpi=DPI)
     plt.close(fig)
@@ -212,10 +257,14 @@ def inl_residuals(run, corner):
     return q, (amp - (a0 + b * q)) / fs * 100.0
 
 
-def fig_inl(run, out):
+def read_inl(run):
+    return {c: inl_residuals(run, c) for c in CORNERS}
+
+
+def fig_inl(data, out):
     fig, ax = plt.subplots(figsize=(6, 3.4))
     for c in CORNERS:
-        q, r = inl_residuals(run, c)
+        q, r = data[c]
         ax.semilogx(q, r, "o-", color=COLOURS[c], ms=3, lw=1, label=c)
     ax.set(xlabel="charge (fC)", ylabel="residual (% of FS)",
            title="INL: A(Q) minus its least-squares line")
@@ -226,10 +275,21 @@ def fig_inl(run, out):
     plt.close(fig)
 
 
-def fig_wake(run, out):
-    fig, ax = plt.subplots(3, 1, figsize=(7, 6), sharex=True)
+def read_wake(run):
+    data = {}
     for c in CORNERS:
         a = load(path(run, "wake", c, "wake_wave.txt"))
+        if a.shape[1] < 12:
+            raise Missing(f"datasheet: wake bench at {c}: wake_wave.txt has {a.shape[1]} "
+                          "columns, not the six vectors with their time columns")
+        data[c] = a
+    return data
+
+
+def fig_wake(data, out):
+    fig, ax = plt.subplots(3, 1, figsize=(7, 6), sharex=True)
+    for c in CORNERS:
+        a = data[c]
         # wrdata: time then each vector with its own time column
         t = a[:, 0] * 1e6
         vd, csa = a[:, 1], a[:, 3]
@@ -249,11 +309,15 @@ def fig_wake(run, out):
     plt.close(fig)
 
 
-def fig_model(run, out):
+def read_model(run):
+    return {c: (load(path(run, "model", c, "pulse_1000_vd.txt")),
+                load(path(run, "model", c, "model_1000fc.txt"))) for c in CORNERS}
+
+
+def fig_model(data, out):
     fig, ax = plt.subplots(1, 2, figsize=(9, 3.4))
     for c in CORNERS:
-        tr = load(path(run, "model", c, "pulse_1000_vd.txt"))
-        md = load(path(run, "model", c, "model_1000fc.txt"))
+        tr, md = data[c]
         t0 = T_SIG
         bt = tr[(tr[:, 0] >= t0 - 0.1e-6) & (tr[:, 0] <= t0), 1].mean()
         bm = md[(md[:, 0] >= t0 - 0.1e-6) & (md[:, 0] <= t0), 1].mean()
@@ -404,17 +468,21 @@ def table_characteristics(run):
 
 
 def table_cdet(data):
-    lines = ["| Cdet (pF) | " + " | ".join(f"ENC {c} (fC)" for c in CORNERS) + " | "
+    """ENC at -20 C beside the prototype's line, and the CSA loop's margin at three corners."""
+    enc, pms = data["enc"], data["pms"]
+    by = {f"{r[0]:g}": r for r in enc}
+    keys = sorted(set(by) | {f"{float(cd):g}" for cd in CDET_STAB}, key=float)
+    stab = {f"{float(cd):g}": cd for cd in CDET_STAB}
+    lines = ["| Cdet (pF) | ENC -20 C (fC) | ENC -20 C (e-) | prototype (e-) | ratio | "
              + " | ".join(f"PM {c} (deg)" for c in CORNERS) + " |",
-             "|---|" + "---|" * 6]
-    for cd in CDET_STAB:
-        x = "0" if float(cd) < 1 else cd
-        # in parentheses: the CSA loop's margin is under 45 deg there (small-signal only)
-        encs = [("-" if cd not in data[c][0] else fmt(data[c][0][cd], 3)
-                 if data[c][2][cd][0] >= 45 else f"({fmt(data[c][0][cd], 3)})")
-                for c in CORNERS]
-        pms = [fmt(data[c][2][cd][0], 3) for c in CORNERS]
-        lines.append(f"| {x} | " + " | ".join(encs) + " | " + " | ".join(pms) + " |")
+             "|---|" + "---|" * (4 + len(CORNERS))]
+    for k in keys:
+        x = "0" if float(k) < 1 else k
+        r = by.get(k)
+        cells = (["-"] * 4 if r is None else
+                 [fmt(r[2], 3), f"{r[3]:.0f}", f"{r[4]:.0f}", fmt(r[5], 3)])
+        cells += [fmt(pms[c][stab[k]][0], 3) if k in stab else "-" for c in CORNERS]
+        lines.append(f"| {x} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
@@ -452,24 +520,27 @@ def replace_block(text, name, body):
 def main(argv):
     run = argv[1] if len(argv) > 1 else os.path.join(ROOT, "build", "signoff", "oshin")
     out = os.path.join(ROOT, "doc")
+    md = os.path.join(out, "datasheet.md")
+    # Every input is read and checked first; nothing is written unless all of it is there.
     try:
-        fig_pulses(run, out)
-        fig_noise(run, out)
-        data = cdet_data(run)
-        fig_cdet(data, out)
-        fig_inl(run, out)
-        fig_wake(run, out)
-        fig_model(run, out)
-        md = os.path.join(out, "datasheet.md")
+        figs = [(fig_pulses, read_pulses(run)), (fig_noise, read_noise(run))]
+        cdet = cdet_data(run)
+        figs += [(fig_cdet, cdet), (fig_inl, read_inl(run)), (fig_wake, read_wake(run)),
+                 (fig_model, read_model(run))]
         text = open(md).read()
         text = replace_block(text, "characteristics", table_characteristics(run))
-        text = replace_block(text, "cdet", table_cdet(data))
+        text = replace_block(text, "cdet", table_cdet(cdet))
         text = replace_block(text, "model", table_printed(run, MODEL_ROWS))
         text = replace_block(text, "logic", table_printed(run, LOGIC_ROWS))
         text = replace_block(text, "source", table_source(run))
+    except (Missing, OSError, ValueError, UnicodeDecodeError, IndexError) as e:
+        sys.exit(f"{e}\ndatasheet: nothing written")
+    try:
+        for fig, data in figs:
+            fig(data, out)
         open(md, "w").write(text)
-    except (Missing, OSError, ValueError) as e:
-        sys.exit(str(e))
+    except OSError as e:
+        sys.exit(f"datasheet: writing into {out}: {e}")
     print(f"datasheet: curves and tables written from {run}")
 
 

@@ -154,15 +154,21 @@ are run at that corner only.
 
 ## Detector capacitance
 
-ENC (noise bench: the row's spectrum and 10 fC gain at each capacitance) and the CSA loop's phase
-margin (stab_csa bench: the row's double injection at each capacitance) with the detector at
-0 to 400 pF, 50 nA leakage. The CSA's compensation is sized for the 280 pF detector: its loop
-factor C1/(C1 + Cin) grows as Cdet falls, and with it the loop's crossover. Below the capacitance
-where the margin falls under 45 deg the channel must not be used (about 150 pF at tt, 200 pF
-over the three corners; below about 25 pF the loop has no margin at all); the ENC there stands in
-parentheses (and as crosses in the plot) and is a small-signal figure only. A detector of less
-capacitance needs a capacitor from `in` to vdda that makes up the difference (it adds its share
-of the ENC slope), or a CSA compensated for it (not in this release).
+ENC at -20 C against the detector capacitance (enc_cdet bench: tt, 3.3 V, 50 nA leakage; at each
+capacitance the 10 fC gain and the .noise spectrum, integrated from 1 Hz as the ENC row) beside
+the prototype's measured line at the same temperature, ENC = (2486 +- 72) e- + (6.5 +- 0.8)
+e-/pF x Cdet ("Development of a charge-sensitive preamplifier for the readout of avalanche
+photodiodes", chapter 8, section 8.3.3, equation 8.6; 1 fC = 6241.5 e-). -20 C is the
+calorimeter's operating temperature and the prototype's line was measured there; the ratio is
+this channel's ENC over that line. Beside it, the CSA loop's phase margin (stab_csa bench: the
+row's double injection at each capacitance) at three corners. The CSA's compensation is sized
+for the 280 pF detector: its loop factor C1/(C1 + Cin) grows as Cdet falls, and with it the
+loop's crossover. Below the capacitance where the margin falls under 45 deg the channel must not
+be used (about 150 pF at tt, 200 pF over the three corners; below about 25 pF the loop has no
+margin at all); an ENC there is a small-signal figure only. A detector of less capacitance needs
+a capacitor from `in` to vdda that makes up the difference (it adds its share of the ENC slope),
+or a CSA compensated for it (not in this release). The enc_cdet bench stops, and prints no
+figure, at the first capacitance whose pulse or spectrum fails its checks.
 
 <!-- datasheet:cdet -->
 | Cdet (pF) | ENC tt (fC) | ENC slow_cold (fC) | ENC fast_hot (fC) | PM tt (deg) | PM slow_cold (deg) | PM fast_hot (deg) |
@@ -179,7 +185,7 @@ of the ENC slope), or a CSA compensated for it (not in this release).
 | 400 | 0.761 | 0.674 | 0.822 | 66.8 | 64.2 | 69.4 |
 <!-- /datasheet:cdet -->
 
-![ENC and phase margin against detector capacitance](cdet.png)
+![ENC at -20 C beside the prototype's line, and the CSA loop's phase margin, against detector capacitance](cdet.png)
 
 ## Curves
 
