@@ -7,8 +7,9 @@ Reads the per-corner values that `signoff run signoff/oshin.toml` leaves in
 build/signoff/oshin/spec/values.csv, and each row's limit from the configuration (the locked
 limits and the project's own rows), and prints one Markdown row for each row of the
 specification: its limit, its bench, its value at tt, slow_cold and fast_hot (mismatch rows:
-the worst sample; statistic rows: the statistic, for 3sigma the mean -/+ 3 sigma), and whether
-every value meets the limit. A row with no value is printed as
+the worst sample; statistic rows: the statistic, for 3sigma the mean -/+ 3 sigma; rows swept
+with `at`: the least and greatest value over the points at that corner), and whether every
+value meets the limit. A row with no value is printed as
 not measured. The README's table between its `results-table` markers is this output.
 """
 import csv
@@ -61,7 +62,10 @@ def main(values_path):
                 what = stat[0][0][len(c) + 2:].replace(" samples", "")
                 cells.append(" / ".join(fmt(v) for _, v in stat) + f" ({what})")
             elif not here:
-                cells.append("")
+                # a row swept with `at` (temperature, supply) at this corner: "tt temp=-30 vdd=3.0"
+                pts = [v for w, v, _ in got if w.startswith(c + " ") and "=" in w]
+                cells.append(f"{fmt(min(pts))} to {fmt(max(pts))} ({len(pts)} points)"
+                             if pts else "")
             elif any(w.startswith(c + " sample") for w, _, _ in got):
                 worst = max(here, key=lambda v: (not meets(s, v), abs(v)))
                 cells.append(f"{fmt(worst)} (worst of {len(here)})")
