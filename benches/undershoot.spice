@@ -10,7 +10,9 @@
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 2n 62u 1u 1n
+* at most 3 ns a step (the 1 ns of release 0.3 answered stops at the reset release whose cause
+* was ls_up's default chain, doc/failures.md, "Temperature between the corners")
+tran 2n 62u 1u 3n
 let vd = v(outp) - v(outn)
 meas tran vbase avg vd from=1.5u to=2u
 meas tran vmax max vd from=2u to=8u

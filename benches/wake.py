@@ -273,7 +273,10 @@ Xch  in outp outn pwr_en csa_rst out_clamp ready vdda vddd 0 oshin_channel
 .control
 set num_threads=1
 * Gear integration in the ramp decks: with the trapezoidal rule the 1 ms ramp of release 0.1
-* stopped with "timestep too small" on xch.xlsen.x some 20 ns after an out_clamp release
+* stopped with "timestep too small" on xch.xlsen.x some 20 ns after an out_clamp release. That
+* stop fits ls_up's old default chain on x (doc/failures.md, "Temperature between the corners"),
+* but today's channel runs the trapezoidal rule through with either ls_up, and no faster (1 ms
+* ramp at tt: 25.6 against 26.1 minutes), so gear stays
 option method=gear
 save v(outp) v(outn) v(xch.csa_out) v(csa_rst) v(out_clamp) v(ready) v(in) v(vdda)
 tran 1n {tend} 0 {TMAX_RAMP[t_us]} uic

@@ -36,7 +36,7 @@ One block a file, each an xschem schematic (`NAME.sch`) netlisted by `make netli
 | `se_int` | pz se se_f clamp ib vdda vssa | clamp high shorts C_i1 and the ib filter's resistor (release 0.3: the sink mirror's gates take ib through a 200 kHz RC, doc/shaper.md). se_f (the follower output) and se (the feedback network and the output) are the loop's break: the level above joins them, benches/stab_se.spice opens them with its probe |
 | `fd_int` | se vrefb outp_i outn_i oap oan vocm clamp ib vdda vssa | clamp high shorts outp_i to outn_i, the two virtual grounds and the two first-stage outputs to each other (differential: the CMFB keeps running). oap, oan (the output-stage drains) and outp_i, outn_i (the outputs with the networks and the CMFB sense) are the loop's break: the level above joins each pair, benches/stab_fd.spice opens them with its probes |
 | `sf_buf` | in out pwr_en_a ib vdda vssa | one per output, load 10 pF in parallel with 20 kOhm |
-| `ls_up` | a y vddd vdda vssa | 1.2 V to 3.3 V; no static current |
+| `ls_up` | a y vddd vdda vssa | 1.2 V to 3.3 V; no static current through the latch; its vddd-absent detector (a nA chain into a static node d, 1-14 nA by corner) puts y at 0 when vddd is absent (DR6; doc/logic.md) |
 | `ls_down` | a y vdda vddd vssa | 3.3 V to 1.2 V, for ready |
 
 Common rules:

@@ -66,7 +66,8 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   method, trtol = 1 and a 3 ns maximum step in the undershoot bench. After the saturation flag
   was added, one mismatch sample of 30 stopped again at the same edge (node xch.xlsrst.ab); it
   runs through at 2 ns and at 1 ns: the undershoot bench now steps at most 1 ns. The cause in
-  ls_up's input inverter is not found (open).
+  ls_up's input inverter is not found (open). Found in release 0.4: ls_up's default chain on x,
+  not its input inverter (see "Temperature between the corners").
 - **The wake run stopped at each hold's release.** Cause: the inverted dac_bridge
   (out_low = vddd, out_high = 0) used for the two holds; the plain bridge of pwr_en never
   failed. Fix: plain bridges, and behavioural sources that invert the holds back.
@@ -100,7 +101,9 @@ Each entry: what failed, its cause, its fix. Newest last within each block.
   out_clamp release near vdda = 3.15 V (at 957.6 us with a 20 ns step limit, 947.97 us with
   10 ns). Cause not found: the saved nodes show no oscillation up to the stop, and with gear
   integration the same deck runs through. Fix: the ramp decks use gear (the 10 us and 100 us
-  figures are the same as with the trapezoidal rule to five digits). Open: the cause.
+  figures are the same as with the trapezoidal rule to five digits). Open: the cause. Release
+  0.4: most likely ls_up's default chain (see "Temperature between the corners"); the stop does
+  not come back with either ls_up today, so gear stays.
 
 ## Shaper: release 0.2 repairs (review R1, R4, R5)
 - **fd_int's clamp starved its own input pair (review R1).** Shorting each output to its own
@@ -328,3 +331,51 @@ sample decks (same cells, seeds and fixture): `op`, or a transient to 2 us with 
   45 deg below about 150 pF (tt) and negative below about 25 pF; the ENC bench's 10 fC gain at
   0 pF read 20 % high (ringing). Not fixed in this release (the compensation is in the drawn
   core): the datasheet bounds the detector capacitance to 200-400 pF (doc/review.md, F1).
+
+## Temperature between the corners (release 0.4, review of release 0.3 G3)
+- **Every transient of the noise bench stopped at tt and -20 C**, inside the operating range
+  (`signoff sim signoff/oshin.toml noise --corner tt --at temp=-20`): "timestep too small" at
+  224.78 ns, 15 ns after the reset release, step cut from 1.8 ns to 2.5e-21 s. The node ngspice
+  named changed from run to run of the same deck (xch.xlsrst.ab, `in`, xch.xlsen.x, all at
+  224.78 ns): it is the first node in its order that fails the convergence test, not the seat.
+  Cause: ls_up's vddd-absent chain (five 0.3/10 diode PMOS and five 0.3/10 switch PMOS in
+  series) hung on the latch node x. The kit's hv PMOS model is quasi-static (the NQS form only
+  with rfmode=1): the charge of a 10 um channel (16 fF of oxide a device) moves to its terminals
+  at once, shared between them, where silicon needs the channel's transit time (about 10 ns at
+  this length). At the reset release x rose from 0 to 3.3 V in about 2 ns; as it passed the
+  joint w4 (2.34 V) the last switch device Mpw5 turned round and its channel filled, taking its
+  share from w4, which has about 0.2 fF of junction of its own: w4 fell to -5.18 V while Mpw5's
+  channel current into it was +0.46 uA, then recovered in 5 ns, and the refilling of Mpw4's
+  channel threw w3 to 0.33 V, and so along the chain. The stop came with w3 moving 0.7 V/ns into
+  Mpw3's source-drain reversal (copies of the bench's run.sp cut at 0.26 us, every node and
+  the chain devices' ids and capacitances saved). The same -5 V swing happens at 27 C (-5.04 V) and with gear
+  integration (-5.16 V): whether Newton then fails is a matter of the step sequence. Two such
+  devices alone, the far end held and a 1 ns edge on x, throw the joint to -9.2 V with the
+  kit's model and to 2.27 V (from 2.37) with its NQS form. With the chain removed, or 10 fF on
+  every joint, the noise bench's first transient at -20 C runs through the reset release
+  (scratch copies cut at 0.26 us). Fix: the chain drives a node of its own, d, which Mdl
+  holds at vssa while vddd is present, and which pulls xb low through Mnd when vddd is absent
+  (cells/ls_up.sch; doc/logic.md): d and the chain are static in use, every chain node within
+  0.004 mV over the first 0.26 us of the noise bench's transient at -20 and 27 C (the same
+  scratch copies). The noise bench at tt and -20 C runs through: ENC 0.5538 fC (the command
+  above). Its price: the chain's nA flow with y low as well (all three shifters in standby):
+  `signoff sim signoff/oshin.toml standby --corner fast_hot` reads 2.291 uA, the channel's own
+  0.0899 uA (release 0.3: 2.279 and 0.0770).
+- **The undershoot bench's 1 ns step limit and the ramp decks' gear** were answers to stops of
+  the same signature. A copy of the undershoot deck cut at 0.6 us (its own fixture and charge),
+  run at tt and -20 C with the old ls_up, stopped at 224.78 ns (node `in`) with a 2 ns maximum
+  step and ran through with 1, 3 and 5 ns: a step limit only moves the lottery. With the new
+  ls_up the same copy runs through at 2 ns at -30, -20 and 0 C (`signoff sim` of scratch
+  configurations beside signoff/oshin.toml). Fix: the undershoot bench steps at most 3 ns
+  again: at tt fs_mv 1028.07 against 1027.99 mV at 1 ns, offset_pct 0.62540 against 0.62544,
+  undershoot 0 in both, 2.6 against 6.2 minutes; the 30 mismatch samples at tt all run through
+  at 3 ns (worst undershoot 0.031 %, 32 minutes on two cores). ls_up's three added devices
+  (Mdl, Mnd, Cd) stand ahead of every other block in the channel's netlist, so every later device
+  draws another mismatch value (as in release 0.3, F3): on those samples offset_pct reads
+  -3.86 / +4.78 % FS (mean -/+ 3 sigma, limit 6; release 0.3 -4.38 / +5.74) and the gain spread
+  0.00201 (sigma/mean, limit 0.01), other chips rather than a change of the design. The 1 ms ramp deck runs
+  through with the trapezoidal rule at tt with the new ls_up (baseline 0.0715 % FS, 25.6
+  minutes for the bench) and, today, with the old one too (23.3 minutes), and the committed
+  gear deck reads the same figures in 26.1 minutes (`signoff sim signoff/oshin.toml ramp1000
+  --corner tt`): no run shows its stop any more, and the trapezoidal rule saves nothing, so the
+  ramp decks keep gear.

@@ -287,32 +287,57 @@ CSA core's capacitors to come.
 
 ## ls_up and ls_down (cells/ls_up.sch, cells/ls_down.sch)
 
-ls_up: input inverter on vddd; Mn1 (a) and Mn2 (not a), 4/0.45, pull x and xb down against the
-weak cross-coupled loads Mp1, Mp2 (0.3/2): W/L ratio 59. xb = not x also through Mn4, y = not x.
-vddd absent (design review DR6): a = 0 and not a = 0, so no input holds the latch. A zero-current
+ls_up, drawn left to right as its stages: the vddd-absent detector (node d), the input inverter
+on vddd (ab = not a), the latch, the output inverter (y = not x). Latch: Mn1 (a) and Mn2 (ab),
+4/0.45, pull x and xb down against the weak cross-coupled loads Mp1, Mp2 (0.3/2): W/L ratio 59;
+xb = not x also through Mn4. No static current through the latch in either state.
+
+vddd absent (design review DR6): a = 0 and ab = 0, so no input holds the latch. A zero-current
 default is not possible here: with vdda up and vddd down every input is 0 V, and a 1.2 V level
 cannot turn off a PMOS from vdda, so some device that pulls toward the default conducts whenever
-it is not overridden. The chain Mpd1-5 (diode, gates at its bottom) and Mpw1-5 (gates at vddd),
-each 0.3/50 built from five 0.3/10, pulls x up when vddd is 0; Mn4 then pulls xb down and the
-latch rests at y = 0 with no current. Its cost: while vddd is present and y is high (a = 1) the
-chain carries current through Mn1. In standby that is the csa_rst and out_clamp shifters (held
-high): 2 x 13.8 nA at fast_hot. With y low it carries leakage only.
+it is not overridden. The detector: the chain Mpd1-5 (diode part, gates at s) and Mpw1-5
+(switch part, gates at vddd), each part 0.3/50 built from five 0.3/10, runs from vdda into d;
+Mdl (gate vddd) holds d at vssa while vddd is present, and the chain then carries a few nA
+(Vsg of the switch part = s - vddd, near threshold). With vddd absent Mdl is off, the chain and
+Cd (MIM, 3 x 3 um, about 14 fF from vdda) pull d up, Mnd (1/0.45, gate d) pulls xb low against
+Mp2, Mp1 pulls x high, and the latch rests at y = 0 (the standby state of pwr_en; Mn4 holds it)
+with no current once d is at vdda. Cd makes d follow a vdda ramp at once, so the default holds
+from the start of a ramp with vddd absent.
 
-Scratch deck on the netlists (0.5 pF on y, 20 fF on ls_down's output), tt / slow_cold / fast_hot:
+Why d and not x (release 0.4): the chain used to pull x itself up. x swings 3.3 V in about 2 ns
+at each edge; the kit's PMOS model is quasi-static, so the charge of a 10 um channel (16 fF of
+oxide a device) jumps to its terminals at once, and the joints between the devices (about
+0.2 fF of junction each) took it: the joint next to x fell to -5 V at every rising edge and a
+wave of such swings ran down the chain, which stopped transients ("timestep too small") at some
+temperatures and step sequences (doc/failures.md, "Temperature between the corners"). d is
+static in use: no device of the chain sees an edge. The price: the chain's nA now flow with y
+low as well as high (before, only with y high), so all three shifters draw them in standby
+instead of two: +14 nA at fast_hot (standby bench below).
 
-| figure | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| ls_up a up -> y up (ns) | 1.23 | 1.61 | 0.99 |
-| ls_up a down -> y down (ns) | 4.40 | 5.09 | 4.10 |
-| ls_up vdda current, y high, vddd present (nA) | 5.6 | 0.82 | 13.8 |
-| ls_up vdda current, y low (pA) | 1.4 | 0.1 | 112 |
-| ls_up y during the vdda ramp, vddd absent (max, mV) | 47 | 22 | 53 |
-| ls_up y falls after vddd reaches 0 with a high (ns) | 270 | 550 | 150 |
-| ls_up vdda current, vddd absent (pA) | 1.5 | 0.02 | 112 |
-| ls_down a up -> y up / down -> down (ns) | 0.43 / 0.92 | 1.05 / 1.37 | 0.21 / 0.74 |
-| ls_down vddd current (pA) | 0.4 | 0.5 | 18 |
+Figures (`signoff sim signoff/oshin.toml ls_up --corner tt,slow_cold,fast_hot,slow_hot,fast_cold
+-j 2`; the ls_up bench, benches/ls_up.spice: 0.5 pF on y, 1 ns input edges):
 
-ls_down's vdda port ties no device (interface only).
+| figure | tt | slow_cold | fast_hot | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| a up -> y up (ns), t_up_ns | 1.449 | 1.928 | 1.150 | 2.181 | 1.008 |
+| a down -> y down (ns), t_down_ns | 4.537 | 5.099 | 4.262 | 6.289 | 3.277 |
+| vdda current with vddd present, y high / y low (nA), i_on_na / i_off_na | 5.83 / 5.83 | 1.01 / 1.01 | 14.04 / 14.06 | 2.49 / 2.50 | 13.05 / 13.07 |
+| s with vddd present (V), s_v | 2.437 | 2.212 | 2.660 | 2.221 | 2.654 |
+| d with vddd present, largest over the edges (mV), d_mv | 13.4 | 14.9 | 13.3 | 14.2 | 13.1 |
+| y during a 10 us vdda ramp, vddd absent (max, mV), y_ramp_mv (row ls_up_default, max 100) | 3.59 | 3.73 | 6.31 | 4.38 | 3.02 |
+| y falls after vddd reaches 0 with a high (ns), t_default_ns | 365 | 665 | 228 | 706 | 181 |
+| vdda current 90-100 us after vddd fell (nA), i_absent_na | 0.28 | 0.24 | 0.42 | 0.26 | 0.30 |
+
+The last line includes the 1 TOhm shunts that the channel's [spice] options put on every node
+(a few pA each). The chain on x (release 0.3), in a scratch copy of the bench without node d
+on its netlist, read at tt / slow_cold / fast_hot / slow_hot / fast_cold: y during the ramp
+36.7 / 13.1 / 39.8 / 31.9 / 47.2 mV, the default after vddd fell 439 / 706 / 294 / 724 / 243 ns,
+the same delays within 0.04 ns (its chain current settles only microseconds after each edge, so
+that copy's current windows do not compare).
+
+ls_down (release 0.1, scratch deck on the netlists, 20 fF on its output), tt / slow_cold /
+fast_hot: a up -> y up / down -> down 0.43 / 0.92, 1.05 / 1.37, 0.21 / 0.74 ns; vddd current 0.4,
+0.5, 18 pA. Its vdda port ties no device (interface only).
 
 ## Product tools (tools/)
 

@@ -50,3 +50,12 @@ the other blocks' schematics.
 | F2 | active power above the tt row's 25 mW at fast_hot (3.6 V) | the project's stretch row power_corners (power bench at every corner), in the datasheet | 20.8 / 14.0 / 30.0 mW; the specification's row (tt) 20.8 mW, limit 25 | stretch missed at fast_hot; the row at tt met |
 | F3 | offset_mismatch missed in a CI run after se_int's bias-line filter (three devices ahead of the others) moved every later device's mismatch draw: -7.16 / +7.20 % FS | matching sizes in se_int (sink mirror at 4 um length) and fd_int (pair 240u/1u, loads and second stage at 1 um, MFB resistors 2 um wide); doc/shaper.md, doc/failures.md (Output offset) | -4.38 / +5.74 % FS (3 sigma about the mean of 30 samples), limit 6; fd_int's margins fell to 53.1 deg DM, 65.6 deg CM worst | met, thin |
 
+
+## Review of release 0.3: G1 to G7
+
+Figures in this table name their command; the runs were made on the channel as `signoff sim`
+gives it (csa_core extracted, the other blocks' schematics).
+
+| id | fault | answered by | present figure | state |
+|---|---|---|---|---|
+| G3 | at tt and -20 C every transient of the noise bench stopped at the reset release ("timestep too small"; the named node, xch.xlsrst.ab or `in`, is only the first to fail ngspice's test) | cause: ls_up's vddd-absent chain of ten 0.3/10 PMOS hung on the latch node x; the kit's quasi-static model put each 10 um channel's charge on joints of 0.2 fF, which swung to -5 V at every edge of x, and the Newton iteration failed on that wave at some temperatures and step sequences (doc/failures.md, "Temperature between the corners"). Fix: the chain drives a static node d, and Mnd pulls xb low when vddd is absent (cells/ls_up.sch, doc/logic.md). Tests: the tempsweep bench (rows peaking_temp and enc_temp: the pulse and the noise at tt from -30 to 70 C at 3.0 and 3.6 V, twelve points; a point that stops has no figure and fails its rows); the enc_cdet bench (rows enc_cdet and enc_cdet_prototype: ENC from 0 to 400 pF at -20 C beside the prototype's measured line, the datasheet's curve; the sweep stops at a failed point; tools/tests/test_enc_cdet.py); the ls_up bench (row ls_up_default: the standby state with vddd absent) | `signoff sim signoff/oshin.toml noise --corner tt --at temp=-20`: runs through, ENC 0.5538 fC. `signoff sim signoff/oshin.toml tempsweep -j 2`: all twelve points run through, peaking 243.3 to 247.8 ns, ENC 0.541 to 0.647 fC. `signoff sim signoff/oshin.toml enc_cdet`: stops at 0 pF (the CSA loop oscillates without a detector, G1); from 50 to 400 pF ENC 0.363 to 0.698 fC, 0.766 to 0.856 of the prototype's line (benches/enc_cdet.py on that run's files without the 0 pF point). `signoff sim signoff/oshin.toml ls_up --corner tt,slow_cold,fast_hot,slow_hot,fast_cold -j 2`: y 3.0 to 6.3 mV during a vdda ramp with vddd absent | met, but enc_cdet and enc_cdet_prototype pending until the CSA holds at 0 pF (G1) |
