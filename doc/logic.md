@@ -156,7 +156,9 @@ report_power (typical library, clock at 10 MHz) the flops are about 60 % of it. 
 architecture's standby budget of 2 uA at fast_hot (Budgets) predates the sequencer's line and
 covers the analog part (0.077 uA). The project's budget line for the sequencer is 2.5 uA at
 fast_hot (2.20 uA now, 12 % margin), so standby.i_ua stays under 2.6 uA against the
-specification's 10 uA (2.28 uA there now).
+specification's 10 uA (2.28 uA there now). With release 0.4's ls_up (its detector's nA in all three
+shifters) `signoff sim signoff/oshin.toml standby --corner fast_hot` reads channel 0.0899 uA,
+seq_ua 2.2015 uA, standby.i_ua 2.291 uA; tt and slow_cold not re-run.
 
 ## The sequencer in d_cosim (benches/seq_build.sh, benches/seq_cosim.inc)
 
@@ -271,6 +273,12 @@ slow_cold / fast_hot:
 | ramp1000: ready at (us / vdda V) | 817.1 / 2.696 | 900.5 / 2.702 | 757.4 / 2.727 |
 | ramp1000: CSA output / `in` (as ramp10) (mV) | 0.94 / 2.01 | 0.004 / 0.94 | 1.14 / 3.05 |
 
+With release 0.4's ls_up, `signoff sim signoff/oshin.toml wake --corner tt` (csa_core
+extracted) reads baseline 0.00326 % FS, gain 0.0302 %, CSA output 8.765 mV from its settled
+level, ready / csa_rst / out_clamp at 0.540 / 4.651 / 6.651 us after en (5.4 minutes); the 1 ms
+ramp bench at tt reads baseline 0.0715 % FS (`signoff sim signoff/oshin.toml ramp1000 --corner
+tt`, 26.1 minutes of its 30). Other corners not re-run.
+
 Run time of each bench a corner (CPU seconds of `signoff sim`, one ngspice thread, at the
 schematic, on a machine shared with other runs):
 
@@ -312,7 +320,7 @@ wave of such swings ran down the chain, which stopped transients ("timestep too 
 temperatures and step sequences (doc/failures.md, "Temperature between the corners"). d is
 static in use: no device of the chain sees an edge. The price: the chain's nA now flow with y
 low as well as high (before, only with y high), so all three shifters draw them in standby
-instead of two: +14 nA at fast_hot (standby bench below).
+instead of two: +14 nA at fast_hot ("Standby current with the sequencer" above).
 
 Figures (`signoff sim signoff/oshin.toml ls_up --corner tt,slow_cold,fast_hot,slow_hot,fast_cold
 -j 2`; the ls_up bench, benches/ls_up.spice: 0.5 pF on y, 1 ns input edges):
