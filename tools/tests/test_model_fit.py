@@ -93,12 +93,14 @@ def test_fit_recovers_the_models_own_pulses():
     leak = {"l_vc1": level, "l_vc2": level - true["r_t1"] * mf.I_MEAN,
             "l_vd1": true["vd0"], "l_vd2": true["vd0"] + k_dc * mf.I_MEAN,
             "l_cm1": true["vcm"]}
-    par = mf.fit({"pulses": pulses, "leak": leak, "enc_fc": 0.72}, "tt", 3.3)
+    par = mf.fit({"pulses": pulses, "leak": leak, "enc_fc": 0.72,
+                  "t_ready": true["t_ready"]}, "tt", 3.3)
     assert par["c1"] == pytest.approx(true["c1"], rel=2e-3, abs=0)
     assert par["r_t1"] * par["c1"] == pytest.approx(tau_f, rel=2e-3, abs=0)
     assert par["eps"] == pytest.approx(true["eps"], abs=2e-3)
     assert par["k2"] == pytest.approx(true["k2"], abs=2e-4)
     assert par["_fit_rms"] < 1e-4
+    assert par["t_ready"] == true["t_ready"]      # the start-up run's figure, taken as it is
     for q in (2, 100, 1000):
         _, amp_t, tp_t = mf.pulse_figures(*mf.simulate(true, q))
         _, amp_f, tp_f = mf.pulse_figures(*mf.simulate(par, q))
