@@ -163,7 +163,7 @@ def read_scopes(paths):
 
 def locate(dev, scopes, channel_cells):
     """(block, instance, device, model, gate) of an ngspice device name (e.g.
-    n.xch.xcsa.xm1_1.nsg13_hv_pmos: csa_core, Xcsa, M1_1, sg13_hv_pmos, in); gate is the
+    n.xch.xcsa.xm1_1.nsg13_hv_pmos: csa_core, Xcsa, M1_1, sg13_hv_pmos, ing); gate is the
     net on a MOS device's gate inside its block ('' for other devices)."""
     parts = dev.split(".")
     if len(parts) > 1:
@@ -385,12 +385,13 @@ def split(dirname, gain, lo, hi):
 # The architecture's noise budget rows (architecture, Budgets), each with the devices it
 # counts. csa_core is simulated from its extracted netlist, whose devices carry no schematic
 # names, so its devices are told apart by their gate net: the CSA input device is every MOS of
-# csa_core with its gate on `in` (white: all its sources but the 1/f ones), R_T1 and R_T2 every
+# csa_core with its gate on `ing` (the input device's gates; the channel joins ing to in; white:
+# all its sources but the 1/f ones), R_T1 and R_T2 every
 # MOS with its gate on vg_rt (the R_T row's dummies, gate on vdda and shorted, make no noise). csa_bias, the core's own bias (a
 # part of csa_core in release 0.1), counts with the rest of the CSA. Rows with budget "-" have
 # none of their own.
 def input_device(r):
-    return r["block"] == "csa_core" and r["gate"] == "in"
+    return r["block"] == "csa_core" and r["gate"] == "ing"
 
 
 def rt_units(r):
@@ -419,8 +420,8 @@ def the_rest(r):
 
 
 BUDGET = [
-    ("input device, white", "csa_core, gate on in, all but 1/f", "0.45", input_device, "white"),
-    ("input device, 1/f", "csa_core, gate on in, 1/f", "0.30", input_device, "p_fl"),
+    ("input device, white", "csa_core, gate on ing, all but 1/f", "0.45", input_device, "white"),
+    ("input device, 1/f", "csa_core, gate on ing, 1/f", "0.30", input_device, "p_fl"),
     ("rest of the CSA, white and 1/f", "csa_core, the others; csa_bias", "0.25", rest_of_csa,
      "p"),
     ("R_T1, R_T2, APD shot noise", "csa_core, gate on vg_rt; apd", "0.10", rt_and_shot, "p"),

@@ -27,11 +27,12 @@ Xbias  vdda vssa pwr_en_a ib_csa ib_rt ib_se ib_fd ib_sfp ib_sfn vocm ready_a bi
 * follower's source (vrefb_f) joins the loop's sense node here; benches/stab_rep.spice opens
 * the pair with its probe (no probe in the cell, review R5)
 Xrt    vdda vssa pwr_en_a ib_rt vg_rt vrefb vrefb rt_bias
-* CSA core (drawn: layout/csa_core.tcl) with C1, R_T1, the tap, the reset switch and the
-* pole-zero network C2 || R_T2; fo (follower output) and out are joined here: the CSA loop
-* (benches/stab_csa.spice opens it). nb is the ib_csa line (the gate of csa_bias's ib diode,
-* feeding the tap sink).
-Xcsa   in csa_out csa_out pz vg_rt csa_rstb csa_vb1 csa_nbf csa_nbc csa_pbc csa_pbf csa_pbs
+* CSA core (drawn: layout/csa_core.tcl) with C1 (Miller: from the folded cascode's output x to
+* in), R_T1, the tap, the reset switch and the pole-zero network C2 || R_T2 on the follower's
+* output csa_out; in (the detector, C1, R_T1 and the reset switch) and ing (the input device's
+* gates) are joined here: the CSA loop (benches/stab_csa.spice opens it). nb is the ib_csa line
+* (the gate of csa_bias's ib diode, feeding the tap sink).
+Xcsa   in in csa_out pz vg_rt csa_rstb csa_vb1 csa_nbf csa_nbc csa_pbc csa_pbf csa_pbs
 +      ib_csa csa_act vdda vssa csa_core
 * its bias: mirrors and filters, the rst inverter and the standby logic (the saturation flag
 * of release 0.1 is retired: bias's power-on condition holds ready, review R6)
