@@ -9,7 +9,13 @@ One block a file, each an xschem schematic (`NAME.sch`) netlisted by `make netli
 - Devices from the kit's library (`sg13g2_pr/sg13_hv_nmos.sym`, `sg13_hv_pmos.sym`, `rppd.sym`,
   `cap_cmim.sym`), all 3.3 V nets on sg13_hv devices; ideal `capa.sym` only for the estimated
   wire loads, each marked as such in its comment.
-- Nets are joined by `lab_pin.sym` labels placed exactly on the symbol's pin points (no wires):
+- A schematic reads as a circuit (csa_core and csa_bias since release 0.4; the other cells are
+  still grids of devices joined by `lab_pin.sym` labels on their pins, the review of release
+  0.3's finding): wires within each stage, signal left to right, vdda along the top and vssa
+  along the bottom, labels only between stages, unit arrays drawn as compact rows of separate
+  devices, node voltages and branch currents (blue, an operating point at tt named in the
+  sheet) beside the nets. xschem joins a wire end to any pin or wire it lands on, anywhere along
+  it; crossing wires do not join. The pin points:
 
   | symbol (origin x, y, no rotation) | pin points |
   |---|---|
@@ -31,8 +37,8 @@ One block a file, each an xschem schematic (`NAME.sch`) netlisted by `make netli
 |---|---|---|
 | `bias` | vdda vssa pwr_en_a ib_csa ib_rt ib_se ib_fd ib_sfp ib_sfn vocm ready | each ib_* sources 10 uA into its block; vocm, the fd_int output common mode; ready (3.3 V logic) high once vdda is above its power-on threshold (about 2.7 V rising, 2.56 V falling) and the reference current is up and settled (review R6; doc/logic.md) |
 | `rt_bias` | vdda vssa pwr_en_a ib vg_rt vrefb vrefb_f | replica at the CSA input current density in unity feedback; vg_rt for the R_T gates; vrefb through a PMOS follower matched to se_int's. vrefb_f (the follower's source) and vrefb (the loop's sense node and the output) are the replica loop's break: the level above joins them, benches/stab_rep.spice opens them with its probe |
-| `csa_core` | in out fo pz vg_rt rstb vb1 nbf nbc pbc pbf pbs nb act vdda vssa | the drawn core (layout/csa_core.tcl); fo (follower output) and out (C1, C2, divider top) are joined by the level above, opened by the stability bench; rstb low closes the reset switch (tap to in); vb1 nbf nbc pbc pbf pbs are bias voltages from csa_bias; nb is the ib_csa line (gate of csa_bias's ib diode) for the tap sink; act low (standby) pulls x to vdda |
-| `csa_bias` | ib rst rstb vb1 nbf nbc pbc pbf pbs act vdda vssa | csa_core's bias: takes the 10 uA of ib_csa; rst high gives rstb low; the sink and load gate filters are bypassed while rst is high; act low in standby. The saturation flag of release 0.1 (sat) is retired: bias's power-on condition holds ready (review R6) |
+| `csa_core` | in ing out pz vg_rt rstb vb1 nbf nbc pbc pbf pbs nb act vdda vssa | the drawn core (layout/csa_core.tcl); in (the detector, C1, R_T1, the reset switch) and ing (the input device's gates) are joined by the level above, opened by the stability benches (release 0.4: C1 returns from x, so the follower's output is no longer a loop break and fo is gone); out is the follower's output (C2, the tap divider); rstb low closes the reset switch (tap to in); vb1 nbf nbc pbc pbf pbs are bias voltages from csa_bias; nb is the ib_csa line (gate of csa_bias's ib diode) for the tap sink; act low (standby) pulls x to vdda |
+| `csa_bias` | ib rst rstb vb1 nbf nbc pbc pbf pbs act vdda vssa | csa_core's bias: takes the 10 uA of ib_csa; rst high gives rstb low; nbf, pbf and pbs (the follower's source, release 0.4) reach csa_core through RC filters, bypassed while rst is high; act low in standby. The saturation flag of release 0.1 (sat) is retired: bias's power-on condition holds ready (review R6) |
 | `se_int` | pz se se_f clamp ib vdda vssa | clamp high shorts C_i1 and the ib filter's resistor (release 0.3: the sink mirror's gates take ib through a 200 kHz RC, doc/shaper.md). se_f (the follower output) and se (the feedback network and the output) are the loop's break: the level above joins them, benches/stab_se.spice opens them with its probe |
 | `fd_int` | se vrefb outp_i outn_i oap oan vocm clamp ib vdda vssa | clamp high shorts outp_i to outn_i, the two virtual grounds and the two first-stage outputs to each other (differential: the CMFB keeps running). oap, oan (the output-stage drains) and outp_i, outn_i (the outputs with the networks and the CMFB sense) are the loop's break: the level above joins each pair, benches/stab_fd.spice opens them with its probes |
 | `sf_buf` | in out pwr_en_a ib vdda vssa | one per output, load 10 pF in parallel with 20 kOhm |

@@ -49,7 +49,7 @@ shifters; ready from the bias through a level shifter to the sequencer.
 | vdda | 3.0 | 3.3 | 3.6 V | |
 | vddd | 1.08 | 1.2 | 1.32 V | |
 | temperature | -30 | 27 | 70 C | |
-| detector capacitance | 200 | 280 | 400 pF | below 200 pF the CSA loop's phase margin falls under 45 deg at some corner ("Detector capacitance") |
+| detector capacitance | 0 | 280 | 400 pF | the CSA loop holds from no detector (wafer probe, an unpopulated channel, an open bond) to 400 pF; the noise and peaking rows are specified at 280 pF ("Detector capacitance") |
 | detector leakage | 0 | 50 | 85 nA | 85 nA: 50 nA with 350 kHz of 100 fC events (mean 35 nA) |
 | clock | | 10 | MHz | the wake-up times scale with its period |
 | output load, each | | 10 pF with 20 kOhm | | in parallel, to ground |
@@ -156,13 +156,13 @@ are run at that corner only.
 
 ENC (noise bench: the row's spectrum and 10 fC gain at each capacitance) and the CSA loop's phase
 margin (stab_csa bench: the row's double injection at each capacitance) with the detector at
-0 to 400 pF, 50 nA leakage. The CSA's compensation is sized for the 280 pF detector: its loop
-factor C1/(C1 + Cin) grows as Cdet falls, and with it the loop's crossover. Below the capacitance
-where the margin falls under 45 deg the channel must not be used (about 150 pF at tt, 200 pF
-over the three corners; below about 25 pF the loop has no margin at all); the ENC there stands in
-parentheses (and as crosses in the plot) and is a small-signal figure only. A detector of less
-capacitance needs a capacitor from `in` to vdda that makes up the difference (it adds its share
-of the ENC slope), or a CSA compensated for it (not in this release).
+0 to 400 pF, 50 nA leakage. The CSA's loop factor C1/(C1 + Cin) grows as Cdet falls, and with
+it the loop's crossover; since release 0.4 the CSA is compensated for the highest loop factor,
+with no detector (C1 returns from the dominant-pole node, so the follower is outside the loop;
+doc/csa_core.md, "Compensation for any detector"), and the margin is least at 0 pF and rises
+with Cdet (rows stability_csa_0pf and stability_csa_sweep; csa_open_input: no limit cycle with
+no detector and the reset open). A margin under 45 deg still puts its ENC in parentheses (and a
+cross in the plot).
 
 <!-- datasheet:cdet -->
 | Cdet (pF) | ENC tt (fC) | ENC slow_cold (fC) | ENC fast_hot (fC) | PM tt (deg) | PM slow_cold (deg) | PM fast_hot (deg) |
