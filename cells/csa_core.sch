@@ -11,7 +11,7 @@ T {(Mpl, Mpc); Mnc carries the difference to the high-impedance node x (about 90
 T {Compensation (review of release 0.3, G1: the loop holds for any detector, 0 to 400 pF): C1 from x to in is the Miller capacitor, so the follower leaves the loop;} -300 -1255 0 0 0.25 0.25 {}
 T {Cc + Rc load x with a zero at 1/(2 pi Rc Cc) = 320 MHz. Loop factor C1/(C1 + Cin): 0.41 with no detector (Cin ~11 pF, the input array), 0.027 at 280 pF.} -300 -1230 0 0 0.25 0.25 {}
 T {Feedback and pole-zero network: C1 (x to in, 8 pF) and R_T1 (tap to in), C2 (out to pz, 24 pF) and R_T2 (tap to pz, three units): C1 R_T1 = C2 R_T2. The tap sits at} -300 -1205 0 0 0.25 0.25 {}
-T {the in potential (tap = out - I_a R_a), so R_T1 and R_T2 share one bias. The follower's gain (0.987) is outside the loop: pole-zero error +1.3 %. Reset: Mrs, tap to in.} -300 -1180 0 0 0.25 0.25 {}
+T {the in potential (tap = out - I_a R_a), so R_T1 and R_T2 share one bias. The follower's gain (0.990) is outside the loop: pole-zero error +1.0 %. Reset: Mrs, tap to in.} -300 -1180 0 0 0.25 0.25 {}
 T {in and ing are two ports: the level above joins them (the CSA loop); benches/stab_csa.spice opens them for its probe. Bias lines from csa_bias. No ideal element.} -300 -1155 0 0 0.25 0.25 {}
 T {Blue figures: operating point at tt (3.3 V, 27 C), 280 pF, 50 nA, rst low, the stab_csa bench's DC point (signoff sim signoff/oshin.toml stab_csa --corner tt --schematic).} -300 -1130 0 0 0.25 0.25 {layer=4}
 C {iopin.sym} 3360 -220 0 1 {name=p1 lab=in}
@@ -212,7 +212,7 @@ T {3.6 mS = 0.11 gm1 (noise), 2300 um2 (1/f)} 2500 -200 0 0 0.2 0.2 {}
 T {2.31 mA, ss 0.500 V} 3130 -335 0 0 0.2 0.2 {layer=4}
 N 3120 -550 3700 -550 {lab=x}
 C {lab_wire.sym} 3220 -550 0 0 {name=l5 sig_type=std_logic lab=x}
-T {x 2.186 V} 3210 -580 0 0 0.2 0.2 {layer=4}
+T {x 2.068 V} 3210 -580 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/rppd.sym} 3300 -490 0 0 {name=Rc w=10u l=3.6u model=rppd body=vssa spiceprefix=X b=0 m=1}
 N 3300 -550 3300 -520 {lab=x}
 N 3300 -460 3300 -430 {lab=cz}
@@ -260,11 +260,11 @@ T {RC-filtered in csa_bias: outside the loop, its noise} 3560 -940 0 0 0.2 0.2 {
 T {would reach out (and C2) unsuppressed} 3560 -920 0 0 0.2 0.2 {}
 T {Mf 400/0.4 u, body at} 3795 -330 0 0 0.2 0.2 {}
 T {its source: follower,} 3795 -310 0 0 0.2 0.2 {}
-T {gm 4.8 mS, gain 0.987;} 3795 -290 0 0 0.2 0.2 {}
+T {gm 4.8 mS, gain 0.990;} 3795 -290 0 0 0.2 0.2 {}
 T {out = x + 0.73 V} 3795 -270 0 0 0.2 0.2 {}
-T {out 2.919 V} 3820 -490 0 0 0.2 0.2 {layer=4}
+T {out 2.801 V} 3820 -490 0 0 0.2 0.2 {layer=4}
 T {0.48 mA} 3795 -355 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/rppd.sym} 4100 -410 0 0 {name=Ra w=4u l=38u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4100 -410 0 0 {name=Ra w=4u l=22.8u model=rppd body=vssa spiceprefix=X b=0 m=1}
 N 4100 -470 4100 -440 {lab=out}
 N 4100 -380 4100 -350 {lab=tap}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4080 -320 0 0 {name=Ma l=2.5u w=48u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -278,8 +278,8 @@ N 4100 -200 4130 -200 {lab=vssa}
 N 4100 -365 4260 -365 {lab=tap}
 C {lab_wire.sym} 4200 -365 0 0 {name=l8 sig_type=std_logic lab=tap}
 N 4260 -365 4260 -720 {lab=tap}
-T {tap: Ra 2.5 kOhm (rppd 4/38 u) from out, sink Ma 48/2.5 u + Rsa 3.2 kOhm (1/15.8 u) on nb: 0.12 mA;} 4150 -180 0 0 0.2 0.2 {}
-T {tap = out - 0.30 V = the in potential; Ra < R_T2/50} 4150 -160 0 0 0.2 0.2 {}
+T {tap: Ra 1.5 kOhm (rppd 4/22.8 u) from out, sink Ma 48/2.5 u + Rsa 3.2 kOhm (1/15.8 u) on nb: 0.12 mA;} 4150 -180 0 0 0.2 0.2 {}
+T {tap = out - 0.18 V = the in potential; Ra < R_T2/100. Ra sets out's level: Mfs keeps 0.1 V of margin at fast_hot (gain 0.976)} 4150 -160 0 0 0.2 0.2 {}
 T {tap 2.623 V, 0.12 mA} 4140 -345 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4180 -650 0 0 {name=Mrs l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 4200 -680 4200 -720 {lab=tap}
@@ -355,7 +355,7 @@ N 4300 -470 4300 -410 {lab=out}
 N 4300 -410 5180 -410 {lab=out}
 N 4300 -350 5500 -350 {lab=pz}
 T {C2_1..C2_12: 12 MIM units of 2.0 pF, C2 = 24 pF = 3 C1 (R_T2 = R_T1/3): C2 R_T2 = C1 R_T1; one 4 x 4 common-centroid} 4300 -320 0 0 0.2 0.2 {}
-T {array with C1 at its centre. Driven by the follower outside the loop: tau_f = C1 R_T1/0.987, so the pole-zero error is +1.3 %} 4300 -300 0 0 0.2 0.2 {}
+T {array with C1 at its centre. Driven by the follower outside the loop: tau_f = C1 R_T1/0.990, so the pole-zero error is +1.0 %} 4300 -300 0 0 0.2 0.2 {}
 T {pz 2.652 V (to se_int)} 5260 -330 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 100 500 0 0 {name=CD1 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 180 500 0 0 {name=CD2 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
