@@ -19,5 +19,5 @@ Rlp  outp 0 20k
 Clp  outp 0 10p
 Rln  outn 0 20k
 Cln  outn 0 10p
-.nodeset v(in)={vdd-0.65} v(xch.csa_out)={vdd-0.38}
+.nodeset v(in)={vdd-0.65} v(xch.csa_out)={vdd-0.5}
 .nodeset v(xch.pwr_en_a)={vdd} v(xch.rst_a)={vdd} v(xch.clamp_a)=0

@@ -27,7 +27,7 @@ Xb ib rst rstb vb1 nbf nbc pbc pbf pbs act vdda 0 csa_bias
 Xdut in ing out pz vg_rt rstb vb1 nbf nbc pbc pbf pbs ib act vdda 0 csa_core
 Vlp in ing dc 0 ac 0
 Ilp 0 ing dc 0 ac 0
-.nodeset v(in)={vdd-0.65} v(ing)={vdd-0.65} v(out)={vdd-0.35}
+.nodeset v(in)={vdd-0.65} v(ing)={vdd-0.65} v(out)={vdd-0.5}
 .control
 set num_threads=1
 option method=gear

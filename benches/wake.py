@@ -149,7 +149,7 @@ Vddd vddd 0 {{vddd}}
 Ven  pwr_en 0 {{vddd}}
 Vrst csa_rst 0 PWL(0 {{vddd}} 0.2u {{vddd}} 0.21u 0)
 Vclp out_clamp 0 0
-.nodeset v(in)={{vdd-0.65}} v(xch.csa_out)={{vdd-0.38}}
+.nodeset v(in)={{vdd-0.65}} v(xch.csa_out)={{vdd-0.5}}
 .nodeset v(xch.pwr_en_a)={{vdd}} v(xch.rst_a)={{vdd}} v(xch.clamp_a)=0
 Xdet in vdda apd qsig={Q_PULSE} tsig={T_REF}
 Xch  in outp outn pwr_en csa_rst out_clamp ready vdda vddd 0 oshin_channel

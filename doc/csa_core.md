@@ -1,10 +1,155 @@
-# csa_core, csa_bias and rt_bias: design notes (release 0.2: csa_core drawn)
+# csa_core, csa_bias and rt_bias: design notes (release 0.2: csa_core drawn; release 0.4: its compensation)
 
 Cells: `cells/csa_core.sch` (the drawn core), `cells/csa_bias.sch` (its bias), `cells/rt_bias.sch`.
 Layout: `layout/csa_core.tcl` (`make layout`; section "Layout" below). Benches:
 `benches/stab_csa.spice` (channel configuration), `benches/stab_csa_core.spice` (csa_core's own,
 `signoff/csa_core.toml`), `benches/stab_rep.spice`. Figures marked "scratch" come from plain ngspice decks outside the
 repository (the same netlists, ideal stand-ins for the other blocks); they are not sign-off figures.
+
+## Compensation for any detector (release 0.4; review of release 0.3, G1)
+
+The fault: with no detector (wafer probe, an unpopulated channel, an open APD bond) and the reset
+open, the CSA of release 0.3 settled into an 86 MHz limit cycle, 0.47 V peak to peak at `out`
+(phase margin -23.5 deg at 0 pF, 2.8 deg at 25 pF, under 45 deg below 150-200 pF). The loop now
+holds from 0 to 400 pF at every corner: C1 returns from x, the dominant-pole node (Miller
+compensation, the prototype's choice: "Development of a charge-sensitive preamplifier for the
+readout of avalanche photodiodes", chapter 7.2.3, where C_f is tied to the node between the
+cascode and the follower), so the follower leaves the loop; x is loaded by Cc 5.0 pF in series
+with Rc 100 Ohm. csa_bias filters the follower source's gate pbs (it is outside the loop now).
+Ra is 1.5 kOhm (was 2.5) so that the follower's source keeps its headroom at fast_hot.
+
+### The loop by hand (tt)
+
+Figures from the operating point of the stab_csa bench (280 pF, 50 nA, rst low) and from node
+admittances of release 0.3's extraction with C1 moved to x (scratch: each node driven with an AC
+current, its neighbours held at AC ground; "extracted" below). Loop broken at the input device's
+gates: T = gm1 x (transimpedance from x's current to `in`).
+
+- Input device: gm1 = 20 x 1.626 mS = 32.5 mS. Its gate capacitance is 20 x 0.454 pF = 9.1 pF in
+  the kit's post-layout model (pre_layout=0, as in the extracted netlist) and 20 x 0.579 pF =
+  11.6 pF in the schematic's (pre_layout=1 adds the wiring estimate to the overlap and fringe
+  terms); with `in`'s wiring (1.1 pF to vdda, 0.3 pF to d1 at a gain of -1.5) Cin is about 11 pF.
+- Loop factor C1/(C1 + Cin): 0.42 with no detector, 0.027 at 280 pF, 0.019 at 400 pF: 16 and
+  22 times apart. A loop with one dominant pole moves its crossover by the same factors; what
+  holds at 0 pF holds at every larger Cdet, the margin rising towards 90 deg.
+- Release 0.3 (Cc 3.0 pF from x to vssa, C1 from out): T = gm1 C1 / (s Cc' (C1 + Cin)) through
+  the follower, Cc' = 3.3 pF with x's parasitics: 42 MHz at 280 pF (33 MHz simulated), 640 MHz
+  at 0 pF on paper, where the follower's pole sits in the loop at 5.2 mS / (2 pi 7.8 pF) =
+  106 MHz (3.2 pF at `out` plus C1 in series with Cin, 4.6 pF) and the folding node's at
+  450 MHz: the crossover runs past both (221 MHz, -24 deg, extracted).
+- Miller: with C1 from x to `in` and the load Y_c = s Cc / (1 + s Rc Cc) at x,
+  T(s) = gm1 C1 (1 + s Rc Cc) / (s D0 (1 + s tau_p)), D0 = (Cc + Cx)(C1 + Cin) + C1 Cin,
+  tau_p = Rc Cc (Cx (C1 + Cin) + C1 Cin) / D0, Cx = 0.7 pF (x's devices and wiring).
+  0 pF: D0 = 196 pF^2, one-pole crossover gm1 C1 / (2 pi D0) = 211 MHz (191 MHz simulated,
+  extracted); 280 pF: D0 = 4030 pF^2, 10.3 MHz (10.0); 400 pF: 7.3 MHz (7.1).
+- Poles beyond it (extracted node admittances): the folding node f, G = 3.78 mS (gm + gmb of
+  Mnc), C = 1.33 pF: 452 MHz; d1, 26.1 mS (M1c), 4.47 pF: 929 MHz; C1's feedthrough, a right
+  half-plane zero at gm1 / (2 pi C1) = 647 MHz; the lead of Rc: zero 1/(2 pi Rc Cc) = 318 MHz,
+  pole 1/(2 pi tau_p) = 617 MHz at 0 pF. The follower's pole (257 MHz, C2 and the tap on `out`)
+  is outside the loop.
+- Margin at 0 pF at 190 MHz: 90 + (31 - 17) - 23 - 12 - 16 = 53 deg (53.7 simulated, extracted).
+  At 280 pF the same terms at 10 MHz cost 3 deg: 87 deg, a first-order loop.
+
+Choices on the way (scratch, tt, release 0.3's extraction with C1's four units moved to x, the
+stab_csa bench's deck with the loop broken at the gates; margin at 0 pF / crossover at 280 pF):
+
+| compensation | PM 0 pF (deg) | fc 0 pF (MHz) | fc 280 pF (MHz) |
+|---|---|---|---|
+| release 0.3: Cc 3 pF, C1 from out | -23.9 | 221 | 33.2 |
+| Miller, Cc 3 pF | 35.1 | 207 | 11.8 |
+| Miller, Cc 5 pF | 43.9 | 173 | 10.0 |
+| Miller, Cc 8 pF | 53.2 | 139 | 8.2 |
+| Miller, Cc 6 pF, C1's branch through 400 Ohm parallel 8 pF (a lag) | 51.4 | 127 | 9.2 |
+| Miller, Cc 5 pF + Rc 100 Ohm (the design) | 53.7 | 191 | 10.0 |
+| Miller, Cc 5 pF + Rc 150 Ohm | 52.7 | 210 | 10.0 |
+
+A shunt Cc holding 45 deg at 0 pF with the follower in the loop would need a faster follower
+(its pole is the limit) and Cc near 17 pF for the same 280 pF crossover. C1 split between x and
+`out` (2 + 2 units) gave 34.7 deg at 0 pF with Cc 5 pF (schematic). The extracted estimate of
+the design at the five corners: 51.9 to 54.7 deg at 0 pF (crossover 173-214 MHz), 87.6 to
+87.9 deg at 280 pF (9.0-11.6 MHz). The schematic reads about 5 deg higher at 0 pF (its larger
+gate capacitance, above): the margin on the redrawn layout must be read from its extraction.
+
+### Figures (schematic; `--schematic`: csa_core's layout is release 0.3's)
+
+`signoff sim signoff/oshin.toml stab_csa --corner tt,slow_cold,fast_hot,slow_hot,fast_cold --schematic -j 2`,
+`signoff sim signoff/csa_core.toml stab_csa --corner (the same) --schematic -j 2` (the same
+figures: the same netlists), `signoff sim signoff/oshin.toml open_input --corner (the same) --schematic`:
+
+| figure | tt | slow_cold | fast_hot | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| pm_deg, 280 pF (row stability_csa) | 87.40 | 87.43 | 87.36 | 87.60 | 87.11 |
+| ugf_mhz, 280 pF | 9.78 | 10.95 | 8.98 | 8.76 | 11.30 |
+| pm0_deg, 0.001 pF (row stability_csa_0pf) | 58.44 | 57.75 | 58.43 | 59.59 | 56.64 |
+| ugf0_mhz, 0.001 pF | 140.2 | 158.5 | 127.1 | 130.5 | 153.4 |
+| pm_min_deg, 0.001-400 pF (row stability_csa_sweep) | 58.44 | 57.75 | 58.43 | 59.59 | 56.64 |
+| pm_rst_min_deg, reset loop at 0.001, 280, 400 pF (row stability_csa_reset) | 57.81 | 57.40 | 57.41 | 59.19 | 55.69 |
+| csa_pp_mv, no detector, reset open (row csa_open_input) | 0.172 | 0.106 | 0.259 | 0.110 | 0.264 |
+
+The margin is least with no detector at every corner and rises with Cdet (tt: 58.4 deg at 0,
+74.4 at 25, 83.8 at 100, 87.4 at 280, 88.1 at 400 pF; the bench's log). The open-input
+figure is a slow drift after the reset's release (0.1-0.3 mV over 2 us), no oscillation.
+
+The channel's rows at 280 pF (`signoff sim signoff/oshin.toml BENCH --corner ... --schematic`,
+`-j 2`, undershoot with `--samples 0`, inl, power and wake at tt only; release 0.3's extracted
+figures from the datasheet and the shaper's brief, schematic where marked):
+
+| row | tt | slow_cold | fast_hot | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| peaking, tpeak_ns (200-300) | 261.77 | 312.37 | 215.02 | 317.25 | 211.81 |
+| release 0.3, tpeak_ns | 245.6 (245.05 schematic) | 294.0 | 202.0 | 298.65 | 198.08 |
+| gain_mv_fc (pulse) | 0.988 | 0.898 | 1.085 | 0.898 | 1.098 |
+| enc, enc_fc (<= 1, stretch 0.72) | 0.628 | 0.567 | 0.668 | 0.680 | 0.558 |
+| undershoot, pct (<= 1) | 0 | 0 | 0 | 0 | 0 |
+| inl, inl_pct (<= 1) | 0.027 | | | | |
+| power, p_mw (<= 25) | 20.79 | | | | |
+| wake (tt): baseline_pct, gain_pct, csa_settle_mv | 0.006, 0.031, 8.7 | | | | |
+
+The peaking time is 14-19 ns longer: the CSA's closed-loop time constant at 280 pF is now about
+1/(2 pi 10 MHz) = 16 ns (release 0.3: 5 ns), plus the follower's 1/gm (210 Ohm) in series with
+R_s (tau_d = C2 (R_s + 1/gm_f), 82 to 87 ns). The spread slow_hot / fast_cold is 1.498
+(release 0.3: 1.507); slow_cold and slow_hot lie above 300 ns until the shaper's centre moves
+down by about 5.5 % (slow_hot to 300 ns puts fast_cold at 200.2 ns: the window is then full, so
+the shaper's own spread, review G7, decides the margin; doc/shaper.md says how its capacitors
+scale the peaking time).
+Release 0.3's ENC at tt on the schematic was 0.614 fC (`signoff sim ... noise --corner tt
+--schematic` before the change); the pbs filter keeps the new one within 0.014 fC of it.
+
+### Pole-zero match
+
+C1 is driven by x, C2 and R_T2 (through the tap) by the follower: the CSA's decay is
+tau_f = C1 R_T1 / A_f while the zero stays at C2 R_T2, so the error is 1/A_f - 1. A_f, the
+follower's gain from x to out: 0.990 at DC from the devices' conductances at tt (gm 4.78 mS, Mf
+and Mfs 0.047 mS, the tap 0.002 mS); at 20 kHz with C2 and R_s on out, stab_csa's operating
+point (scratch AC run of the bench's deck): 0.980 tt, 0.981 slow_cold, 0.976 fast_hot, 0.979
+slow_hot, 0.980 fast_cold; in the channel at fast_hot, where ib_csa is 35 % above nominal,
+0.976 (scratch: the undershoot deck without its charge). The error is 2.0-2.5 %, against the
+architecture's 14 %; the tap's divider is common to R_T1 and R_T2 and cancels. With Ra at
+2.5 kOhm the follower's source sat in triode in the channel at fast_hot: A_f 0.85
+(doc/failures.md).
+
+Headroom at slow_cold with Ra 1.5 kOhm (stab_csa's operating point): x 1.550 V against
+f + Vdsat(Mnc) = 0.942 + 0.167 = 1.109 V, 0.44 V of room (release 0.3: 0.57 V): 1 pC and the
+leakage take 0.156 V, so about 2 pC more fit; Mfs has 0.42 V of margin (Vsd 0.60 V). At
+fast_hot Mfs's Vsd is 0.41 V against its Vdsat 0.22 V.
+
+### What changed in the circuit (for the layout)
+
+| device or net | release 0.3 | release 0.4 |
+|---|---|---|
+| C1_1..C1_4 (2.0 pF MIM units) | top plate on out, bottom on in | top plate on x, bottom on in |
+| Cc | 44.7 x 44.7 um (3.0 pF) from x to vssa | 57.7 x 57.7 um (5.0 pF) from cz to vssa |
+| Rc (new) | | rppd w 10 u, l 3.6 u (100 Ohm), body vssa, from x to cz |
+| Ra | rppd w 4 u, l 38 u (2.5 kOhm) | rppd w 4 u, l 22.8 u (1.5 kOhm) |
+| M1_1..M1_20 gates | on in | on ing, a new port (the level above joins it to in) |
+| Mf source, body; Mfs drain | on fo (a port) | on out: the port fo is gone |
+| ports | in out fo pz vg_rt rstb vb1 nbf nbc pbc pbf pbs nb act vdda vssa | in ing out pz vg_rt rstb vb1 nbf nbc pbc pbf pbs nb act vdda vssa |
+
+C2's top plates stay on out, so the bridged top plate of the 16 inner MIM units splits: the
+centre 2 x 2 (C1) to x, the ring of 12 (C2) to out. x now carries C1's plates: keep its wiring
+short (the 0 pF margin counts x's capacitance, 0.7 pF today, in D0), and keep `ing` (the gate
+straps) apart from `in` (C1's bottom plates, R_T1, Mrs) only at the ports. csa_bias (schematic
+only) gets Mff 0.3/100 u, Mbf 1/0.45 u and Cgf 200/10 u on pbs, and its diode node is `ps`.
 
 ## Release 0.2: the split (review R5)
 
@@ -23,7 +168,7 @@ the estimated wire loads Cwin (2 pF on in) and Cwf (0.3 pF on f) are replaced by
 
 | cell | ports, in order |
 |---|---|
-| csa_core | in out fo pz vg_rt rstb vb1 nbf nbc pbc pbf pbs nb act vdda vssa |
+| csa_core | in out fo pz vg_rt rstb vb1 nbf nbc pbc pbf pbs nb act vdda vssa (release 0.4: in ing out pz ...; below) |
 | csa_bias | ib rst rstb vb1 nbf nbc pbc pbf pbs act vdda vssa |
 
 csa_core's `nb` is the gate of csa_bias's ib diode, i.e. the ib_csa line itself (the tap sink Ma
@@ -56,9 +201,9 @@ about 92 dB (scratch, tt), PMOS follower (body at its source) to `out`.
 | folding sink | Ms 920/2.5 u + Rs 217 Ohm (0.5 V) | 2.31 mA | gm_eff 3.6 mS, gm_eff/gm_in = 0.11 (DR4); area 2300 um2 for its 1/f |
 | NMOS cascode | Mnc 200/1 u | 0.30 mA | gm+gmb 3.7 mS; folding node 2.5 pF: pole > 200 MHz |
 | PMOS load + cascode | Mpl 300/3 u (Vov 0.33), Mpc 400/1 u | 0.30 mA | low gm (1.2 mS) for noise; gate filtered |
-| dominant pole | Cc 3.0 pF cap_cmim at x | | crossover 31 MHz with C1/Ct = 1/38 |
-| follower | Mf 400/0.4 u, fed by Mfs 600/1 u (0.6 mA) | 0.48 mA | gm 4.8 mS; out = x + 0.73 V |
-| tap | Ra 2.5 kOhm (rppd) from out, Ma + Rsa sink | 0.12 mA | tap = out - 0.30 V at the in potential; 2.5 k < R_T2/50 = 3.7 k |
+| compensation (release 0.4) | C1 from x (Miller); Cc 5.0 pF cap_cmim (57.7 um) in series with Rc 100 Ohm (rppd 10/3.6 u) from x to vssa | | crossover 10 MHz at 280 pF, 130-160 MHz with no detector (section "Compensation for any detector"); release 0.3: Cc 3.0 pF alone, C1 from out |
+| follower | Mf 400/0.4 u, fed by Mfs 600/1 u (0.6 mA) | 0.48 mA | gm 4.8 mS; out = x + 0.73 V; outside the loop since release 0.4: gain 0.990 (tt) |
+| tap | Ra 1.5 kOhm (rppd 4/22.8 u; release 0.3: 2.5 kOhm) from out, Ma + Rsa sink | 0.12 mA | tap = out - 0.18 V at the in potential; out low enough for Mfs's headroom at fast_hot |
 | R_T1, R_T2 | PMOS units W 1 u L 13 u, body vdda: R_T1 one unit, R_T2 three | | R_T1 594 kOhm at its operating point (tt) |
 | C1, C2 | cap_cmim 36.5 x 36.5 um (2.0 pF) units: C1 four, C2 twelve (release 0.1: 73 x 73 um, one and three) | | 1 pC gives -125 mV |
 | reset | Mrs PMOS 1.2/0.45 u tap-in, gate rstb (inverter from rst in csa_bias) | | R_on 5.6 k tt (4.35 k fast_hot, 7.3 k slow_cold) |
@@ -84,6 +229,9 @@ Noise-driven choices beyond the plan:
   impedance and the phase margin fell.
 
 ## Operating points (scratch; stab_csa's DC point: rt_bias, pz through 3.4 k to a copy of vrefb)
+
+Release 0.2 figures. Since release 0.4 (Ra 1.5 kOhm) x and out sit 0.118 V lower at tt (x 2.068 V,
+out 2.801 V; cells/csa_core.sch carries the tt operating point), the lift out - in is 0.15 V.
 
 | node (V) | in | d1 | f | x | xp | out | tap | vrefb | vg_rt |
 |---|---|---|---|---|---|---|---|---|---|
@@ -233,6 +381,13 @@ pwr_en_a low: PMOS gates to vdda, NMOS gates and vg_rt to vssa, no current path.
 
 ## Open
 
+- Release 0.4: the layout (layout/csa_core.tcl) is release 0.3's; the figures of the section
+  "Compensation for any detector" are the schematic's. Once redrawn (table "What changed in the
+  circuit"), stab_csa and open_input at every corner on the extraction, and the 0 pF margin
+  there (the schematic's model reads about 5 deg high; the estimate from release 0.3's
+  extraction with C1 moved is 51.9 deg worst).
+- Release 0.4: the peaking time is 14-19 ns longer; slow_cold and slow_hot exceed 300 ns until
+  the shaper's centre moves (about 5.5 %).
 - Lift 0.27 V instead of 0.7 V (reason above); cells/README.md's DC levels (in 2.0 V at
   slow_cold) want 2.23 V slow_cold, 2.65 V tt, 3.06 V fast_hot.
 - Noise: the noise bench on the whole channel is the lead's; input white is 0.51 fC at fast_hot.

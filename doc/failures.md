@@ -328,3 +328,43 @@ sample decks (same cells, seeds and fixture): `op`, or a transient to 2 us with 
   45 deg below about 150 pF (tt) and negative below about 25 pF; the ENC bench's 10 fC gain at
   0 pF read 20 % high (ringing). Not fixed in this release (the compensation is in the drawn
   core): the datasheet bounds the detector capacitance to 200-400 pF (doc/review.md, F1).
+
+## CSA compensation for any detector (release 0.4; review of release 0.3, G1)
+- **With no detector and the reset open the CSA settled into an 86 MHz limit cycle** (0.47 V
+  peak to peak at out, review of release 0.3; margin -23.5 deg at 0 pF, under 45 deg below
+  150-200 pF). Cause: one shunt pole (Cc 3 pF from x to vssa) with C1 returned from the
+  follower's output: the crossover gm1 C1 / (2 pi Cc (C1 + Cin)) moves with the loop factor,
+  1/38 at 280 pF, 0.41 with the input device alone (Cin ~11 pF), past the follower's pole
+  (~106 MHz in the loop, loaded by C1 in series with Cin) and the folding node's (450 MHz). The
+  noise bench's 0.001 pF transient ran in the same cycle (13 min at tt, schematic). Fix: Miller
+  compensation (C1 from x, the follower out of the loop) and Cc 5.0 pF in series with
+  Rc 100 Ohm (a zero at 320 MHz); doc/csa_core.md, "Compensation for any detector".
+- **Miller compensation alone bought the 0 pF margin with speed at 280 pF.** Cc 8 pF held 53 deg
+  at 0 pF but left 8.2 MHz of crossover at 280 pF (scratch, release 0.3's extraction with C1
+  moved); a C1 split between x and out (34.7 deg at 0 pF, Cc 5 pF) and a lag in C1's branch
+  (Rz 400 Ohm || 8 pF: +4 deg) did worse or little. Cause: at 0 pF the excess phase of the
+  folding node, d1 and C1's feedthrough (gm1/C1) is 50 deg at 190 MHz. Fix: the series Rc,
+  whose zero gives 14 deg back at the 0 pF crossover and nothing to the 280 pF loop (PM 87 deg).
+- **ENC 0.76 fC at tt with the follower outside the loop** (0.60 fC before; scratch run of the
+  noise bench). Cause: the follower's source Mfs mirrors Mrs2 sixty times, unfiltered; inside
+  the loop its noise at out was divided by the loop gain, outside it reaches C2 and the shaper
+  (about 13 nV/rtHz at out in 0.3-2 MHz). Fix: csa_bias filters pbs (Mff 0.3/100 u in triode,
+  Cgf 200/10 u, bypass Mbf while rst is high), as nbf and pbf: 0.617 fC (scratch), row figures
+  in doc/csa_core.md.
+- **The undershoot bench at fast_hot stopped on its tail: 0.206 % of the peak off the baseline
+  at 62 us.** Cause: in the channel at fast_hot ib_csa is 35 % above nominal, out sat 0.20 V
+  under vdda and the follower's source Mfs was in triode (Vsd 0.196 V, Vdsat 0.243 V): the
+  follower's gain was 0.85, and outside the loop that gain sets the pole-zero match
+  (tau_f = C1 R_T1 / A_f, C2 R_T2 unchanged), a 15 % error. The leakage's move from the reset
+  switch to R_T1 after the reset opens (tau_f) was no longer cancelled and the baseline still
+  crept at the pulse. An ideal follower in the same deck left no creep. Fix: Ra 1.5 kOhm (was
+  2.5): out 0.12 V lower, gain 0.976 at fast_hot (channel), 0.980 at tt (20 kHz); x has 0.44 V of
+  room left at slow_cold (0.57 V before). It also takes the load cascode Mpc out of triode at fast_hot.
+- **With out 0.12 V lower the open-input bench found no operating point at fast_cold** (gmin
+  and source stepping failed, NaN). Cause: the benches' nodeset for csa_out (vdd - 0.38 V) was
+  release 0.3's level. Fix: vdd - 0.5 V in every deck that sets it.
+- **The stability sweep kept the previous point's value on a failed measure** (review G5).
+  Fix: each point computes its margin from its own two runs, a run that makes no new plot or a
+  point without a falling crossing stops the deck with no figure and exit 1. On the way:
+  `if $curplot eq $before` in ngspice's control language reads both words as vector names
+  (warnings, no comparison); `strcmp` compares strings.

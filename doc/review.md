@@ -28,7 +28,7 @@ the other blocks' schematics.
 | R2 | the inl bench took its baseline with the reset closed and searched its peak across the reset's release; inl_fit.py printed a figure for nine equal amplitudes | baseline the mean of the last microsecond before the charge, peak after its start (benches/inl.spice); inl_fit.py refuses a set that does not rise with the charge or whose A(1 pC)/A(10 fC) is not within 10 % of 100; tool tests test_inl_fit_* (tools/tests/test_tools.py, `make check`) | INL 0.029 % FS worst (slow_cold); full scale 1028.0 mV at tt; the flat, non-rising and compressed sets give no figure | met |
 | R3 | the startup bench printed t_us = 3.54 with the bias enable tied low | the bench prints no figure unless both settled reference currents are within 10 % of their design value and every measure ran; the planted fault tests/faults/bias_enable_low.patch ([[fault]] in signoff/oshin.toml) | start-up 0.53 us worst; the faults check passed: with the patch the startup row has no value at any corner ("no line 't_us = number'") | met |
 | R4 | noise on vdda entered as input charge: the detector returned to ground while the input device's source is on vdda | the detector model's 280 pF returns to vdda (benches/apd.spice, every channel bench); the psrr bench: the ENC that 10 nV/rtHz on vdda adds, and the output error after a 1 mV vdda step (rows psrr_enc, psrr_step) | 0.0089 fC worst (fast_hot), limit 0.1; 0.028 % FS worst (slow_cold), limit 1 | met |
-| R5 | ideal elements (loop-break sources, wire-load capacitors) in product cells | loop breaks are port pairs joined by spice/oshin_channel.spice and opened by the stability benches (csa_core fo/out, se_int se_f/se, fd_int oap,oan/outp_i,outn_i, rt_bias vrefb_f/vrefb); csa_core, drawn, holds no ideal element, and its extraction replaces the estimated wire loads; the undrawn cells' estimated wire loads (fd_int Cwp/Cwn, rt_bias Cwf) are marked to leave when drawn | csa_core: lvs passed (signoff/csa_core.toml); stability rows printed from the benches' probes: CSA 56.5, se_int 63.5, fd_int DM 53.1 and CM 65.6, replica 62.8 deg worst | met |
+| R5 | ideal elements (loop-break sources, wire-load capacitors) in product cells | loop breaks are port pairs joined by spice/oshin_channel.spice and opened by the stability benches (csa_core fo/out, since release 0.4 in/ing, se_int se_f/se, fd_int oap,oan/outp_i,outn_i, rt_bias vrefb_f/vrefb); csa_core, drawn, holds no ideal element, and its extraction replaces the estimated wire loads; the undrawn cells' estimated wire loads (fd_int Cwp/Cwn, rt_bias Cwf) are marked to leave when drawn | csa_core: lvs passed (signoff/csa_core.toml); stability rows printed from the benches' probes: CSA 56.5, se_int 63.5, fd_int DM 53.1 and CM 65.6, replica 62.8 deg worst | met |
 | R6 | ready rose at vdda = 1.08 V; after a 10 us ramp with en high the reset fell with `in` far from its level (1.0 % FS, the clamp still held at the measurement) | bias's ready needs vdda above its threshold (rising 2.71 / 2.71 / 2.74 V, falling 2.56 / 2.56 / 2.59 V) and the reference current up and settled (cells/bias.sch, doc/logic.md); the closed reset brings `in` to its level before the release; csa_core's saturation flag retired | baseline 10 us after the ramp's end: 0.0007 % FS worst after 10 us, 0.22 % after 100 us, 0.072 % after 1 ms (rows wake_ramp10/100/1000); `in` within 3.0 mV of its level at the reset's release | met |
 | R7 | the wake bench's references were not settled (the CSA 19.9 mV off, the reference pulse 1.8 us after the reset's release) | the settled references come from a run 200 us after enable (benches/wake.py) | wake baseline 0.0033 % FS, gain 0.051 %, CSA 12.0 mV from its settled level, worst | met |
 | R8 | the ENC's lower band edge (10 Hz, chosen by the bench) cut a growing 1/f tail | the noise bench integrates from 1 Hz (the specification) and prints the figure from 0.1 Hz beside it (enc_0p1hz_fc, not a row) | 0.6041 / 0.5438 / 0.6430 fC from 1 Hz; 0.6088 / 0.5487 / 0.6472 fC from 0.1 Hz | met (stretch 0.72 met) |
@@ -46,7 +46,12 @@ the other blocks' schematics.
 
 | id | finding | answered by | present figure | state |
 |---|---|---|---|---|
-| F1 | the CSA loop's phase margin falls with the detector capacitance: the compensation is sized for 280 pF | the stab_csa bench repeats its double injection at 0 to 400 pF, the noise bench its ENC; the datasheet gives both and bounds the operating detector capacitance (doc/datasheet.md, Detector capacitance) | 44.4 / 40.8 / 48.3 deg at 150 pF, 51.6 / 48.2 / 55.4 deg at 200 pF, no margin below about 25 pF | open: the channel is specified for 200 to 400 pF; a smaller detector needs added capacitance on `in` or a CSA compensated for it |
+| F1 | the CSA loop's phase margin falls with the detector capacitance: the compensation is sized for 280 pF | release 0.4: see G1 below (Miller compensation; the datasheet's detector range 0 to 400 pF) | 56.6 deg worst at 0 pF, rising with Cdet (schematic) | answered by G1 |
 | F2 | active power above the tt row's 25 mW at fast_hot (3.6 V) | the project's stretch row power_corners (power bench at every corner), in the datasheet | 20.8 / 14.0 / 30.0 mW; the specification's row (tt) 20.8 mW, limit 25 | stretch missed at fast_hot; the row at tt met |
 | F3 | offset_mismatch missed in a CI run after se_int's bias-line filter (three devices ahead of the others) moved every later device's mismatch draw: -7.16 / +7.20 % FS | matching sizes in se_int (sink mirror at 4 um length) and fd_int (pair 240u/1u, loads and second stage at 1 um, MFB resistors 2 um wide); doc/shaper.md, doc/failures.md (Output offset) | -4.38 / +5.74 % FS (3 sigma about the mean of 30 samples), limit 6; fd_int's margins fell to 53.1 deg DM, 65.6 deg CM worst | met, thin |
 
+## Review of release 0.3
+
+| id | fault | answered by | present figure | state |
+|---|---|---|---|---|
+| G1 | no detector, reset open, tt: an 86 MHz limit cycle of 0.47 V at the CSA output; margin -23.5 deg at 0 pF, under 45 deg below 150-200 pF | Miller compensation: C1 from x, the follower out of the loop, Cc 5.0 pF with Rc 100 Ohm from x; pbs filtered in csa_bias; Ra 1.5 kOhm for the follower's headroom (doc/csa_core.md, "Compensation for any detector"; doc/failures.md); rows stability_csa_0pf, stability_csa_sweep, stability_csa_reset (stab_csa bench, 0.001 to 400 pF, every point its own figure, a failed run or a missing crossing gives no figure) and csa_open_input (open_input bench: 0 pF, reset open, 2 us), every corner; csa_core.toml's stability_csa_0pf | schematic, five corners: 56.6 deg worst at 0 pF, 87.1 deg worst at 280 pF, reset loop 55.7 deg worst, 0.26 mV peak to peak worst with no detector; ENC 0.680 fC worst (stretch 0.72 met); peaking 211.8-317.3 ns (the CSA adds 14-19 ns: the shaper's centre must move) | met on the schematic; the redrawn layout's extraction is not run; peaking missed at slow_cold and slow_hot until re-centred |
