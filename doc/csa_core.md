@@ -2,8 +2,9 @@
 
 Cells: `cells/csa_core.sch` (the drawn core), `cells/csa_bias.sch` (its bias), `cells/rt_bias.sch`.
 Layout: `layout/csa_core.tcl` (`make layout`; section "Layout" below). Benches:
-`benches/stab_csa.spice` (channel configuration), `benches/stab_csa_core.spice` (csa_core's own,
-`signoff/csa_core.toml`), `benches/stab_rep.spice`. Figures marked "scratch" come from plain ngspice decks outside the
+`benches/stab_csa.spice` (channel configuration; its sweep logic is tested on a stand-in loop by
+`tools/tests/test_stab_sweep.py`), `benches/stab_csa_core.spice` (csa_core's own,
+`signoff/csa_core.toml`), `benches/open_input.spice` (no detector, reset open), `benches/stab_rep.spice`. Figures marked "scratch" come from plain ngspice decks outside the
 repository (the same netlists, ideal stand-ins for the other blocks); they are not sign-off figures.
 
 ## Compensation for any detector (release 0.4; review of release 0.3, G1)
