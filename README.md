@@ -2,23 +2,27 @@
 
 oshin-shaper is an analog readout channel for avalanche photodiodes (APDs) on scintillators, on
 IHP SG13G2 (sg13_hv devices, 3.0 to 3.6 V, -30 to 70 C). A charge-sensitive amplifier takes a
-280 pF detector with 50 nA leakage. Pole-zero cancellation by matched transistor resistors
-(R_T1 x C1 = R_T2 x C2) feeds a CR-RC^3 shaper of 250 ns peaking time. Source followers drive
-a differential output of 1 mV/fC, and a SystemVerilog sequencer wakes the channel from
-power-down in 10 us. This is release 0.3: the whole channel on transistors at three corners
-with mismatch, the CSA core drawn in Magic, extracted and simulated in place (the other blocks
-are still schematics); a real-number SystemVerilog model fitted at each corner and checked
-against the transistors; the sequencer synthesised, placed and routed by OpenROAD on
-ihp-sg13g2, its gates in the standby figure; and the datasheet (`doc/datasheet.md`).
+280 pF detector with 50 nA leakage, and holds its loop with any detector from 0 to 400 pF.
+Pole-zero cancellation by matched transistor resistors (R_T1 x C1 = R_T2 x C2) feeds a CR-RC^3
+shaper of 250 ns peaking time. Source followers drive a differential output of 1 mV/fC, and a
+SystemVerilog sequencer wakes the channel from power-down in 10 us. This is release 0.4: the
+whole channel on transistors, signed off at the five corners of the operating range (slow_hot
+and fast_cold join tt, slow_cold and fast_hot) with mismatch, the CSA Miller-compensated for any
+detector, the benches run at any temperature of the range; the CSA core drawn in Magic,
+extracted and simulated in place (the other blocks are still schematics); a real-number
+SystemVerilog model fitted at each corner and checked against the transistors; the sequencer
+synthesised, placed and routed by OpenROAD on ihp-sg13g2, its gates in the standby figure; and
+the datasheet (`doc/datasheet.md`).
 
 ## Block diagram
 
 ```
-                 +----------------------- csa_core (drawn) ---------------------------+
- APD model  in ->| wide PMOS input, folded cascode, PMOS follower --fo==out--+-- C2 --|--pz--> se_int --se--> fd_int ==> sf_buf x2 --> outp, outn
- 280 pF to vdda, | C1 out->in; tap (out - 0.27 V, at the in potential)      |         |         (CR)  (RC)         (RC^2)  ^     ^       (10 pF || 20 kOhm each)
- 50 nA           | R_T1 tap->in; reset switch tap->in                       +--R_T2---|                              vrefb  vocm
-                 +---------------------------------------------------------------------+
+                 +----------------------------- csa_core (drawn) ----------------------------+
+ APD model  in ->| wide PMOS input, folded cascode --x--> PMOS follower --out--+-- C2 -------|--pz--> se_int --se--> fd_int ==> sf_buf x2 --> outp, outn
+ 0 to 400 pF     | C1 x->in (Miller: the follower is outside the loop);       |             |         (CR)  (RC)         (RC^2)  ^     ^       (10 pF || 20 kOhm each)
+ (280 pF, 50 nA) | Cc + Rc at x; tap (out - I_a R_a, at the in potential)     +-- tap -R_T2-|                              vrefb  vocm
+                 | R_T1 tap->in; reset switch tap->in                                        |
+                 +---------------------------------------------------------------------------+
  csa_bias: the core's mirrors and filters, the reset inverter, standby pull-up (schematic)
  bias: beta multiplier (rppd), start-up, power-down, six 10 uA lines, vocm, ready
        (ready: vdda above ~2.7 V, with hysteresis, and the reference current up and settled)
@@ -35,9 +39,10 @@ both configurations), the same run as the datasheet's figures and curves. The ta
 sign-off run, `signoff run signoff/oshin.toml` (as CI runs it, on a clean clone), leaves in
 `build/signoff/oshin/spec/values.csv`. Each row names the bench that made its figure. The
 channel's figures come from csa_core's extracted layout (capacitance only; Magic's extraction
-with its parallel fingers joined into units of 20, doc/csa_core.md) and the schematics of the
+with its parallel fingers joined into its drawn units, doc/csa_core.md) and the schematics of the
 other blocks, whose wire loads are estimated. tt is 3.3 V and 27 C; slow_cold is ss, 3.0 V and
--30 C; fast_hot is ff, 3.6 V and 70 C. Rows with one corner are bound at that corner. Mismatch
+-30 C; fast_hot is ff, 3.6 V and 70 C; slow_hot is ss, 3.0 V and 70 C; fast_cold is ff, 3.6 V
+and -30 C (specification, Definitions: Corners). Rows with one corner are bound at that corner. Mismatch
 rows run 30 fixed-seed samples at tt: undershoot_mismatch shows the worst sample, offset_mismatch
 the mean -/+ 3 sigma and gain_mismatch sigma/mean. Rows from stability_rep on are the
 project's own (doc/review.md and doc/design_review.rst say which review each answers). A row
@@ -45,7 +50,7 @@ not met, and a part not built yet, stands in `signoff/pending` with its reason; 
 gate nothing.
 
 The drawn core alone, `signoff run signoff/csa_core.toml`: drc, lvs and pex of the layout and
-stability_csa on the extracted cell at the three corners (see below the table).
+stability_csa on the extracted cell at the five corners (see below the table).
 
 <!-- results-table: generated by doc/results_table.py; do not edit by hand -->
 | row | limit | bench | tt | slow_cold | fast_hot | status |
@@ -158,7 +163,7 @@ and pytest (`make setup` installs the Python packages), and the IHP SG13G2 kit.
   routed netlist as SPICE (generated by `make flow`, compared with a fresh build by signoff).
   `tests/faults/` holds the planted faults that signoff applies to a copy.
 - `model/`: the real-number model (`oshin_channel.sv`), its benches, and the parameter files
-  of the three corners (generated by the model bench); `benches/model_fit.py`, `model.py` and
+  of the five corners (generated by the model bench); `benches/model_fit.py`, `model.py` and
   `rate.py` are the model and rate benches (doc/model.md).
 - `tools/`: the ENC integrator, and the peaking-time and undershoot extractors, with their tests
   (and those of the INL fit).
