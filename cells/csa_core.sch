@@ -18,7 +18,7 @@ C {iopin.sym} 3360 -220 0 1 {name=p1 lab=in}
 C {ipin.sym} -300 -500 0 0 {name=p2 lab=ing}
 C {opin.sym} 5500 -470 0 0 {name=p3 lab=out}
 C {iopin.sym} 5500 -350 0 0 {name=p4 lab=pz}
-C {ipin.sym} 5000 -580 0 1 {name=p5 lab=vg_rt}
+C {ipin.sym} 5160 -580 0 1 {name=p5 lab=vg_rt}
 C {ipin.sym} 4100 -650 0 0 {name=p6 lab=rstb}
 C {ipin.sym} 2800 -470 0 0 {name=p7 lab=vb1}
 C {ipin.sym} 3000 -400 0 0 {name=p8 lab=nbf}
@@ -230,16 +230,18 @@ N 3470 -670 3470 -550 {lab=x}
 N 3360 -700 3430 -700 {lab=act}
 T {Mxu 0.5/0.45 u: act low (standby) pulls} 3200 -900 0 0 0.2 0.2 {}
 T {x to vdda: the follower off} 3200 -880 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3400 -250 0 0 {name=C1_1 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3480 -250 0 0 {name=C1_2 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3560 -250 0 0 {name=C1_3 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3640 -250 0 0 {name=C1_4 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3400 -250 2 0 {name=C1_1 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3480 -250 2 0 {name=C1_2 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3560 -250 2 0 {name=C1_3 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3640 -250 2 0 {name=C1_4 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 N 3400 -550 3400 -280 {lab=x}
 N 3400 -280 3640 -280 {lab=x}
 N 3360 -220 3640 -220 {lab=in}
 T {C1_1..C1_4: 4 MIM units of 2.0 pF (36.5 um), C1 = 8 pF:} 3400 -200 0 0 0.2 0.2 {}
 T {1 pC gives -125 mV at x and out. Miller: C1 returns} 3400 -180 0 0 0.2 0.2 {}
 T {from x (the dominant pole), not from the follower.} 3400 -160 0 0 0.2 0.2 {}
+T {Top plate (TopMetal1, the small parasitic) on in, the summing node: charge coupled there is integrated;} 3400 -140 0 0 0.2 0.2 {}
+T {bottom plate (Metal5 over the substrate) on x, the amplifier's output, held by the loop (drawn upside down).} 3400 -120 0 0 0.2 0.2 {}
 T {in 2.651 V} 3270 -250 0 0 0.2 0.2 {layer=4}
 N 3700 -550 3700 -420 {lab=x}
 N 3700 -420 3740 -420 {lab=x}
@@ -290,55 +292,81 @@ C {lab_pin.sym} 4200 -590 0 0 {name=l9 sig_type=std_logic lab=in}
 N 4100 -650 4160 -650 {lab=rstb}
 T {Mrs 1.2/0.45 u: reset switch, tap to in while} 4040 -900 0 0 0.2 0.2 {}
 T {rstb is low (R_on 5.6 kOhm tt)} 4040 -880 0 0 0.2 0.2 {}
-N 4200 -720 4780 -720 {lab=tap}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4360 -650 0 0 {name=RTd1 l=13u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 4380 -650 4400 -650 {lab=vdda}
-N 4400 -650 4400 -800 {lab=vdda}
-N 4380 -680 4400 -680 {lab=vdda}
-N 4340 -650 4340 -690 {lab=vdda}
-N 4340 -690 4400 -690 {lab=vdda}
-N 4380 -620 4400 -620 {lab=vdda}
-N 4400 -620 4400 -650 {lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4460 -650 0 0 {name=RT2a l=13u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 4480 -650 4500 -650 {lab=vdda}
-N 4500 -650 4500 -800 {lab=vdda}
-N 4480 -680 4480 -720 {lab=tap}
-N 4440 -650 4440 -580 {lab=vg_rt}
-N 4480 -620 4480 -540 {lab=pz}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4560 -650 0 0 {name=RT1 l=13u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 4580 -650 4600 -650 {lab=vdda}
-N 4600 -650 4600 -800 {lab=vdda}
-N 4580 -680 4580 -720 {lab=tap}
-N 4540 -650 4540 -580 {lab=vg_rt}
-N 4580 -620 4580 -600 {lab=in}
-C {lab_pin.sym} 4580 -600 0 0 {name=l10 sig_type=std_logic lab=in}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4660 -650 0 0 {name=RT2b l=13u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 4200 -720 5000 -720 {lab=tap}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4340 -650 0 0 {name=RTd1 l=26u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 4360 -650 4380 -650 {lab=vdda}
+N 4380 -650 4380 -800 {lab=vdda}
+N 4360 -680 4380 -680 {lab=vdda}
+N 4320 -650 4320 -690 {lab=vdda}
+N 4320 -690 4380 -690 {lab=vdda}
+N 4360 -620 4380 -620 {lab=vdda}
+N 4380 -620 4380 -650 {lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4420 -650 0 0 {name=RT2_1 l=26u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 4440 -650 4460 -650 {lab=vdda}
+N 4460 -650 4460 -800 {lab=vdda}
+N 4440 -680 4440 -720 {lab=tap}
+N 4400 -650 4400 -580 {lab=vg_rt}
+N 4440 -620 4440 -540 {lab=pz}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4500 -650 0 0 {name=RT2_2 l=26u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 4520 -650 4540 -650 {lab=vdda}
+N 4540 -650 4540 -800 {lab=vdda}
+N 4520 -680 4520 -720 {lab=tap}
+N 4480 -650 4480 -580 {lab=vg_rt}
+N 4520 -620 4520 -540 {lab=pz}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4580 -650 0 0 {name=RT1_1 l=26u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 4600 -650 4620 -650 {lab=vdda}
+N 4620 -650 4620 -800 {lab=vdda}
+N 4600 -680 4600 -720 {lab=tap}
+N 4560 -650 4560 -580 {lab=vg_rt}
+N 4600 -620 4600 -600 {lab=in}
+C {lab_pin.sym} 4600 -600 0 0 {name=l110 sig_type=std_logic lab=in}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4660 -650 0 0 {name=RT2_3 l=26u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 4680 -650 4700 -650 {lab=vdda}
 N 4700 -650 4700 -800 {lab=vdda}
 N 4680 -680 4680 -720 {lab=tap}
 N 4640 -650 4640 -580 {lab=vg_rt}
 N 4680 -620 4680 -540 {lab=pz}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4760 -650 0 0 {name=RT2c l=13u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 4780 -650 4800 -650 {lab=vdda}
-N 4800 -650 4800 -800 {lab=vdda}
-N 4780 -680 4780 -720 {lab=tap}
-N 4740 -650 4740 -580 {lab=vg_rt}
-N 4780 -620 4780 -540 {lab=pz}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4860 -650 0 0 {name=RTd2 l=13u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 4880 -650 4900 -650 {lab=vdda}
-N 4900 -650 4900 -800 {lab=vdda}
-N 4880 -680 4900 -680 {lab=vdda}
-N 4840 -650 4840 -690 {lab=vdda}
-N 4840 -690 4900 -690 {lab=vdda}
-N 4880 -620 4900 -620 {lab=vdda}
-N 4900 -620 4900 -650 {lab=vdda}
-N 4440 -580 5000 -580 {lab=vg_rt}
-N 4480 -540 5240 -540 {lab=pz}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4740 -650 0 0 {name=RT2_4 l=26u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 4760 -650 4780 -650 {lab=vdda}
+N 4780 -650 4780 -800 {lab=vdda}
+N 4760 -680 4760 -720 {lab=tap}
+N 4720 -650 4720 -580 {lab=vg_rt}
+N 4760 -620 4760 -540 {lab=pz}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4820 -650 0 0 {name=RT1_2 l=26u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 4840 -650 4860 -650 {lab=vdda}
+N 4860 -650 4860 -800 {lab=vdda}
+N 4840 -680 4840 -720 {lab=tap}
+N 4800 -650 4800 -580 {lab=vg_rt}
+N 4840 -620 4840 -600 {lab=in}
+C {lab_pin.sym} 4840 -600 0 0 {name=l120 sig_type=std_logic lab=in}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4900 -650 0 0 {name=RT2_5 l=26u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 4920 -650 4940 -650 {lab=vdda}
+N 4940 -650 4940 -800 {lab=vdda}
+N 4920 -680 4920 -720 {lab=tap}
+N 4880 -650 4880 -580 {lab=vg_rt}
+N 4920 -620 4920 -540 {lab=pz}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4980 -650 0 0 {name=RT2_6 l=26u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 5000 -650 5020 -650 {lab=vdda}
+N 5020 -650 5020 -800 {lab=vdda}
+N 5000 -680 5000 -720 {lab=tap}
+N 4960 -650 4960 -580 {lab=vg_rt}
+N 5000 -620 5000 -540 {lab=pz}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5060 -650 0 0 {name=RTd2 l=26u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 5080 -650 5100 -650 {lab=vdda}
+N 5100 -650 5100 -800 {lab=vdda}
+N 5080 -680 5100 -680 {lab=vdda}
+N 5040 -650 5040 -690 {lab=vdda}
+N 5040 -690 5100 -690 {lab=vdda}
+N 5080 -620 5100 -620 {lab=vdda}
+N 5100 -620 5100 -650 {lab=vdda}
+N 4400 -580 5160 -580 {lab=vg_rt}
+N 4440 -540 5240 -540 {lab=pz}
 N 5240 -540 5240 -350 {lab=pz}
-T {R_T row (the layout's order): RTd1, RT2a, RT1, RT2b, RT2c, RTd2, each PMOS 1/13 u, body vdda, gate vg_rt 1.092 V (rt_bias):} 4300 -980 0 0 0.2 0.2 {}
-T {RT1 tap to in, 563 kOhm at tt, carries the 50 nA leakage; RT2a-c tap to pz (R_T2 = R_T1/3). Dummies: every terminal on vdda.} 4300 -960 0 0 0.2 0.2 {}
-T {Separate instances, never m= copies: each unit keeps its own mismatch draw.} 4300 -940 0 0 0.2 0.2 {}
-T {vg_rt 1.092 V} 4900 -600 0 0 0.2 0.2 {layer=4}
+T {R_T row, the layout's order: RTd1 RT2_1 RT2_2 RT1_1 RT2_3 RT2_4 RT1_2 RT2_5 RT2_6 RTd2 (common centroid: both at the middle). Each unit PMOS 1/26 u, body vdda,} 4300 -1000 0 0 0.2 0.2 {}
+T {gate vg_rt 1.092 V (rt_bias, whose replica is 20 of the same unit). R_T1 = RT1_1 || RT1_2 (tap to in, 2/26 u = the former 1/13 u, 563 kOhm at tt; carries the 50 nA leakage);} 4300 -980 0 0 0.2 0.2 {}
+T {R_T2 = RT2_1..RT2_6 in parallel (tap to pz): R_T2 = R_T1/3 from six equal units against two. Dummies: every terminal on vdda. L 26 u: 2 units of 26 u rather than 1 of 13 u,} 4300 -960 0 0 0.2 0.2 {}
+T {so that R_T1 has two units to put about the row's centre. Separate instances, never m= copies: each unit keeps its own mismatch draw.} 4300 -940 0 0 0.2 0.2 {}
+T {vg_rt 1.092 V} 5060 -600 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 4300 -380 0 0 {name=C2_1 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 4380 -380 0 0 {name=C2_2 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 4460 -380 0 0 {name=C2_3 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}

@@ -9,7 +9,7 @@ T {rt_bias: replica bias of the R_T gates and of vrefb (release 0.1, first cut a
 T {Replica: 1/40 copy of the csa_core amplifier core (input at the CSA input current density and Vsd, input cascode, degenerated sink,} -400 -568 0 0 0.25 0.25 {}
 T {cascodes) with its own dominant-pole capacitor for loop factor 1 (DR1), driving the standard PMOS follower (as se_int), in unity} -400 -546 0 0 0.25 0.25 {}
 T {feedback: vrefb = the CSA input potential. No RC filter in the vrefb path (DR2).} -400 -524 0 0 0.25 0.25 {}
-T {vg_rt: diode-connected R_T units (10 x the unit at 10 x I_rt, I_rt = 0.4 uA) from vrefb: the R_T units of csa_core get Vov ~0.4 V and R_T1 ~550 kOhm.} -400 -502 0 0 0.25 0.25 {}
+T {vg_rt: diode-connected R_T units (20 x the unit, 10 x R_T1, at 10 x I_rt, I_rt = 0.4 uA) from vrefb: the R_T units of csa_core get Vov ~0.4 V and R_T1 ~550 kOhm.} -400 -502 0 0 0.25 0.25 {}
 T {pwr_en_a low: PMOS gates and vg_rt to vdda, NMOS gates to vssa: no current path. Supply current 0.34 mA at tt (follower 200 uA).} -400 -480 0 0 0.25 0.25 {}
 T {Loop break: vrefb_f (follower source) and vrefb (replica input, R_T diodes, the output) are separate ports joined at the level above; benches/stab_rep.spice breaks the loop between them. No probe in the cell.} -400 -458 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -396 0 0 {name=p1 lab=vdda}
@@ -110,67 +110,67 @@ C {lab_pin.sym} 1580 454 0 0 {name=l55 sig_type=std_logic lab=vrefb_f}
 C {lab_pin.sym} 1580 424 0 0 {name=l56 sig_type=std_logic lab=vdda}
 T {follower current 200 uA = 20 x 10 uA (Mrs2); vrefb sources
 30-55 uA into fd_int's reference network} 1630 364 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 684 0 0 {name=Mrt1 l=13u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 684 0 0 {name=Mrt1 l=26u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 654 0 0 {name=l61 sig_type=std_logic lab=vrefb}
 C {lab_pin.sym} -20 684 0 0 {name=l62 sig_type=std_logic lab=vg_rt}
 C {lab_pin.sym} 20 714 0 0 {name=l63 sig_type=std_logic lab=vg_rt}
 C {lab_pin.sym} 20 684 0 0 {name=l64 sig_type=std_logic lab=vdda}
-T {diode-connected R_T units (each as R_T1), 10 in parallel at 10 x 0.4 uA, source at the
-replica potential: same density as one unit at I_rt, 10x lower vg_rt impedance; Vov ~0.4 V, R_T1 ~550 kOhm} 70 624 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 684 0 0 {name=Mrt2 l=13u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {diode-connected R_T units (csa_core's unit, PMOS 1/26 u; R_T1 is two of them), 20 in parallel at 10 x 0.4 uA, source at the
+replica potential: the density of R_T1's two units at I_rt, 10x lower vg_rt impedance; Vov ~0.4 V, R_T1 ~550 kOhm} 70 624 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 684 0 0 {name=Mrt2 l=26u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 654 0 0 {name=l65 sig_type=std_logic lab=vrefb}
 C {lab_pin.sym} 500 684 0 0 {name=l66 sig_type=std_logic lab=vg_rt}
 C {lab_pin.sym} 540 714 0 0 {name=l67 sig_type=std_logic lab=vg_rt}
 C {lab_pin.sym} 540 684 0 0 {name=l68 sig_type=std_logic lab=vdda}
-T {R_T diode unit 2 of 10} 590 624 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 684 0 0 {name=Mrt3 l=13u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {R_T diode unit 2 of 20} 590 624 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 684 0 0 {name=Mrt3 l=26u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 654 0 0 {name=l69 sig_type=std_logic lab=vrefb}
 C {lab_pin.sym} 1020 684 0 0 {name=l70 sig_type=std_logic lab=vg_rt}
 C {lab_pin.sym} 1060 714 0 0 {name=l71 sig_type=std_logic lab=vg_rt}
 C {lab_pin.sym} 1060 684 0 0 {name=l72 sig_type=std_logic lab=vdda}
-T {R_T diode unit 3 of 10} 1110 624 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 684 0 0 {name=Mrt4 l=13u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {R_T diode unit 3 of 20} 1110 624 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 684 0 0 {name=Mrt4 l=26u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 654 0 0 {name=l73 sig_type=std_logic lab=vrefb}
 C {lab_pin.sym} 1540 684 0 0 {name=l74 sig_type=std_logic lab=vg_rt}
 C {lab_pin.sym} 1580 714 0 0 {name=l75 sig_type=std_logic lab=vg_rt}
 C {lab_pin.sym} 1580 684 0 0 {name=l76 sig_type=std_logic lab=vdda}
-T {R_T diode unit 4 of 10} 1630 624 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2080 684 0 0 {name=Mrt5 l=13u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {R_T diode unit 4 of 20} 1630 624 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2080 684 0 0 {name=Mrt5 l=26u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2100 654 0 0 {name=l77 sig_type=std_logic lab=vrefb}
 C {lab_pin.sym} 2060 684 0 0 {name=l78 sig_type=std_logic lab=vg_rt}
 C {lab_pin.sym} 2100 714 0 0 {name=l79 sig_type=std_logic lab=vg_rt}
 C {lab_pin.sym} 2100 684 0 0 {name=l80 sig_type=std_logic lab=vdda}
-T {R_T diode unit 5 of 10} 2150 624 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 684 0 0 {name=Mrt6 l=13u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {R_T diode unit 5 of 20} 2150 624 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 684 0 0 {name=Mrt6 l=26u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 654 0 0 {name=l81 sig_type=std_logic lab=vrefb}
 C {lab_pin.sym} 2580 684 0 0 {name=l82 sig_type=std_logic lab=vg_rt}
 C {lab_pin.sym} 2620 714 0 0 {name=l83 sig_type=std_logic lab=vg_rt}
 C {lab_pin.sym} 2620 684 0 0 {name=l84 sig_type=std_logic lab=vdda}
-T {R_T diode unit 6 of 10} 2670 624 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 944 0 0 {name=Mrt7 l=13u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {R_T diode unit 6 of 20} 2670 624 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 944 0 0 {name=Mrt7 l=26u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 914 0 0 {name=l85 sig_type=std_logic lab=vrefb}
 C {lab_pin.sym} -20 944 0 0 {name=l86 sig_type=std_logic lab=vg_rt}
 C {lab_pin.sym} 20 974 0 0 {name=l87 sig_type=std_logic lab=vg_rt}
 C {lab_pin.sym} 20 944 0 0 {name=l88 sig_type=std_logic lab=vdda}
-T {R_T diode unit 7 of 10} 70 884 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 944 0 0 {name=Mrt8 l=13u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {R_T diode unit 7 of 20} 70 884 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 944 0 0 {name=Mrt8 l=26u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 914 0 0 {name=l89 sig_type=std_logic lab=vrefb}
 C {lab_pin.sym} 500 944 0 0 {name=l90 sig_type=std_logic lab=vg_rt}
 C {lab_pin.sym} 540 974 0 0 {name=l91 sig_type=std_logic lab=vg_rt}
 C {lab_pin.sym} 540 944 0 0 {name=l92 sig_type=std_logic lab=vdda}
-T {R_T diode unit 8 of 10} 590 884 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 944 0 0 {name=Mrt9 l=13u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {R_T diode unit 8 of 20} 590 884 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 944 0 0 {name=Mrt9 l=26u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 914 0 0 {name=l93 sig_type=std_logic lab=vrefb}
 C {lab_pin.sym} 1020 944 0 0 {name=l94 sig_type=std_logic lab=vg_rt}
 C {lab_pin.sym} 1060 974 0 0 {name=l95 sig_type=std_logic lab=vg_rt}
 C {lab_pin.sym} 1060 944 0 0 {name=l96 sig_type=std_logic lab=vdda}
-T {R_T diode unit 9 of 10} 1110 884 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 944 0 0 {name=Mrt10 l=13u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {R_T diode unit 9 of 20} 1110 884 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 944 0 0 {name=Mrt10 l=26u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 914 0 0 {name=l97 sig_type=std_logic lab=vrefb}
 C {lab_pin.sym} 1540 944 0 0 {name=l98 sig_type=std_logic lab=vg_rt}
 C {lab_pin.sym} 1580 974 0 0 {name=l99 sig_type=std_logic lab=vg_rt}
 C {lab_pin.sym} 1580 944 0 0 {name=l100 sig_type=std_logic lab=vdda}
-T {R_T diode unit 10 of 10} 1630 884 0 0 0.18 0.18 {}
+T {R_T diode unit 10 of 20} 1630 884 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2080 944 0 0 {name=Mrtn l=4u w=8u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 914 0 0 {name=l101 sig_type=std_logic lab=vg_rt}
 C {lab_pin.sym} 2060 944 0 0 {name=l102 sig_type=std_logic lab=nrt}
@@ -325,3 +325,63 @@ C {lab_pin.sym} 500 2244 0 0 {name=l196 sig_type=std_logic lab=pwr_en_a}
 C {lab_pin.sym} 540 2274 0 0 {name=l197 sig_type=std_logic lab=vb1}
 C {lab_pin.sym} 540 2244 0 0 {name=l198 sig_type=std_logic lab=vdda}
 T {standby: PMOS gates to vdda} 590 2184 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2600 0 0 {name=Mrt11 l=26u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2570 0 0 {name=l199 sig_type=std_logic lab=vrefb}
+C {lab_pin.sym} -20 2600 0 0 {name=l200 sig_type=std_logic lab=vg_rt}
+C {lab_pin.sym} 20 2630 0 0 {name=l201 sig_type=std_logic lab=vg_rt}
+C {lab_pin.sym} 20 2600 0 0 {name=l202 sig_type=std_logic lab=vdda}
+T {R_T diode unit 11 of 20} 70 2540 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 2600 0 0 {name=Mrt12 l=26u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 2570 0 0 {name=l203 sig_type=std_logic lab=vrefb}
+C {lab_pin.sym} 500 2600 0 0 {name=l204 sig_type=std_logic lab=vg_rt}
+C {lab_pin.sym} 540 2630 0 0 {name=l205 sig_type=std_logic lab=vg_rt}
+C {lab_pin.sym} 540 2600 0 0 {name=l206 sig_type=std_logic lab=vdda}
+T {R_T diode unit 12 of 20} 590 2540 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 2600 0 0 {name=Mrt13 l=26u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 2570 0 0 {name=l207 sig_type=std_logic lab=vrefb}
+C {lab_pin.sym} 1020 2600 0 0 {name=l208 sig_type=std_logic lab=vg_rt}
+C {lab_pin.sym} 1060 2630 0 0 {name=l209 sig_type=std_logic lab=vg_rt}
+C {lab_pin.sym} 1060 2600 0 0 {name=l210 sig_type=std_logic lab=vdda}
+T {R_T diode unit 13 of 20} 1110 2540 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 2600 0 0 {name=Mrt14 l=26u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 2570 0 0 {name=l211 sig_type=std_logic lab=vrefb}
+C {lab_pin.sym} 1540 2600 0 0 {name=l212 sig_type=std_logic lab=vg_rt}
+C {lab_pin.sym} 1580 2630 0 0 {name=l213 sig_type=std_logic lab=vg_rt}
+C {lab_pin.sym} 1580 2600 0 0 {name=l214 sig_type=std_logic lab=vdda}
+T {R_T diode unit 14 of 20} 1630 2540 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2080 2600 0 0 {name=Mrt15 l=26u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 2570 0 0 {name=l215 sig_type=std_logic lab=vrefb}
+C {lab_pin.sym} 2060 2600 0 0 {name=l216 sig_type=std_logic lab=vg_rt}
+C {lab_pin.sym} 2100 2630 0 0 {name=l217 sig_type=std_logic lab=vg_rt}
+C {lab_pin.sym} 2100 2600 0 0 {name=l218 sig_type=std_logic lab=vdda}
+T {R_T diode unit 15 of 20} 2150 2540 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 2600 0 0 {name=Mrt16 l=26u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 2570 0 0 {name=l219 sig_type=std_logic lab=vrefb}
+C {lab_pin.sym} 2580 2600 0 0 {name=l220 sig_type=std_logic lab=vg_rt}
+C {lab_pin.sym} 2620 2630 0 0 {name=l221 sig_type=std_logic lab=vg_rt}
+C {lab_pin.sym} 2620 2600 0 0 {name=l222 sig_type=std_logic lab=vdda}
+T {R_T diode unit 16 of 20} 2670 2540 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2860 0 0 {name=Mrt17 l=26u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2830 0 0 {name=l223 sig_type=std_logic lab=vrefb}
+C {lab_pin.sym} -20 2860 0 0 {name=l224 sig_type=std_logic lab=vg_rt}
+C {lab_pin.sym} 20 2890 0 0 {name=l225 sig_type=std_logic lab=vg_rt}
+C {lab_pin.sym} 20 2860 0 0 {name=l226 sig_type=std_logic lab=vdda}
+T {R_T diode unit 17 of 20} 70 2800 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 2860 0 0 {name=Mrt18 l=26u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 2830 0 0 {name=l227 sig_type=std_logic lab=vrefb}
+C {lab_pin.sym} 500 2860 0 0 {name=l228 sig_type=std_logic lab=vg_rt}
+C {lab_pin.sym} 540 2890 0 0 {name=l229 sig_type=std_logic lab=vg_rt}
+C {lab_pin.sym} 540 2860 0 0 {name=l230 sig_type=std_logic lab=vdda}
+T {R_T diode unit 18 of 20} 590 2800 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 2860 0 0 {name=Mrt19 l=26u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 2830 0 0 {name=l231 sig_type=std_logic lab=vrefb}
+C {lab_pin.sym} 1020 2860 0 0 {name=l232 sig_type=std_logic lab=vg_rt}
+C {lab_pin.sym} 1060 2890 0 0 {name=l233 sig_type=std_logic lab=vg_rt}
+C {lab_pin.sym} 1060 2860 0 0 {name=l234 sig_type=std_logic lab=vdda}
+T {R_T diode unit 19 of 20} 1110 2800 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 2860 0 0 {name=Mrt20 l=26u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 2830 0 0 {name=l235 sig_type=std_logic lab=vrefb}
+C {lab_pin.sym} 1540 2860 0 0 {name=l236 sig_type=std_logic lab=vg_rt}
+C {lab_pin.sym} 1580 2890 0 0 {name=l237 sig_type=std_logic lab=vg_rt}
+C {lab_pin.sym} 1580 2860 0 0 {name=l238 sig_type=std_logic lab=vdda}
+T {R_T diode unit 20 of 20} 1630 2800 0 0 0.18 0.18 {}
