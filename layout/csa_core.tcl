@@ -1,16 +1,26 @@
-# csa_core layout (oshin-shaper release 0.2): Magic batch script on the IHP SG13G2 kit.
+# csa_core layout (oshin-shaper release 0.4): Magic batch script on the IHP SG13G2 kit.
 # Devices from the kit's generators, placed by their origin (centre); wires painted as plain
-# boxes; ports labelled on metal. Sizes are cells/csa_core.sch's. Floorplan (um, x right, y up):
+# boxes; ports labelled on metal. Devices, nets and ports are cells/csa_core.sch's (Miller
+# compensation: C1 from x to in, Cc + Rc on x; the follower drives out). Floorplan (um, x right,
+# y up):
 #   left edge      vssa (x = -6) and vdda (x = -3) trunks on Metal2
 #   y = -12, -8.5  Metal3 rails: vssa, ss (folding sink degeneration)
 #   row N  y = 10  Ms (4 x 23 fingers) and Mnc: NMOS, rings joined by a Metal1 rail to vssa
 #   row P1 y = 30  M1c (4 x 50 fingers) and Mpc: PMOS, rings on a vdda rail
-#   row P2 y = 51  Mpl (2 x 15), Mfs (2 x 30), then Mf in its own n-well (body = fo)
-#   y = 66..176    input array: 20 units of M1 in 4 rows of 5, symmetric about the in trunk
+#   row P2 y = 51  Mpl (2 x 15), Mfs (2 x 30), then Mf in its own n-well (body = out)
+#   y = 66..176    input array: 20 units of M1 in 4 rows of 5, symmetric about the ing trunk
 #                  (x = 50.4); each row's straps run through its units, rings abut
-#   x = 106..290   Rsa, Ma, Ra, the R_T row (dummy, R_T2a, R_T1, R_T2b, R_T2c, dummy), Mrs, Mxu; Cc
+#   x = 106..300   Rsa, Ma, Ra, Mrs, Mxu on the tap and in tracks (y 76, 80); Cc (57.7 um) and Rc
+#                  above them
+#   y = 192        the R_T row: ten PMOS units 1/26 u in one orientation, abutting,
+#                  D T2 T2 T1 T2 T2 T1 T2 T2 D (R_T1 = two units, R_T2 = six, both centred on the
+#                  row's middle; dummies with every terminal on vdda); tracks tap, pz, in, vdda
+#                  above it
 #   x >= 345       C1/C2: 6 x 6 MIM units of 36.5 um, C1 the centre 2 x 2, C2 the ring of 12
-#                  around it, 20 shorted dummies outside
+#                  around it, 20 shorted dummies outside. C1: top plates (TopMetal1) on in, the
+#                  summing node, bottom plates (Metal5, the larger parasitic) on x, the
+#                  amplifier's driven output; C2: top plates on out, bottom plates on pz. The
+#                  netlist's first pin of a MIM is its top plate.
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 #      layout/csa_core.tcl   (from build/layout; writes csa_core.mag and csa_core.gds there)
 if {[file exists csa_core.mag]} {file delete csa_core.mag}
@@ -213,14 +223,15 @@ foreach n {Mfsa Mfsb} {gs $n {14}}
 H metal3 [sx Mfsa 0] [sx Mfsb 30] [gy Mfsa]
 H metal1 $vddx [expr {$xMfsR - 0.5}] [rb Mpla] 0.16
 S 1 2 $vddx [rb Mpla]
-# Mf: source and body on fo, drain to vssa, gate x
+# Mf: source and body on out, drain to vssa, gate x
 set xMfL [expr {[lindex $::D(Mf) 4] - [hw Mf]}]
 sd Mf 1 2.5 [expr {$xMfL - 0.8}]
 S 1 3 [expr {$xMfL - 0.8}] [expr {$yP2 + 2.5}]
 H metal1 [expr {$xMfL - 0.8}] [expr {$xMfL + 0.77}] [expr {$yP2 + 2.5}] 0.3
 sd Mf 0 -2.5
 gs Mf {19}
-# fo: Mfs drains up and over to Mf's source strap (Metal4)
+# out: Mfs drains up and over to Mf's source strap (Metal4); TopMetal2 joins it to Ra and C2
+# (section "out" below)
 set xa [expr {[sx Mfsb 30] - 2.0}]
 set xb [expr {$xMfL + 4.0}]
 V via3 $xa [expr {$yP2 - 2.5}]
@@ -237,18 +248,20 @@ H metal3 $xq 100.0 40.77
 V via3 100.0 40.77
 Vw metal4 100.0 40.77 [expr {$yP2 - 2.5}]
 V via3 100.0 [expr {$yP2 - 2.5}]
-# x: Mnc drains, Mpc drains, Mf gate, Mxu, Cc (Metal4 at 240, 230 and 290; track at y 20)
+# x: Mnc drains, Mpc drains, Mf gate, Mxu, Rc, C1 (Metal4 at 240, 230 and 290; Metal3 track at
+# y 20 out to C1's bottom plates)
 Vw metal4 240.0 [expr {$yP1 - 2.5}] 20.0
 V via3 240.0 [expr {$yP1 - 2.5}]
 V via3 240.0 20.0
-H metal3 240.0 290.0 20.0
+H metal3 240.0 465.0 20.0
 V via3 290.0 20.0
 V via3 290.0 [expr {$yN - 2.5}]
 Vw metal4 230.0 [expr {$yP1 - 2.5}] [gy Mf]
 V via3 230.0 [expr {$yP1 - 2.5}]
 V via3 230.0 [gy Mf]
 
-# ---------------------------------------------------------------- input array M1_1..M1_20
+
+# ---------------------------------------------------------------- input array M1_1..M1_20 (gates ing)
 set ya0 79.36
 set xc 50.4
 for {set r 0} {$r < 4} {incr r} {
@@ -260,14 +273,14 @@ for {set r 0} {$r < 4} {incr r} {
         sd $n 0 -6.0
         gs $n {9}
     }
-    # row straps: vdda (to the trunk), d1, in; ring rail to the trunk
+    # row straps: vdda (to the trunk), d1, ing; ring rail to the trunk
     H metal3 $vddx 100.8 [expr {$yr + 6.0}]
     V via2 $vddx [expr {$yr + 6.0}]
     H metal3 0.5 100.3 [expr {$yr - 6.0}]
     H metal3 0.5 100.3 [gy $n]
     H metal1 $vddx 100.8 [rb $n] 0.16
     S 1 2 $vddx [rb $n]
-    # in: the centre trunk; d1: two trunks at the array's sides, symmetric about it
+    # ing: the centre trunk; d1: two trunks at the array's sides, symmetric about it
     V via3 $xc [gy $n]
     foreach xd {2.0 98.8} {V via3 $xd [expr {$yr - 6.0}]}
 }
@@ -278,53 +291,18 @@ foreach xd {2.0 98.8} {
     V via3 $xd [expr {$yP1 + 2.5}]
 }
 
-# ---------------------------------------------------------------- R_T row, Ma, Rsa, Ra, Mrs, Mxu
-# tracks (Metal3): tap 76, pz 78, in 80 (from the in trunk), vdda 85.36 (array row 0's strap)
-set yR 70.0
+# ---------------------------------------------------------------- Ma, Rsa, Ra, Mrs, Mxu
+# Metal3 tracks: tap 76 (Ma, Ra, Mrs, up to the R_T row at x 326), in 80 (Mrs, up to the R_T row
+# and C1 at x 333), vdda 85.36 (array row 0's strap)
 set ytap 76.0
-set ypz 78.0
 set yin 80.0
 set yvd [expr {$ya0 + 6.0}]
+set xtapr 326.0
+set xinr 333.0
 H metal3 100.8 298.0 $yvd
-H metal3 $xc 283.0 $yin
-V via3 $xc $yin
-H metal3 130.0 283.0 $ytap
-# R_T row: identical units, one orientation, gates on one Metal3 line, dummies at both ends
-set i 0
-foreach {n role} {RTd1 dummy RT2a pz RT1 in RT2b pz RT2c pz RTd2 dummy} {
-    set xr [expr {175.0 + 7.97 + $i * 15.94}]
-    fet $n pmos 1 13 1 $xr $yR
-    set xdn [sx $n 0]
-    set xsn [sx $n 1]
-    V via2 $xdn $yR 0.2
-    V via2 $xsn $yR 0.2
-    B metal3 [expr {$xdn - 0.3}] [expr {$yR - 0.3}] [expr {$xdn + 0.3}] [expr {$yR + 0.3}]
-    B metal3 [expr {$xsn - 0.3}] [expr {$yR - 0.3}] [expr {$xsn + 0.3}] [expr {$yR + 0.3}]
-    gs $n
-    if {$role eq "dummy"} {
-        foreach xx [list $xdn $xsn $xr] yy [list $yR $yR [gy $n]] {
-            V via3 $xx $yy
-            Vw metal4 $xx $yy $yvd
-            V via3 $xx $yvd
-        }
-    } else {
-        V via3 $xsn $yR
-        Vw metal4 $xsn $yR $ytap
-        V via3 $xsn $ytap
-        set yd [expr {$role eq "in" ? $yin : $ypz}]
-        V via3 $xdn $yR
-        Vw metal4 $xdn $yR $yd
-        V via3 $xdn $yd
-    }
-    incr i
-}
-H metal3 [expr {[lindex $::D(RT2a) 4] - 1.0}] [expr {[lindex $::D(RT2c) 4] + 1.0}] [gy RT1]
-H metal1 [expr {[lindex $::D(RTd1) 4] - 7.0}] [expr {[lindex $::D(RTd2) 4] + 9.0}] [rb RT1] 0.16
-set xrr [expr {[lindex $::D(RTd2) 4] + 9.0}]
-S 1 4 $xrr [rb RT1]
-Vw metal4 $xrr [rb RT1] $yvd
-V via3 $xrr $yvd
-H metal3 [sx RT2a 0] 283.0 $ypz
+H metal3 130.0 $xtapr $ytap
+H metal3 272.0 $xinr $yin
+set yR 70.0
 # Ma: tap sink (drains tap, sources sa, gate nb)
 fet Ma nmos 4 2.5 12 135.0 $yR
 sd Ma 0 1.0
@@ -338,7 +316,8 @@ B metal1 127.85 [expr {[rb Ma] - 1.9}] 128.15 [rb Ma]
 S 1 4 128.0 [expr {[rb Ma] - 1.6}]
 Vw metal4 128.0 [expr {[rb Ma] - 1.6}] -12.0
 V via3 128.0 -12.0
-# rppd resistors: body ring tied to vssa
+# rppd resistors (their guard ring is the body, tied to vssa); contacts at y +- (l/2 + 0.28),
+# ring at x +- (w/2 + 0.56)
 proc res {name w l x y} {
     set c [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0]
     place $name $c $x $y
@@ -354,16 +333,16 @@ Vw metal3 110.0 $yb [expr {$yR - 1.0}]
 S 1 4 110.0 [expr {$yt + 1.45}]
 Vw metal4 110.0 [expr {$yt + 1.45}] -12.0
 V via3 110.0 -12.0
-# Ra: 2.5 kOhm out (top) to tap (bottom)
-res Ra 4 38 165.0 84.0
-set ytRa [expr {84.0 + 19.0 + 0.28}]
-set ybRa [expr {84.0 - 19.0 - 0.28}]
+# Ra: 1.5 kOhm, out (top, to TopMetal2 below) to tap (bottom)
+res Ra 4 22.8 165.0 84.0
+set ytRa [expr {84.0 + 11.4 + 0.28}]
+set ybRa [expr {84.0 - 11.4 - 0.28}]
 S 2 4 165.0 $ybRa
 Vw metal4 165.0 $ybRa $ytap
 V via3 165.0 $ytap
-S 1 4 [expr {165.0 - 3.02 + 0.46}] 70.0
-Vw metal4 [expr {165.0 - 3.02 + 0.46}] 70.0 -12.0
-V via3 [expr {165.0 - 3.02 + 0.46}] -12.0
+S 1 4 [expr {165.0 - 2.56}] 78.0
+Vw metal4 [expr {165.0 - 2.56}] 78.0 -12.0
+V via3 [expr {165.0 - 2.56}] -12.0
 # Mrs: reset switch, source tap, drain in, gate rstb (Metal2 stubs out of the small device)
 fet Mrs pmos 1.2 0.45 1 276.0 $yR
 set xdn [sx Mrs 0]
@@ -399,8 +378,6 @@ S 1 4 $xur [expr {$yu - 3.0}]
 H metal4 $xur [expr {$xsn + 1.6}] [expr {$yu - 3.0}]
 Vw metal4 [expr {$xsn + 1.6}] [expr {$yu - 3.0}] $yvd
 V via3 [expr {$xsn + 1.6}] $yvd
-# x up to Cc (Metal4 at 290)
-Vw metal4 290.0 [expr {$yN - 2.5}] 112.0
 
 # ---------------------------------------------------------------- Rs (ss to vssa), the vssa and ss rails
 res Rs 20 16.4 318.0 0.0
@@ -421,23 +398,36 @@ V via3 322.0 -12.0
 V via3 220.0 [expr {$yP2 - 2.5}]
 Vw metal4 220.0 [expr {$yP2 - 2.5}] -12.0
 V via3 220.0 -12.0
+
+# ---------------------------------------------------------------- Rc and Cc: the load of x
+# Rc 100 Ohm (rppd 10/3.6 u) right of Cc: bottom contact x (the Metal4 trunk at 290), top
+# contact cz, bridged on TopMetal1 to Cc's top plate. Cc 5.0 pF (57.7 um): top plate cz, bottom
+# plate (Metal5) vssa through a tab on its left edge (no via under the MIM).
+set xRc 292.0
+set yRc 120.0
+res Rc 10 3.6 $xRc $yRc
+set ybRc [expr {$yRc - 1.8 - 0.28}]
+set ytRc [expr {$yRc + 1.8 + 0.28}]
+Vw metal4 290.0 [expr {$yN - 2.5}] $ybRc
+S 2 4 290.0 $ybRc
+S 2 5 $xRc $ytRc
+B metal5 [expr {$xRc - 1.4}] [expr {$ytRc - 1.4}] [expr {$xRc + 1.4}] [expr {$ytRc + 1.4}]
+V via5 $xRc $ytRc 0.9
+B metal6 268.0 [expr {$ytRc - 1.5}] [expr {$xRc + 1.5}] [expr {$ytRc + 1.5}]
+# Rc ring to vssa
+set xRr [expr {$xRc - 5.56}]
+S 1 4 $xRr $yRc
+Vw metal4 $xRr $yRc -12.0
+V via3 $xRr -12.0
+set cc [magic::gencell_makecell sg13g2::cap_cmim w 57.7 l 57.7 wmax 75 lmax 75]
+place Cc $cc 245.0 $yRc
+B metal5 210.0 93.0 216.5 98.0
+V via4 212.0 95.5 0.3
+Vw metal4 212.0 95.5 -12.0
+V via3 212.0 -12.0
+
 # power trunks
 Vw metal2 $vssx -12.0 [rb Msa]
-Vw metal2 $vddx [rb M1ca] [expr {$ya0 + 3 * 27.72 + 6.0}]
-
-# ---------------------------------------------------------------- Cc: dominant-pole capacitor x to vssa
-set cc [magic::gencell_makecell sg13g2::cap_cmim w 44.7 l 44.7 wmax 75 lmax 75]
-place Cc $cc 253.0 112.0
-# top plate (TopMetal1) to x: bridge to a Metal4-Metal5-TopMetal1 stack at (290, 112)
-B metal6 273.0 110.0 292.0 114.0
-B metal5 288.6 110.6 291.4 113.4
-V via4 290.0 112.0 0.3
-V via5 290.0 112.0 0.9
-# bottom plate (Metal5) tab to vssa
-B metal5 226.5 93.0 231.5 100.0
-V via4 227.5 95.0 0.3
-Vw metal4 227.5 95.0 -12.0
-V via3 227.5 -12.0
 
 # ---------------------------------------------------------------- C1/C2 MIM array with dummies
 set cu [magic::gencell_makecell sg13g2::cap_cmim w 36.5 l 36.5 wmax 75 lmax 75]
@@ -458,67 +448,146 @@ for {set j 0} {$j < 6} {incr j} {
         place $nm $cu $X($i,$j) $Y($i,$j)
     }
 }
-# bridges between neighbours of the same group: top plates (TopMetal1) and bottom plates (Metal5)
-proc same {a b} {expr {$a eq $b || ($a ne "D" && $b ne "D")}}
+# bridges between neighbours of the same group: top plates (TopMetal1) and bottom plates (Metal5);
+# C1 and C2 share no plate
 for {set j 0} {$j < 6} {incr j} {
     for {set i 0} {$i < 6} {incr i} {
         set k [kind $i $j]
         if {$i < 5} {
             set k2 [kind [expr {$i + 1}] $j]
             set xm [expr {$X($i,$j) + 20.0}]
-            if {[same $k $k2]} {B metal6 [expr {$xm - 3.0}] [expr {$Y($i,$j) - 4.0}] [expr {$xm + 3.0}] [expr {$Y($i,$j) + 4.0}]}
-            if {$k eq $k2} {B metal5 [expr {$xm - 2.0}] [expr {$Y($i,$j) - 4.0}] [expr {$xm + 2.0}] [expr {$Y($i,$j) + 4.0}]}
+            if {$k eq $k2} {
+                B metal6 [expr {$xm - 3.0}] [expr {$Y($i,$j) - 4.0}] [expr {$xm + 3.0}] [expr {$Y($i,$j) + 4.0}]
+                B metal5 [expr {$xm - 2.0}] [expr {$Y($i,$j) - 4.0}] [expr {$xm + 2.0}] [expr {$Y($i,$j) + 4.0}]
+            }
         }
         if {$j < 5} {
             set k2 [kind $i [expr {$j + 1}]]
             set ym [expr {$Y($i,$j) + 20.0}]
-            if {[same $k $k2]} {B metal6 [expr {$X($i,$j) - 4.0}] [expr {$ym - 3.0}] [expr {$X($i,$j) + 4.0}] [expr {$ym + 3.0}]}
-            if {$k eq $k2} {B metal5 [expr {$X($i,$j) - 4.0}] [expr {$ym - 2.0}] [expr {$X($i,$j) + 4.0}] [expr {$ym + 2.0}]}
+            if {$k eq $k2} {
+                B metal6 [expr {$X($i,$j) - 4.0}] [expr {$ym - 3.0}] [expr {$X($i,$j) + 4.0}] [expr {$ym + 3.0}]
+                B metal5 [expr {$X($i,$j) - 4.0}] [expr {$ym - 2.0}] [expr {$X($i,$j) + 4.0}] [expr {$ym + 2.0}]
+            }
         }
     }
 }
-# C1 bottoms (in): Metal5 cross at the centre, via4, Metal4 down the centre gap to the in track
+# C1 bottoms (x): Metal5 cross at the centre, via4, Metal4 down the centre gap to the x track (y 20)
 set xm [expr {$x0 + 120.0}]
 set ym [expr {$y0 + 120.0}]
 B metal5 [expr {$xm - 2.0}] [expr {$ym - 24.0}] [expr {$xm + 2.0}] [expr {$ym + 24.0}]
 V via4 $xm $ym 0.3
-Vw metal4 $xm $ym $yin
-V via3 $xm $yin
-H metal3 283.0 $xm $yin
-# C2 bottoms (pz): via4 on the bridge between C2 units (1,1) and (2,1), Metal4 down to the pz track
+Vw metal4 $xm $ym 20.0
+V via3 $xm 20.0
+# C1 tops (in): TopVia2 on the top-plate bridge of C1 units (2,3)-(3,3), TopMetal2 left to the
+# in riser (x 333), a stack down to its Metal4
+set yi [expr {$y0 + 140.0}]
+V via6 $xm $yi 1.9
+B metal7 [expr {$xm - 1.5}] [expr {$yi - 1.5}] [expr {$xm + 1.5}] [expr {$yi + 1.5}]
+B metal7 [expr {$xinr - 1.5}] [expr {$yi - 1.5}] [expr {$xm + 1.5}] [expr {$yi + 1.5}]
+B metal6 [expr {$xinr - 1.5}] [expr {$yi - 1.5}] [expr {$xinr + 1.5}] [expr {$yi + 1.5}]
+V via6 $xinr $yi 1.9
+B metal5 [expr {$xinr - 1.4}] [expr {$yi - 1.4}] [expr {$xinr + 1.4}] [expr {$yi + 1.4}]
+V via5 $xinr $yi 0.9
+V via4 $xinr $yi 0.3
+# C2 bottoms (pz): via4 on the bottom-plate bridge of C2 units (1,4)-(2,4), Metal4 up to the pz track
 set xp2 [expr {$x0 + 80.0}]
-set yp2 [expr {$y0 + 60.0}]
+set yp2 [expr {$y0 + 180.0}]
 V via4 $xp2 $yp2 0.3
-Vw metal4 $xp2 $yp2 $ypz
-V via3 $xp2 $ypz
-H metal3 283.0 $xp2 $ypz
 # dummies: top and bottom rings shorted (TopVia1 on a bottom bridge), to vssa
 set xdd [expr {$x0 + 80.0}]
 set ydd [expr {$y0 + 20.0}]
 V via5 $xdd $ydd 0.9
-B metal6 [expr {$xdd - 3.0}] [expr {$ydd - 4.0}] [expr {$xdd + 3.0}] [expr {$ydd + 4.0}]
 V via4 [expr {$xdd}] [expr {$ydd - 3.0}] 0.3
 Vw metal4 $xdd [expr {$ydd - 3.0}] -12.0
 V via3 $xdd -12.0
-# out: TopMetal2 from a top-plate bridge of the inner array to Ra's top, then down to Metal1
-set xo [expr {$x0 + 80.0}]
-set yo [expr {$y0 + 100.0}]
+
+# ---------------------------------------------------------------- out: C2 tops, Ra, the follower
+# TopVia2 on the top-plate bridge of C2 units (1,1)-(1,2), TopMetal2 along y 80 to Ra's top
+# (x 165); a branch at x 204.4 down to the follower's Metal4 (Mf source, Mfs drains)
+set xo [expr {$x0 + 60.0}]
+set yo [expr {$y0 + 80.0}]
 V via6 $xo $yo 1.9
-B metal7 [expr {$xo - 1.5}] [expr {$yo - 1.5}] [expr {$xo + 1.5}] [expr {$yo + 1.5}]
-B metal7 165.0 [expr {$yo - 1.5}] [expr {$xo + 1.5}] [expr {$yo + 1.5}]
+B metal7 163.5 [expr {$yo - 1.5}] [expr {$xo + 1.5}] [expr {$yo + 1.5}]
 B metal7 163.5 [expr {$yo - 1.5}] 166.5 [expr {$ytRa + 2.0}]
 S 2 5 165.0 $ytRa
 B metal5 164.0 [expr {$ytRa - 0.5}] 166.0 [expr {$ytRa + 1.5}]
 V via5 165.0 [expr {$ytRa + 0.5}] 0.9
 B metal6 163.5 [expr {$ytRa - 0.5}] 166.5 [expr {$ytRa + 2.0}]
 V via6 165.0 [expr {$ytRa + 0.8}] 1.9
+set yf [expr {$yP2 + 9.0}]
+B metal7 [expr {$xb - 1.5}] [expr {$yf - 1.5}] [expr {$xb + 1.5}] [expr {$yo + 1.5}]
+V via6 $xb $yf 1.9
+B metal6 [expr {$xb - 1.5}] [expr {$yf - 1.5}] [expr {$xb + 1.5}] [expr {$yf + 1.5}]
+V via5 $xb $yf 0.9
+B metal5 [expr {$xb - 1.4}] [expr {$yf - 1.4}] [expr {$xb + 1.4}] [expr {$yf + 1.4}]
+V via4 $xb $yf 0.3
+
+# ---------------------------------------------------------------- R_T row (y 192) and its tracks
+# Ten identical units (PMOS w 1 u, l 26 u, body vdda) in one orientation, abutting n-wells; drain
+# stripe (k 0) on pz or in, source stripe (k 1) on tap; gates on one Metal3 strap (vg_rt) over the
+# eight active units; dummies with drain, source and gate on vdda. Tracks (Metal3) above the row:
+# tap 198, pz 200, in 202, vdda 204; the tap and in risers (Metal4, x 326 and 333) come up from the
+# tracks below, pz from C2's bottom plates (x 425).
+set yRT 192.0
+set yRtap 198.0
+set yRpz 200.0
+set yRin 202.0
+set yRvd 204.0
+set pitch 28.94
+set i 0
+foreach {n role} {RTd1 dummy RT2_1 pz RT2_2 pz RT1_1 in RT2_3 pz RT2_4 pz RT1_2 in RT2_5 pz RT2_6 pz RTd2 dummy} {
+    set xr [expr {20.0 + $pitch / 2.0 + $i * $pitch}]
+    fet $n pmos 1 26 1 $xr $yRT
+    set xdn [sx $n 0]
+    set xsn [sx $n 1]
+    V via2 $xdn $yRT 0.2
+    V via2 $xsn $yRT 0.2
+    B metal3 [expr {$xdn - 0.3}] [expr {$yRT - 0.3}] [expr {$xdn + 0.3}] [expr {$yRT + 0.3}]
+    B metal3 [expr {$xsn - 0.3}] [expr {$yRT - 0.3}] [expr {$xsn + 0.3}] [expr {$yRT + 0.3}]
+    gs $n
+    if {$role eq "dummy"} {
+        foreach xx [list $xdn $xsn $xr] yy [list $yRT $yRT [gy $n]] {
+            V via3 $xx $yy
+            Vw metal4 $xx $yy $yRvd
+            V via3 $xx $yRvd
+        }
+    } else {
+        V via3 $xsn $yRT
+        Vw metal4 $xsn $yRT $yRtap
+        V via3 $xsn $yRtap
+        set yd [expr {$role eq "in" ? $yRin : $yRpz}]
+        V via3 $xdn $yRT
+        Vw metal4 $xdn $yRT $yd
+        V via3 $xdn $yd
+    }
+    incr i
+}
+H metal3 [expr {[lindex $::D(RT2_1) 4] - 1.0}] [expr {[lindex $::D(RT2_6) 4] + 1.0}] [gy RT1_1]
+H metal3 [sx RT2_1 1] $xtapr $yRtap
+H metal3 [sx RT2_1 0] $xp2 $yRpz
+H metal3 [sx RT1_1 0] $xinr $yRin
+H metal3 $vddx [sx RTd2 1] $yRvd
+V via2 $vddx $yRvd
+# ring rail (n-wells, vdda) to the vdda trunk
+H metal1 $vddx [expr {[lindex $::D(RTd2) 4] + [hw RTd2] - 1.0}] [rb RT1_1] 0.16
+S 1 2 $vddx [rb RT1_1]
+# risers
+V via3 $xtapr $ytap
+Vw metal4 $xtapr $ytap $yRtap
+V via3 $xtapr $yRtap
+V via3 $xinr $yin
+Vw metal4 $xinr $yin $yRin
+V via3 $xinr $yRin
+Vw metal4 $xp2 $yp2 $yRpz
+V via3 $xp2 $yRpz
+Vw metal2 $vddx [rb M1ca] $yRvd
 
 # ---------------------------------------------------------------- ports
-label_port in metal4 [expr {$xc - 0.3}] [expr {$ytop - 0.3}] [expr {$xc + 0.3}] [expr {$ytop + 0.3}] 1
-label_port out metal7 [expr {$xo - 1.5}] [expr {$yo - 1.5}] [expr {$xo + 1.5}] [expr {$yo + 1.5}] 2
-label_port fo metal3 [expr {[sx Mf 20] - 0.3}] [expr {$yP2 + 2.2}] [expr {[sx Mf 20] + 0.3}] [expr {$yP2 + 2.8}] 3
-label_port pz metal3 280.0 [expr {$ypz - 0.3}] 283.0 [expr {$ypz + 0.3}] 4
-label_port vg_rt metal3 [lindex $::D(RT1) 4] [expr {[gy RT1] - 0.3}] [expr {[lindex $::D(RT1) 4] + 0.5}] [expr {[gy RT1] + 0.3}] 5
+label_port in metal3 300.0 [expr {$yin - 0.3}] 303.0 [expr {$yin + 0.3}] 1
+label_port ing metal4 [expr {$xc - 0.3}] [expr {$ytop - 0.3}] [expr {$xc + 0.3}] [expr {$ytop + 0.3}] 2
+label_port out metal7 [expr {$xo - 1.5}] [expr {$yo - 1.5}] [expr {$xo + 1.5}] [expr {$yo + 1.5}] 3
+label_port pz metal3 [expr {$xp2 - 4.0}] [expr {$yRpz - 0.3}] [expr {$xp2 - 1.0}] [expr {$yRpz + 0.3}] 4
+label_port vg_rt metal3 [lindex $::D(RT1_1) 4] [expr {[gy RT1_1] - 0.3}] [expr {[lindex $::D(RT1_1) 4] + 0.5}] [expr {[gy RT1_1] + 0.3}] 5
 label_port rstb metal3 275.8 [expr {[gy Mrs] - 0.3}] 276.2 [expr {[gy Mrs] + 0.3}] 6
 label_port vb1 metal3 [sx M1ca 10] [expr {[gy M1ca] - 0.3}] [sx M1ca 11] [expr {[gy M1ca] + 0.3}] 7
 label_port nbf metal3 [sx Msa 5] [expr {[gy Msa] - 0.3}] [sx Msa 6] [expr {[gy Msa] + 0.3}] 8
