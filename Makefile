@@ -6,7 +6,7 @@
 #   make sim B=pulse C=tt   one bench at one corner, while designing
 #   make layout     layout/csa_core.tcl (Magic) -> build/layout/csa_core.gds, EXTBlock added
 #   make layout-png doc/csa_core_layout.png from that GDS (KLayout)
-#   make extracted  csa_core extracted by signoff (Magic), parallel fingers joined in units of 20
+#   make extracted  csa_core extracted by signoff (Magic), parallel fingers joined by drawn instance
 SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PDK      := ihp-sg13g2
@@ -20,6 +20,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # KLayout's Python module (the machine's $PYTHON_EXE has it)
 PYTHON_EXE ?= python3
 LAYOUT   := build/layout/csa_core.gds
+INSTANCES := build/layout/csa_core.instances
 MERGED   := build/extracted/csa_core_merged.spice
 
 .PHONY: all check setup netlists test signoff sim clean layout layout-png extracted
@@ -69,20 +70,21 @@ layout: $(LAYOUT)
 
 $(LAYOUT): layout/csa_core.tcl layout/extblock.py
 	@mkdir -p build/layout
-	rm -f build/layout/*.mag $@
+	rm -f build/layout/*.mag $@ $(INSTANCES)
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/csa_core.tcl >magic.log 2>&1
-	@grep -q '^csa_core: layout written' build/layout/magic.log && test -s $@ || \
+	@grep -q '^csa_core: layout written' build/layout/magic.log && test -s $@ && test -s $(INSTANCES) || \
 	  { echo "Magic did not finish layout/csa_core.tcl (build/layout/magic.log)"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@ csa_core
 
 # The channel's benches simulate csa_core from Magic's extraction (signoff extract, which also
-# matches it with the schematic) with its parallel fingers joined into devices of 20, the
-# schematic's unit (layout/merge_fingers.py says why); signoff/oshin.toml names that file.
+# matches it with the schematic) with the fingers of each drawn instance joined into one device
+# (layout/merge_fingers.py says why), from the instance list that the layout script writes beside
+# the GDS; signoff/oshin.toml names that file.
 extracted: $(MERGED)
 
-$(MERGED): $(LAYOUT) build/cells/csa_core.spice layout/merge_fingers.py
+$(MERGED): $(LAYOUT) $(INSTANCES) build/cells/csa_core.spice layout/merge_fingers.py
 	signoff extract signoff/csa_core.toml csa_core
-	python3 layout/merge_fingers.py build/extracted/csa_core.spice $@
+	python3 layout/merge_fingers.py build/extracted/csa_core.spice $(INSTANCES) build/cells/csa_core.spice $@
 
 layout-png: $(LAYOUT)
 	klayout -zz -rd gds_in=$(LAYOUT) -rd png_out=doc/csa_core_layout.png -r layout/png.py
