@@ -37,11 +37,12 @@ boundaries. Noise depends on it: the kit's model gives a device a white noise th
 as 1/ng when fingers are joined (doc/csa_core.md).
 
 Refuses, with a message and a non-zero exit and before writing anything: a missing or empty
-file, a netlist without .subckt or cut before .ends, a MOS line it cannot read (an unknown
-key, m other than 1, a size that is no number, NaN or has text after it), an instance line
-without its five fields, with a size that is no positive number, or a repeated name, a schematic
-netlist without a MOS device, a group that no schematic device or drawn instance stands for,
-fingers that do not add up, and an instance that stands in no group or in two.
+file, a file whose last line has no end, a netlist without .subckt or cut before .ends, a MOS
+line it cannot read (an unknown key, m other than 1, a size that is no number, NaN or has text
+after it), an empty line or an instance line without its five fields, with a size that is no
+positive number, or a repeated name, a schematic netlist without a MOS device, a group that no
+schematic device or drawn instance stands for, fingers that do not add up, and an instance
+that stands in no group or in two.
 """
 import math
 import re
@@ -82,6 +83,8 @@ def read_lines(path, what):
         raise Refused(f"{path}: cannot read the {what}: {e.strerror}")
     if not text.strip():
         raise Refused(f"{path}: the {what} is empty")
+    if not text.endswith("\n"):
+        raise Refused(f"{path}: the {what} is cut off (its last line has no end)")
     return text.splitlines()
 
 
@@ -92,6 +95,8 @@ def read_instances(path):
     for i, line in enumerate(read_lines(path, "instance list"), 1):
         if line.startswith("#"):
             continue
+        if not line.strip():
+            raise Refused(f"{path}:{i}: an empty line in the instance list")
         tok = line.split()
         if len(tok) != 5:
             raise Refused(f"{path}:{i}: an instance line has five fields "
