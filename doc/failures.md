@@ -442,3 +442,19 @@ sample decks (same cells, seeds and fixture): `op`, or a transient to 2 us with 
   point without a falling crossing stops the deck with no figure and exit 1. On the way:
   `if $curplot eq $before` in ngspice's control language reads both words as vector names
   (warnings, no comparison); `strcmp` compares strings.
+
+## csa_core layout (release 0.4)
+- **`make extracted` failed in CI: "the port ing has no label on a drawn shape of the top
+  cell".** Cause: layout/csa_core.tcl was still release 0.3's drawing (ports in out fo ...; C1's
+  plates on out and in; Cc 44.7 um without Rc; R_T units of 1/13 u) after cells/csa_core.sch took
+  Miller compensation and the new ports. Fix: the cell redrawn for the schematic (doc/csa_core.md,
+  "Layout"): LVS, DRC and the stability rows pass at five corners (/work/runs/layout/core).
+- **Joined in units of 20, the extracted R_T2 would have been one device.** layout/merge_fingers.py
+  joined every group of four or more parallel fingers, in the netlist's order, into devices of at
+  most 20: the six R_T2 units (same gate, bulk, length and nets) became one device of six fingers
+  with one mismatch draw, against the schematic's six, and M1c's 4 x 50 and Ms's 4 x 23 drawn
+  fingers were cut across their drawn parts (10 and 5 devices). Cause: a cut by count knows
+  nothing of what was drawn. Fix: the layout script writes its MOS instances beside the GDS and
+  merge_fingers joins each group's fingers into one device per drawn instance, found through the
+  schematic's device of the same nets (48 devices: R_T2 six, R_T1 two, the dummies two); tests in
+  tools/tests/test_merge_fingers.py.
