@@ -138,18 +138,20 @@ fast_hot Mfs's Vsd is 0.41 V against its Vdsat 0.22 V.
 
 | device or net | release 0.3 | release 0.4 |
 |---|---|---|
-| C1_1..C1_4 (2.0 pF MIM units) | top plate on out, bottom on in | top plate on x, bottom on in |
+| C1_1..C1_4 (2.0 pF MIM units) | top plate on out, bottom on in | top plate on in, bottom on x (the bottom plate, the larger parasitic, on the driven node; the netlist's first pin is the top plate) |
 | Cc | 44.7 x 44.7 um (3.0 pF) from x to vssa | 57.7 x 57.7 um (5.0 pF) from cz to vssa |
 | Rc (new) | | rppd w 10 u, l 3.6 u (100 Ohm), body vssa, from x to cz |
 | Ra | rppd w 4 u, l 38 u (2.5 kOhm) | rppd w 4 u, l 22.8 u (1.5 kOhm) |
+| R_T row | 1/13 u units: D T2 T1 T2 T2 D | 1/26 u units: D T2 T2 T1 T2 T2 T1 T2 T2 D (R_T1 two in parallel, R_T2 six) |
 | M1_1..M1_20 gates | on in | on ing, a new port (the level above joins it to in) |
 | Mf source, body; Mfs drain | on fo (a port) | on out: the port fo is gone |
 | ports | in out fo pz vg_rt rstb vb1 nbf nbc pbc pbf pbs nb act vdda vssa | in ing out pz vg_rt rstb vb1 nbf nbc pbc pbf pbs nb act vdda vssa |
 
 C2's top plates stay on out, so the bridged top plate of the 16 inner MIM units splits: the
-centre 2 x 2 (C1) to x, the ring of 12 (C2) to out. x now carries C1's plates: keep its wiring
-short (the 0 pF margin counts x's capacitance, 0.7 pF today, in D0), and keep `ing` (the gate
-straps) apart from `in` (C1's bottom plates, R_T1, Mrs) only at the ports. csa_bias (schematic
+centre 2 x 2 (C1) to in, the ring of 12 (C2) to out; C1's bottom plates go to x. x now carries
+C1's plates: keep its wiring short (the 0 pF margin counts x's capacitance, 0.7 pF today, in
+D0), and keep `ing` (the gate straps) apart from `in` (C1's top plates, R_T1, Mrs) but at the
+ports. The section "Layout" says how the drawing does it. csa_bias (schematic
 only) gets Mff 0.3/100 u, Mbf 1/0.45 u and Cgf 200/10 u on pbs, and its diode node is `ps`.
 
 ## Release 0.2: the split (review R5)
@@ -205,7 +207,7 @@ about 92 dB (scratch, tt), PMOS follower (body at its source) to `out`.
 | compensation (release 0.4) | C1 from x (Miller); Cc 5.0 pF cap_cmim (57.7 um) in series with Rc 100 Ohm (rppd 10/3.6 u) from x to vssa | | crossover 10 MHz at 280 pF, 130-160 MHz with no detector (section "Compensation for any detector"); release 0.3: Cc 3.0 pF alone, C1 from out |
 | follower | Mf 400/0.4 u, fed by Mfs 600/1 u (0.6 mA) | 0.48 mA | gm 4.8 mS; out = x + 0.73 V; outside the loop since release 0.4: gain 0.990 (tt) |
 | tap | Ra 1.5 kOhm (rppd 4/22.8 u; release 0.3: 2.5 kOhm) from out, Ma + Rsa sink | 0.12 mA | tap = out - 0.18 V at the in potential; out low enough for Mfs's headroom at fast_hot |
-| R_T1, R_T2 | PMOS units W 1 u L 13 u, body vdda: R_T1 one unit, R_T2 three | | R_T1 594 kOhm at its operating point (tt) |
+| R_T1, R_T2 | PMOS units W 1 u L 26 u, body vdda: R_T1 two in parallel, R_T2 six (release 0.3: 1/13 u units, one and three) | | R_T1 563 kOhm at its operating point (tt, the schematic's note; 594 kOhm with release 0.3's unit) |
 | C1, C2 | cap_cmim 36.5 x 36.5 um (2.0 pF) units: C1 four, C2 twelve (release 0.1: 73 x 73 um, one and three) | | 1 pC gives -125 mV |
 | reset | Mrs PMOS 1.2/0.45 u tap-in, gate rstb (inverter from rst in csa_bias) | | R_on 5.6 k tt (4.35 k fast_hot, 7.3 k slow_cold) |
 | bias (csa_bias) | ib 10 uA into Mib + Rr 50 k; 10-20 uA branches; a 50 uA sink reference (Mp7, Mrefs + Rrefs) | 0.17 mA | every current is a ratio of ib |
@@ -382,11 +384,14 @@ pwr_en_a low: PMOS gates to vdda, NMOS gates and vg_rt to vssa, no current path.
 
 ## Open
 
-- Release 0.4: the layout (layout/csa_core.tcl) is release 0.3's; the figures of the section
-  "Compensation for any detector" are the schematic's. Once redrawn (table "What changed in the
-  circuit"), stab_csa and open_input at every corner on the extraction, and the 0 pF margin
-  there (the schematic's model reads about 5 deg high; the estimate from release 0.3's
-  extraction with C1 moved is 51.9 deg worst).
+- Release 0.4: the layout is redrawn and signed off at five corners (section "Layout"). Run on
+  the extracted core so far: the channel's pulse, undershoot (no mismatch samples), open_input
+  and noise at tt only; the channel's other rows and corners on the extraction are the lead's
+  whole run (signoff/oshin.toml). The "Figures" table above is the schematic's.
+- C2's bottom plates (168 fF to vssa) sit on pz, C1's on x: the schematic puts C2's top plate on
+  out. pz is fed through R_s (3.4 kOhm) into se_int, a pole at about 275 MHz with that
+  parasitic; C2 turned over (bottom on out, the follower's low-impedance output) would move it
+  to out. Not changed in this release (the schematic's choice; no row is near it).
 - Release 0.4: the peaking time is 14-19 ns longer; slow_cold and slow_hot exceed 300 ns until
   the shaper's centre moves (about 5.5 %).
 - Lift 0.27 V instead of 0.7 V (reason above); cells/README.md's DC levels (in 2.0 V at
@@ -400,16 +405,19 @@ pwr_en_a low: PMOS gates to vdda, NMOS gates and vg_rt to vssa, no current path.
   low, which `sat` did not flag; bias's power-on condition (vdda above about 2.7 V, settled
   reference) now holds `ready`, and the closed reset brings `in` to its level (doc/logic.md,
   doc/failures.md).
-- The channel's benches simulate the extracted core with its parallel fingers joined into
-  devices of 20 (the schematic's unit; section "Simulating the extracted core" below); the
-  noise split tells csa_core's input device and R_T units by their gate nets.
+- The channel's benches simulate the extracted core with the fingers of each drawn instance
+  joined into one device (section "Simulating the extracted core" below); the noise split
+  tells csa_core's input device and R_T units by their gate nets.
 
-## Layout (release 0.2)
+## Layout (release 0.4)
 
 `layout/csa_core.tcl` is a Magic batch script: devices from the kit's generators placed by their
 centres, wires painted as boxes, ports labelled on metal; `make layout` runs it and adds the
-EXTBlock layer over the three rppd resistors (`layout/extblock.py`, KLayout), `make layout-png`
-draws `doc/csa_core_layout.png`. Nothing built is committed.
+EXTBlock layer over the four rppd resistors (`layout/extblock.py`, KLayout); the script also
+writes the list of its MOS instances beside the GDS (build/layout/csa_core.instances) for
+`layout/merge_fingers.py`. `make layout-png` draws `doc/csa_core_layout.png` (from the GDS of
+the commit that the sign-off run below was made on). Nothing built is committed. Release 0.4
+redrew the cell for the Miller-compensated schematic (table "What changed in the circuit").
 
 ![csa_core layout](csa_core_layout.png)
 
@@ -419,70 +427,100 @@ signoff/csa_core.toml` measures it; the MIM array is 0.058 mm2 of it):
 - Row N: the folding sink Ms as four 23-finger devices (10 um fingers) and the NMOS cascode Mnc,
   rings joined by a Metal1 rail to vssa. Row P1: the input cascode M1c (four 50-finger devices)
   and the load cascode Mpc. Row P2: the load Mpl (2 x 15 fingers), the follower source Mfs
-  (2 x 30), and the follower Mf in an n-well of its own (its body is `fo`). Each device's sources
-  and drains are joined by Metal3 straps over its Metal2 stripes; gates by the generator's
-  Metal1 bar, their Metal2 pads lengthened and joined, and a Metal3 gate strap (the gate ports).
+  (2 x 30), and the follower Mf in an n-well of its own (its body is `out`). Each device's
+  sources and drains are joined by Metal3 straps over its Metal2 stripes; gates by the
+  generator's Metal1 bar, their Metal2 pads lengthened and joined, and a Metal3 gate strap (the
+  gate ports).
 - Input array: the 20 units of M1 in 4 rows of 5, abutting, so their guard rings (vdda) form one
   ring around and between them; each row's vdda, d1 and gate straps run through its units; the
-  `in` trunk runs up the centre column (Metal4) and the two d1 trunks at both sides, symmetric
-  about it.
-- R_T row: dummy, R_T2a, R_T1, R_T2b, R_T2c, dummy: identical W 1 u, L 13 u units abutting in one
-  orientation, their gates on one Metal3 line (vg_rt), rings on one vdda rail; the dummies have
-  every terminal on vdda.
+  `ing` trunk runs up the centre column (Metal4, the port) and the two d1 trunks at both sides,
+  symmetric about it. `ing` touches nothing of `in`: the level above joins them.
+- Between the array and the MIM array: R_sa, Ma, R_a, Mrs and Mxu on two Metal3 tracks, tap
+  (y 76) and in (y 80); above them Cc (57.7 um MIM: top plate cz, bottom plate to vssa through a
+  tab at its left edge, no via under the MIM) and Rc (rppd 10/3.6 u) at its right, bottom contact
+  on the x trunk (Metal4), top contact bridged to Cc's top plate on TopMetal1. R_s at the bottom
+  right.
+- R_T row (y 192, above the input array): ten identical PMOS units W 1 u, L 26 u in one
+  orientation, n-wells abutting, in the order D T2 T2 T1 T2 T2 T1 T2 T2 D (positions 0 to 9:
+  R_T1 at 3 and 6, R_T2 at 1, 2, 4, 5, 7 and 8, both centroids at 4.5, the row's middle; a
+  gradient along the row moves R_T1 and R_T2 alike); gates on one Metal3 strap (vg_rt) over the
+  eight active units, rings on one vdda rail; the dummies have drain, source and gate on vdda.
+  Four Metal3 tracks above the row: tap, pz, in and vdda; tap and in come up on Metal4 risers
+  from the tracks below (x 326 and 333), pz from C2's bottom plates (x 425).
 - C1/C2: one 6 x 6 array of 36.5 um cap_cmim units at a 40 um pitch; C1 the centre 2 x 2, C2 the
   12 units around it (common centroid: both centroids at the array's centre), 20 dummies outside
-  with both plates on vssa. Top plates (TopMetal1) of the 16 inner units are bridged into one
-  `out` plate, bottom plates (Metal5) bridged within C1 and within C2; `in` leaves the centre and
-  `pz` the C2 ring on Metal4 down the gaps between units; `out` leaves on TopMetal2 to R_a.
-- Between: R_sa, Ma, R_a, the R_T row, Mrs and Mxu; Cc (44.7 um MIM) above them; R_s at the
-  bottom right.
+  with both plates on vssa. C1 and C2 share no plate: top plates (TopMetal1) bridged within C1
+  and within C2, bottom plates (Metal5) likewise. C1 (issue 11, section 2: the bottom plate, the
+  larger parasitic, on the low-impedance node): top plates on `in`, the summing node, where a
+  parasitic to the substrate would add to the input capacitance and couple substrate noise into
+  the charge; bottom plates on x, the amplifier's driven output (with C1 from x the loop holds
+  x; x already carries Cc). The netlist's first MIM pin is the top plate (`XC1_1 in x cap_cmim`),
+  and LVS compares it so. `in` leaves C1's top-plate bridge on TopMetal2 to the in riser; x
+  leaves C1's bottom-plate cross down the centre gap on Metal4 to the x track (Metal3, y 20).
+  C2: top plates on `out` (TopMetal2 to R_a's top and down to the follower's Metal4), bottom
+  plates on pz.
 
-Sign-off: `signoff run signoff/csa_core.toml` ends SIGNOFF PASS: drc (the kit's KLayout deck, no
-density rules: a block), lvs (netgen; the dummies are dropped as shorted), pex (capacitance
-only) and the stability row on the extracted cell at its three corners (table below).
-Wiring capacitance from pex: 5.28 pF in all (`csa_core.wiring_fF` = 5277). The nets that
-matter: `in` 1.40 pF (978 fF to vdda, 301 fF to d1, 83 fF to vssa: mostly the array's gate
-straps over its source and drain straps; release 0.1 estimated 2 pF), the folding node f 0.46 pF
-(230 fF to d1; estimated 0.3 pF), x 0.18 pF beside Cc's 3 pF, `out` 0.14 pF, `fo` 0.19 pF, pz
-0.23 pF (161 fF of it to vssa, mainly the C2 bottom plates), d1 1.93 pF. Figures from build/extracted/csa_core.spice,
-summed by net pair.
+Sign-off: `signoff run signoff/csa_core.toml -j 2 --out /work/runs/layout/core` ends SIGNOFF
+PASS: lock, drc (the kit's KLayout deck, no density rules: a block), lvs (netgen; the dummies
+are dropped as shorted), pex (capacitance only) and the stability rows on the extracted cell at
+five corners:
 
-| stab_csa (extracted csa_core) | tt | slow_cold | fast_hot |
+| stab_csa_core (extracted csa_core), /work/runs/layout/core | tt | slow_cold | fast_hot | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| pm_deg, 280 pF (row stability_csa, at least 45) | 87.80 | 87.83 | 87.77 | 87.95 | 87.57 |
+| pm0_deg, 0.001 pF (row stability_csa_0pf, at least 45) | 53.56 | 51.95 | 53.87 | 54.74 | 51.64 |
+
+The extracted core reads 4.6 to 5.8 deg below the schematic at 0 pF (table "Figures"), as
+foreseen from release 0.3's extraction with C1 moved (51.9 deg worst; the section "The loop by
+hand").
+
+Wiring capacitance from pex: 5.49 pF in all (`csa_core.wiring_fF` = 5495). The nets that
+matter (build/extracted/csa_core.spice of that run, summed by net pair): `in` 81 fF (30 fF to
+vssa, 17 fF to x and 15 fF to out, which add 0.4 % to C1's 8 pF); `ing` 1.29 pF (972 fF to
+vdda, 298 fF to d1: the array's gate straps over its source and drain straps); x 0.26 pF (106 fF
+to vssa, mostly C1's bottom plates and the x track; 48 fF to out) beside Cc's 5 pF; the folding
+node f 0.46 pF; `out` 0.31 pF; pz 0.24 pF (168 fF to vssa, C2's bottom plates); tap 62 fF;
+vg_rt 0.18 pF (150 fF to vdda, the row's gates over their n-wells); d1 1.93 pF.
+
+Channel on the extracted core at tt (`signoff sim signoff/oshin.toml BENCH --corner tt -j 2`,
+undershoot with `--samples 0`; schematic with `--schematic`, the same commit):
+
+| row | extracted | schematic | run folders |
 |---|---|---|---|
-| pm_deg, `signoff run signoff/csa_core.toml` | 59.66 | 56.63 | 62.92 |
-| ugf_mhz, `signoff sim signoff/csa_core.toml stab_csa --corner C` | 33.0 | 36.6 | 29.9 |
-| schematic (release 0.2 split, no wire loads): pm_deg / ugf_mhz at tt | 59.91 / 31.8 | | |
+| peaking, tpeak_ns (200-300) | 262.89 | 262.46 | /work/runs/layout/pulse_ext, /work/runs/layout/pulse |
+| gain_mv_fc (pulse) | 0.9847 | 0.9857 | the same |
+| undershoot, pct (at most 1) | 0 | 0 | /work/runs/layout/us_ext, /work/runs/layout/us |
+| csa_open_input, csa_pp_mv (at most 1) | 0.156 | 0.172 (table "Figures") | /work/runs/layout/open_input_ext |
+| enc, enc_fc (at most 1; stretch 0.72) | 0.6207 | 0.628 (table "Figures") | /work/runs/layout/noise_ext |
 
-Channel on the extracted core (`signoff sim signoff/oshin.toml pulse --corner tt`): tpeak
-248.17 ns, 1.010 mV/fC (schematic 247.59 ns, 1.015 mV/fC). The noise bench at tt on the
-extracted core (`signoff sim signoff/oshin.toml noise --corner tt`, its post as configured):
-enc_fc 0.716 (75.7 s); the other corners were not run here.
+The schematic figures of open_input and noise come from the csa work's runs (table "Figures"),
+not from this commit.
 
-Run times (one ngspice thread, this machine): pulse at tt 101.6 s on the extracted core against
-21.9 s on the schematic; stab_csa at tt 57 s against 4.4 s; noise at tt 75.7 s. The wake bench
-at tt (`signoff sim signoff/oshin.toml wake --corner tt`) did not finish within its 60 minutes on
-the extracted core: its settled, wake, 10 us and 100 us ramp decks ran, the 1 ms ramp deck was
-still running after about 40 minutes of its own when the bench was stopped; so no wake figure on the extracted core yet. The
-10 us ramp deck alone, run apart: 136 s extracted, 27.5 s schematic.
-
-Layout failures met on the way are in doc/failures.md (csa_core layout).
+Layout failures met on the way are in doc/failures.md (csa_core layout, releases 0.2 and 0.4).
 
 ## Simulating the extracted core
 
 Magic's extraction (`signoff extract signoff/csa_core.toml csa_core`, `make extracted`) keeps
-each of the 902 MOS fingers as a device of its own, and the channel's benches ran four to five
-times slower on it than on the schematic (pulse 102 s against 22 s at tt), too slow for the 30
-mismatch samples and the wake runs within CI's time. `layout/merge_fingers.py` joins parallel
-fingers (same gate, bulk, length and source/drain nets) into devices of at most 20 fingers,
-the schematic's unit, summing w and the junction areas, and leaves groups of fewer than four
-alone (the three R_T2 units keep their own devices and mismatch draws); the capacitors are
-Magic's, unchanged. signoff/oshin.toml names the result as csa_core's `extracted` netlist, and
-signoff matches it with the schematic. The unit matters for noise, not for the pulse: at tt,
+each MOS finger as a device of its own (906 for the release 0.4 drawing), and the channel's
+benches ran four to five times slower on it than on the schematic (release 0.2: pulse 102 s
+against 22 s at tt), too slow for the 30 mismatch samples and the wake runs within CI's time.
+`layout/merge_fingers.py` joins the fingers of each drawn instance into one device, summing w
+and the junction areas: the layout script writes its MOS instances (name, finger width,
+length, fingers) beside the GDS, and a group of parallel fingers (same gate, bulk, length,
+finger width and source/drain nets) stands for the schematic devices of its nets, and they for
+the instances of their name (M1_1; M1c drawn as M1ca..M1cd). The result has 48 MOS devices: the
+input's 20 units of 20 fingers, M1c 4 x 50, Ms 4 x 23, Mpl 2 x 15, Mfs 2 x 30, one each for Mpc,
+Mnc, Mf, Ma, Mrs and Mxu, and the ten R_T units one each (R_T2's six and R_T1's two keep their
+own mismatch draws, as in the schematic). Until release 0.3 the fingers were cut by count into
+devices of at most 20, which would have joined the six R_T2 units into one (doc/failures.md).
+The capacitors are Magic's, unchanged. signoff/oshin.toml names the result as csa_core's
+`extracted` netlist, and signoff matches it with the schematic. How fingers are joined matters
+for noise, not for the pulse (release 0.3's drawing, at tt):
 
 | csa_core netlist | enc_fc (noise bench) | tpeak (pulse bench) | noise bench time |
 |---|---|---|---|
 | Magic's, one device a finger | 0.7137 | 249.13 ns | 77 s |
-| fingers joined in units of 20 (signed off) | 0.7225 | 249.13 ns | 21 s |
+| fingers joined in units of 20 (release 0.2 to 0.3) | 0.7225 | 249.13 ns | 21 s |
 | all parallel fingers joined (the input one device of 400) | 0.870 | 249.13 ns | 21 s |
 
 (`signoff sim signoff/oshin.toml noise|pulse --corner tt`, before the shaper's re-centring by
