@@ -93,7 +93,10 @@ The drawn core, `signoff run signoff/csa_core.toml` in the same CI run: SIGNOFF 
 with the kit's KLayout deck, lvs, pex, area 148,216 um2), and stability_csa on the extracted
 csa_core alone with the detector attached, its bias lines fed by the bench: 59.7 / 56.7 / 62.9
 deg at tt / slow_cold / fast_hot (limit 45). The channel's run ended SIGNOFF PASS as well, with
-the faults check passed (the planted bias_enable_low turns the startup row red). The layout:
+the faults check passed (the planted bias_enable_low turns the startup row red). The layout
+below is release 0.4's drawing (Miller compensation), not that run's: its own sign-off run,
+`signoff run signoff/csa_core.toml` into /work/runs/layout/core, ended SIGNOFF PASS at five
+corners (doc/csa_core.md, "Layout"):
 
 ![csa_core layout](doc/csa_core_layout.png)
 
@@ -148,7 +151,7 @@ and pytest (`make setup` installs the Python packages), and the IHP SG13G2 kit.
   hand-written level above them.
 - `layout/`: `csa_core.tcl`, the Magic script that draws csa_core with the kit's generators;
   `extblock.py` (the rppd marker layer Magic does not write), `merge_fingers.py` (the extracted
-  netlist's parallel fingers in units of 20, for simulation), `png.py` (the layout plot).
+  netlist's fingers joined by drawn instance, for simulation), `png.py` (the layout plot).
 - `benches/`: plain ngspice decks, one for each figure; `apd.spice` is the detector model, its
   280 pF returned to vdda. `wake.py` (benches wake, ramp10, ramp100, ramp1000) and
   `seq_build.sh` run the sequencer in d_cosim.
