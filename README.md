@@ -15,8 +15,8 @@ ihp-sg13g2, its gates in the standby figure; and the datasheet (`doc/datasheet.m
 
 ```
                  +----------------------- csa_core (drawn) ---------------------------+
- APD model  in ->| wide PMOS input, folded cascode, PMOS follower --fo==out--+-- C2 --|--pz--> se_int --se--> fd_int ==> sf_buf x2 --> outp, outn
- 280 pF to vdda, | C1 out->in; tap (out - 0.27 V, at the in potential)      |         |         (CR)  (RC)         (RC^2)  ^     ^       (10 pF || 20 kOhm each)
+ APD model  in ->| wide PMOS input, folded cascode (x), PMOS follower --out--+-- C2 --|--pz--> se_int --se--> fd_int ==> sf_buf x2 --> outp, outn
+ 280 pF to vdda, | C1 x->in (Miller), Cc+Rc on x; tap (out - 0.18 V, = in)  |         |         (CR)  (RC)         (RC^2)  ^     ^       (10 pF || 20 kOhm each)
  50 nA           | R_T1 tap->in; reset switch tap->in                       +--R_T2---|                              vrefb  vocm
                  +---------------------------------------------------------------------+
  csa_bias: the core's mirrors and filters, the reset inverter, standby pull-up (schematic)
