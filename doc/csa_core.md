@@ -494,7 +494,10 @@ undershoot with `--samples 0`; schematic with `--schematic`, the same commit):
 | enc, enc_fc (at most 1; stretch 0.72) | 0.6207 | 0.628 (table "Figures") | /work/runs/layout/noise_ext |
 
 The schematic figures of open_input and noise come from the csa work's runs (table "Figures"),
-not from this commit.
+not from this commit. open_input on the extracted core at the other corners
+(`signoff sim signoff/oshin.toml open_input --corner slow_cold,fast_hot,slow_hot,fast_cold -j 2
+--out /work/runs/layout/open_input_ext4`): csa_pp_mv 0.099 slow_cold, 0.229 fast_hot, 0.102
+slow_hot, 0.236 fast_cold (at most 1; schematic 0.106, 0.259, 0.110, 0.264).
 
 Layout failures met on the way are in doc/failures.md (csa_core layout, releases 0.2 and 0.4).
 
