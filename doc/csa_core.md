@@ -71,7 +71,7 @@ the design at the five corners: 51.9 to 54.7 deg at 0 pF (crossover 173-214 MHz)
 87.9 deg at 280 pF (9.0-11.6 MHz). The schematic reads about 5 deg higher at 0 pF (its larger
 gate capacitance, above): the margin on the redrawn layout must be read from its extraction.
 
-### Figures (schematic; `--schematic`: csa_core's layout is release 0.3's)
+### Figures (schematic, `--schematic`; the drawn core's are in the section "Layout")
 
 `signoff sim signoff/oshin.toml stab_csa --corner tt,slow_cold,fast_hot,slow_hot,fast_cold --schematic -j 2`,
 `signoff sim signoff/csa_core.toml stab_csa --corner (the same) --schematic -j 2` (the same
