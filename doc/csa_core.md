@@ -465,7 +465,7 @@ PASS: lock, drc (the kit's KLayout deck, no density rules: a block), lvs (netgen
 are dropped as shorted), pex (capacitance only) and the stability rows on the extracted cell at
 five corners:
 
-| stab_csa_core (extracted csa_core), /work/runs/layout/core | tt | slow_cold | fast_hot | slow_hot | fast_cold |
+| stab_csa_core (extracted csa_core), /work/runs/layout/core at commit d63579e | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|
 | pm_deg, 280 pF (row stability_csa, at least 45) | 87.80 | 87.83 | 87.77 | 87.95 | 87.57 |
 | pm0_deg, 0.001 pF (row stability_csa_0pf, at least 45) | 53.56 | 51.95 | 53.87 | 54.74 | 51.64 |
