@@ -367,24 +367,26 @@ T {gate vg_rt 1.092 V (rt_bias, whose replica is 20 of the same unit). R_T1 = RT
 T {R_T2 = RT2_1..RT2_6 in parallel (tap to pz): R_T2 = R_T1/3 from six equal units against two. Dummies: every terminal on vdda. L 26 u: 2 units of 26 u rather than 1 of 13 u,} 4300 -960 0 0 0.2 0.2 {}
 T {so that R_T1 has two units to put about the row's centre. Separate instances, never m= copies: each unit keeps its own mismatch draw.} 4300 -940 0 0 0.2 0.2 {}
 T {vg_rt 1.092 V} 5060 -600 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 4300 -380 0 0 {name=C2_1 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 4380 -380 0 0 {name=C2_2 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 4460 -380 0 0 {name=C2_3 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 4540 -380 0 0 {name=C2_4 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 4620 -380 0 0 {name=C2_5 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 4700 -380 0 0 {name=C2_6 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 4780 -380 0 0 {name=C2_7 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 4860 -380 0 0 {name=C2_8 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 4940 -380 0 0 {name=C2_9 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 5020 -380 0 0 {name=C2_10 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 5100 -380 0 0 {name=C2_11 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 5180 -380 0 0 {name=C2_12 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4300 -380 2 0 {name=C2_1 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4380 -380 2 0 {name=C2_2 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4460 -380 2 0 {name=C2_3 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4540 -380 2 0 {name=C2_4 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4620 -380 2 0 {name=C2_5 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4700 -380 2 0 {name=C2_6 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4780 -380 2 0 {name=C2_7 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4860 -380 2 0 {name=C2_8 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4940 -380 2 0 {name=C2_9 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5020 -380 2 0 {name=C2_10 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5100 -380 2 0 {name=C2_11 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5180 -380 2 0 {name=C2_12 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 N 4300 -470 4300 -410 {lab=out}
 N 4300 -410 5180 -410 {lab=out}
 N 4300 -350 5500 -350 {lab=pz}
 T {C2_1..C2_12: 12 MIM units of 2.0 pF, C2 = 24 pF = 3 C1 (R_T2 = R_T1/3): C2 R_T2 = C1 R_T1; one 4 x 4 common-centroid} 4300 -320 0 0 0.2 0.2 {}
 T {array with C1 at its centre. Driven by the follower outside the loop: tau_f = C1 R_T1/0.990, so the pole-zero error is +1.0 %} 4300 -300 0 0 0.2 0.2 {}
 T {pz 2.652 V (to se_int)} 5260 -330 0 0 0.2 0.2 {layer=4}
+T {Top plate (TopMetal1, the small parasitic) on pz, which R_s feeds into se_int; bottom plate (Metal5 over the substrate, the larger parasitic) on out,} 4300 -280 0 0 0.2 0.2 {}
+T {the follower's low-impedance output, which drives it (drawn upside down, as C1; issue 11).} 4300 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 500 0 0 {name=CD1 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 180 500 0 0 {name=CD2 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 260 500 0 0 {name=CD3 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
