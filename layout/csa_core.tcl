@@ -19,8 +19,9 @@
 #   x >= 345       C1/C2: 6 x 6 MIM units of 36.5 um, C1 the centre 2 x 2, C2 the ring of 12
 #                  around it, 20 shorted dummies outside. C1: top plates (TopMetal1) on in, the
 #                  summing node, bottom plates (Metal5, the larger parasitic) on x, the
-#                  amplifier's driven output; C2: top plates on out, bottom plates on pz. The
-#                  netlist's first pin of a MIM is its top plate.
+#                  amplifier's driven output; C2 likewise turned over: top plates on pz, bottom
+#                  plates on out, the follower's low-impedance output. The netlist's first pin of
+#                  a MIM is its top plate.
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 #      layout/csa_core.tcl   (from build/layout; writes csa_core.mag and csa_core.gds there)
 if {[file exists csa_core.mag]} {file delete csa_core.mag}
@@ -451,7 +452,8 @@ for {set j 0} {$j < 6} {incr j} {
     }
 }
 # bridges between neighbours of the same group: top plates (TopMetal1) and bottom plates (Metal5);
-# C1 and C2 share no plate
+# C1 and C2 share no plate. C2's bottom plates (out) form a ring: its link (1,4)-(2,4) is left open
+# for pz's way down from the top plates (an island there); the other eleven links join all twelve.
 for {set j 0} {$j < 6} {incr j} {
     for {set i 0} {$i < 6} {incr i} {
         set k [kind $i $j]
@@ -460,7 +462,9 @@ for {set j 0} {$j < 6} {incr j} {
             set xm [expr {$X($i,$j) + 20.0}]
             if {$k eq $k2} {
                 B metal6 [expr {$xm - 3.0}] [expr {$Y($i,$j) - 4.0}] [expr {$xm + 3.0}] [expr {$Y($i,$j) + 4.0}]
-                B metal5 [expr {$xm - 2.0}] [expr {$Y($i,$j) - 4.0}] [expr {$xm + 2.0}] [expr {$Y($i,$j) + 4.0}]
+                if {!($i == 1 && $j == 4)} {
+                    B metal5 [expr {$xm - 2.0}] [expr {$Y($i,$j) - 4.0}] [expr {$xm + 2.0}] [expr {$Y($i,$j) + 4.0}]
+                }
             }
         }
         if {$j < 5} {
@@ -491,9 +495,13 @@ V via6 $xinr $yi 1.9
 B metal5 [expr {$xinr - 1.4}] [expr {$yi - 1.4}] [expr {$xinr + 1.4}] [expr {$yi + 1.4}]
 V via5 $xinr $yi 0.9
 V via4 $xinr $yi 0.3
-# C2 bottoms (pz): via4 on the bottom-plate bridge of C2 units (1,4)-(2,4), Metal4 up to the pz track
+# C2 tops (pz): under the top-plate bridge of C2 units (1,4)-(2,4) a Metal5 island (1 um wide in
+# the 2.3 um gap between the bottom plates, 0.65 um from each) with TopVia1 up to the bridge and
+# Via4 down to Metal4, which rises to the pz track
 set xp2 [expr {$x0 + 80.0}]
 set yp2 [expr {$y0 + 180.0}]
+B metal5 [expr {$xp2 - 0.5}] [expr {$yp2 - 2.0}] [expr {$xp2 + 0.5}] [expr {$yp2 + 2.0}]
+V via5 $xp2 $yp2 0.9
 V via4 $xp2 $yp2 0.3
 # dummies: top and bottom rings shorted (TopVia1 on a bottom bridge), to vssa
 set xdd [expr {$x0 + 80.0}]
@@ -503,11 +511,20 @@ V via4 [expr {$xdd}] [expr {$ydd - 3.0}] 0.3
 Vw metal4 $xdd [expr {$ydd - 3.0}] -12.0
 V via3 $xdd -12.0
 
-# ---------------------------------------------------------------- out: C2 tops, Ra, the follower
-# TopVia2 on the top-plate bridge of C2 units (1,1)-(1,2), TopMetal2 along y 80 to Ra's top
-# (x 165); a branch at x 204.4 down to the follower's Metal4 (Mf source, Mfs drains)
-set xo [expr {$x0 + 60.0}]
+# ---------------------------------------------------------------- out: C2 bottoms, Ra, the follower
+# C2's bottom plates from below: Via4 on the bottom-plate bridge of C2 units (1,1)-(1,2), Metal4
+# left along the gap between rows 1 and 2 (y 80) to a stack up to TopMetal2 at x 340, left of the
+# array; TopMetal2 along y 80 to Ra's top (x 165); a branch at x 204.4 down to the follower's
+# Metal4 (Mf source, Mfs drains)
+set xc2 [expr {$x0 + 60.0}]
+set xo 340.0
 set yo [expr {$y0 + 80.0}]
+V via4 $xc2 $yo 0.3
+H metal4 $xo $xc2 $yo
+V via4 $xo $yo 0.3
+B metal5 [expr {$xo - 1.4}] [expr {$yo - 1.4}] [expr {$xo + 1.4}] [expr {$yo + 1.4}]
+V via5 $xo $yo 0.9
+B metal6 [expr {$xo - 1.5}] [expr {$yo - 1.5}] [expr {$xo + 1.5}] [expr {$yo + 1.5}]
 V via6 $xo $yo 1.9
 B metal7 163.5 [expr {$yo - 1.5}] [expr {$xo + 1.5}] [expr {$yo + 1.5}]
 B metal7 163.5 [expr {$yo - 1.5}] 166.5 [expr {$ytRa + 2.0}]
@@ -529,7 +546,7 @@ V via4 $xb $yf 0.3
 # stripe (k 0) on pz or in, source stripe (k 1) on tap; gates on one Metal3 strap (vg_rt) over the
 # eight active units; dummies with drain, source and gate on vdda. Tracks (Metal3) above the row:
 # tap 198, pz 200, in 202, vdda 204; the tap and in risers (Metal4, x 326 and 333) come up from the
-# tracks below, pz from C2's bottom plates (x 425).
+# tracks below, pz from C2's top plates (x 425).
 set yRT 192.0
 set yRtap 198.0
 set yRpz 200.0
