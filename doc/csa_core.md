@@ -146,9 +146,11 @@ fast_hot Mfs's Vsd is 0.41 V against its Vdsat 0.22 V.
 | M1_1..M1_20 gates | on in | on ing, a new port (the level above joins it to in) |
 | Mf source, body; Mfs drain | on fo (a port) | on out: the port fo is gone |
 | ports | in out fo pz vg_rt rstb vb1 nbf nbc pbc pbf pbs nb act vdda vssa | in ing out pz vg_rt rstb vb1 nbf nbc pbc pbf pbs nb act vdda vssa |
+| C2_1..C2_12 (2.0 pF MIM units) | top plate on out, bottom on pz | the same at first; then turned over (issue 11): top plate on pz, bottom on out, the follower's low-impedance output (`XC2_1 pz out cap_cmim`) |
 
-C2's top plates stay on out, so the bridged top plate of the 16 inner MIM units splits: the
-centre 2 x 2 (C1) to in, the ring of 12 (C2) to out; C1's bottom plates go to x. x now carries
+C2's top plates stayed on out in the first redraw, so the bridged top plate of the 16 inner MIM
+units split: the centre 2 x 2 (C1) to in, the ring of 12 (C2) to out; C1's bottom plates went to
+x. C2 was turned over afterwards (last row above; section "Layout"). x now carries
 C1's plates: keep its wiring short (the 0 pF margin counts x's capacitance, 0.7 pF today, in
 D0), and keep `ing` (the gate straps) apart from `in` (C1's top plates, R_T1, Mrs) but at the
 ports. The section "Layout" says how the drawing does it. csa_bias (schematic
@@ -388,10 +390,6 @@ pwr_en_a low: PMOS gates to vdda, NMOS gates and vg_rt to vssa, no current path.
   the extracted core so far: the channel's pulse, undershoot (no mismatch samples), open_input
   and noise at tt only; the channel's other rows and corners on the extraction are the lead's
   whole run (signoff/oshin.toml). The "Figures" table above is the schematic's.
-- C2's bottom plates (168 fF to vssa) sit on pz, C1's on x: the schematic puts C2's top plate on
-  out. pz is fed through R_s (3.4 kOhm) into se_int, a pole at about 275 MHz with that
-  parasitic; C2 turned over (bottom on out, the follower's low-impedance output) would move it
-  to out. Not changed in this release (the schematic's choice; no row is near it).
 - Release 0.4: the peaking time is 14-19 ns longer; slow_cold and slow_hot exceed 300 ns until
   the shaper's centre moves (about 5.5 %).
 - Lift 0.27 V instead of 0.7 V (reason above); cells/README.md's DC levels (in 2.0 V at
@@ -446,7 +444,7 @@ signoff/csa_core.toml` measures it; the MIM array is 0.058 mm2 of it):
   gradient along the row moves R_T1 and R_T2 alike); gates on one Metal3 strap (vg_rt) over the
   eight active units, rings on one vdda rail; the dummies have drain, source and gate on vdda.
   Four Metal3 tracks above the row: tap, pz, in and vdda; tap and in come up on Metal4 risers
-  from the tracks below (x 326 and 333), pz from C2's bottom plates (x 425).
+  from the tracks below (x 326 and 333), pz from C2's top plates (x 425).
 - C1/C2: one 6 x 6 array of 36.5 um cap_cmim units at a 40 um pitch; C1 the centre 2 x 2, C2 the
   12 units around it (common centroid: both centroids at the array's centre), 20 dummies outside
   with both plates on vssa. C1 and C2 share no plate: top plates (TopMetal1) bridged within C1
@@ -457,29 +455,44 @@ signoff/csa_core.toml` measures it; the MIM array is 0.058 mm2 of it):
   x; x already carries Cc). The netlist's first MIM pin is the top plate (`XC1_1 in x cap_cmim`),
   and LVS compares it so. `in` leaves C1's top-plate bridge on TopMetal2 to the in riser; x
   leaves C1's bottom-plate cross down the centre gap on Metal4 to the x track (Metal3, y 20).
-  C2: top plates on `out` (TopMetal2 to R_a's top and down to the follower's Metal4), bottom
-  plates on pz.
+  C2 is turned over the same way (issue 11): bottom plates on `out`, the follower's
+  low-impedance output, top plates on pz, which R_s (3.4 kOhm) feeds into se_int, so that the
+  larger parasitic no longer sits on pz (168 fF to vssa before, a pole near 280 MHz with R_s;
+  56 fF now). `XC2_1 pz out cap_cmim` in the netlist. out reaches C2's bottom plates from below:
+  Via4 on the bottom-plate bridge of units (1,1)-(1,2), Metal4 along the gap between rows 1 and 2
+  (y 80) to a stack up to TopMetal2 left of the array (x 340), and TopMetal2 on to R_a's top and
+  down to the follower's Metal4. pz leaves the top plates down through the gap of units
+  (1,4)-(2,4): their bottom-plate link is left open, a Metal5 island (1 um wide, 0.65 um from
+  each bottom plate) under the top-plate bridge carries TopVia1 and Via4 to the Metal4 riser up
+  to the pz track; C2's bottom plates stay joined by the other eleven links of their ring.
 
-Sign-off: `signoff run signoff/csa_core.toml -j 2 --out /work/runs/layout/core` ends SIGNOFF
+Sign-off: `signoff run signoff/csa_core.toml -j 2 --out /work/runs/layout2/core` ends SIGNOFF
 PASS: lock, drc (the kit's KLayout deck, no density rules: a block), lvs (netgen; the dummies
 are dropped as shorted), pex (capacitance only) and the stability rows on the extracted cell at
 five corners:
 
-| stab_csa_core (extracted csa_core), /work/runs/layout/core at commit d63579e | tt | slow_cold | fast_hot | slow_hot | fast_cold |
+| stab_csa_core (extracted csa_core), /work/runs/layout2/core at commit f4ecddb | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| pm_deg, 280 pF (row stability_csa, at least 45) | 87.80 | 87.83 | 87.77 | 87.95 | 87.57 |
+| pm_deg, 280 pF (row stability_csa, at least 45) | 87.81 | 87.83 | 87.78 | 87.96 | 87.58 |
 | pm0_deg, 0.001 pF (row stability_csa_0pf, at least 45) | 53.56 | 51.95 | 53.87 | 54.74 | 51.64 |
+
+With C2 as first drawn (top plates on out; /work/runs/layout/core at commit d63579e) the rows
+read 87.80 / 87.83 / 87.77 / 87.95 / 87.57 and the same 0 pF figures to 0.01 deg: pz and out lie
+outside the loop (C1 returns from x).
 
 The extracted core reads 4.6 to 5.8 deg below the schematic at 0 pF (table "Figures"), as
 foreseen from release 0.3's extraction with C1 moved (51.9 deg worst; the section "The loop by
 hand").
 
-Wiring capacitance from pex: 5.49 pF in all (`csa_core.wiring_fF` = 5495). The nets that
-matter (build/extracted/csa_core.spice of that run, summed by net pair): `in` 81 fF (30 fF to
-vssa, 17 fF to x and 15 fF to out, which add 0.4 % to C1's 8 pF); `ing` 1.29 pF (972 fF to
+Wiring capacitance from pex: 5.50 pF in all (`csa_core.wiring_fF` = 5497). The nets that
+matter (netlists/csa_core.spice of that run, summed by net pair): `in` 81 fF (30 fF to vssa,
+22 fF to pz, 17 fF to x; the 22 fF from pz, 0.27 % of C1's 8 pF, is in's TopMetal2 over C2's
+top plates, which carried 15 fF to out before C2 was turned over); `ing` 1.29 pF (972 fF to
 vdda, 298 fF to d1: the array's gate straps over its source and drain straps); x 0.26 pF (106 fF
-to vssa, mostly C1's bottom plates and the x track; 48 fF to out) beside Cc's 5 pF; the folding
-node f 0.46 pF; `out` 0.31 pF; pz 0.24 pF (168 fF to vssa, C2's bottom plates); tap 62 fF;
+to vssa, mostly C1's bottom plates and the x track; 57 fF to out) beside Cc's 5 pF; the folding
+node f 0.46 pF; `out` 0.42 pF (228 fF to vssa, C2's bottom plates and the out wiring; 0.31 pF
+before); pz 0.14 pF (56 fF to vssa, 47 fF to out, in parallel with C2's 24 pF: +0.2 %; 0.24 pF
+with 168 fF to vssa before); tap 62 fF;
 vg_rt 0.18 pF (150 fF to vdda, the row's gates over their n-wells); d1 1.93 pF.
 
 Channel on the extracted core at tt (`signoff sim signoff/oshin.toml BENCH --corner tt -j 2`,
