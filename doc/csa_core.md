@@ -498,16 +498,22 @@ vg_rt 0.18 pF (150 fF to vdda, the row's gates over their n-wells); d1 1.93 pF.
 Channel on the extracted core at tt (`signoff sim signoff/oshin.toml BENCH --corner tt -j 2`,
 undershoot with `--samples 0`; schematic with `--schematic`, the same commit):
 
-| row | extracted | schematic | run folders |
-|---|---|---|---|
-| peaking, tpeak_ns (200-300) | 262.89 | 262.46 | /work/runs/layout/pulse_ext, /work/runs/layout/pulse |
-| gain_mv_fc (pulse) | 0.9847 | 0.9857 | the same |
-| undershoot, pct (at most 1) | 0 | 0 | /work/runs/layout/us_ext, /work/runs/layout/us |
-| csa_open_input, csa_pp_mv (at most 1) | 0.156 | 0.172 (table "Figures") | /work/runs/layout/open_input_ext |
-| enc, enc_fc (at most 1; stretch 0.72) | 0.6207 | 0.628 (table "Figures") | /work/runs/layout/noise_ext |
+| row | extracted | C2 as first drawn (extracted) | schematic | run folders (this drawing, schematic) |
+|---|---|---|---|---|
+| peaking, tpeak_ns (200-300) | 262.77 | 262.89 | 262.46 | /work/runs/layout2/pulse_ext, /work/runs/layout2/pulse |
+| gain_mv_fc (pulse) | 0.9865 | 0.9847 | 0.9857 | the same |
+| undershoot, pct (at most 1) | 0 | 0 | 0 | /work/runs/layout2/us_ext, /work/runs/layout2/us |
+| csa_open_input, csa_pp_mv (at most 1) | 0.157 | 0.156 | 0.172 (table "Figures") | /work/runs/layout2/open_input_ext |
+| enc, enc_fc (at most 1; stretch 0.72) | 0.6205 | 0.6207 | 0.628 (table "Figures") | /work/runs/layout2/noise_ext |
 
-The schematic figures of open_input and noise come from the csa work's runs (table "Figures"),
-not from this commit. open_input on the extracted core at the other corners
+The column "C2 as first drawn" is the previous drawing's (commit d63579e; /work/runs/layout/
+pulse_ext, us_ext, open_input_ext, noise_ext). The schematic's pulse and undershoot are unchanged
+by the turn (the kit's cap_cmim model, capacitors_mod.lib, leaves plate parasitics to extraction);
+the schematic figures of open_input and noise come from the csa work's runs (table "Figures"),
+not from this commit. After the turn the extracted pulse gain is 0.18 % higher and the peaking
+time 0.12 ns shorter; the gain step matches the 15 fF from out to in that is gone (0.19 % of
+C1, a feedback capacitance beside it); the 22 fF from pz to in that came instead loads in
+like the detector, not the feedback. Only the tt runs above were made on this drawing. open_input on the extracted core at the other corners
 (`signoff sim signoff/oshin.toml open_input --corner slow_cold,fast_hot,slow_hot,fast_cold -j 2
 --out /work/runs/layout/open_input_ext4`): csa_pp_mv 0.099 slow_cold, 0.229 fast_hot, 0.102
 slow_hot, 0.236 fast_cold (at most 1; schematic 0.106, 0.259, 0.110, 0.264).
