@@ -512,11 +512,13 @@ by the turn (the kit's cap_cmim model, capacitors_mod.lib, leaves plate parasiti
 the schematic figures of open_input and noise come from the csa work's runs (table "Figures"),
 not from this commit. After the turn the extracted pulse gain is 0.18 % higher and the peaking
 time 0.12 ns shorter; the gain step matches the 15 fF from out to in that is gone (0.19 % of
-C1, a feedback capacitance beside it); the 22 fF from pz to in that came instead loads in
-like the detector, not the feedback. Only the tt runs above were made on this drawing. open_input on the extracted core at the other corners
+C1, a feedback capacitance beside it); the 22 fF from pz to in that came instead returns from
+a node that swings little (R_s into se_int's virtual ground), so it acts mostly as input load. open_input on the extracted core at the other corners
 (`signoff sim signoff/oshin.toml open_input --corner slow_cold,fast_hot,slow_hot,fast_cold -j 2
---out /work/runs/layout/open_input_ext4`): csa_pp_mv 0.099 slow_cold, 0.229 fast_hot, 0.102
-slow_hot, 0.236 fast_cold (at most 1; schematic 0.106, 0.259, 0.110, 0.264).
+--out /work/runs/layout2/open_input_ext4`): csa_pp_mv 0.099 slow_cold, 0.229 fast_hot, 0.102
+slow_hot, 0.236 fast_cold (at most 1; C2 as first drawn, /work/runs/layout/open_input_ext4, the
+same to 0.001 mV; schematic 0.106, 0.259, 0.110, 0.264). The channel's other rows and corners
+on this drawing are the lead's whole run (signoff/oshin.toml); not run here.
 
 Layout failures met on the way are in doc/failures.md (csa_core layout, releases 0.2 and 0.4).
 
