@@ -99,9 +99,9 @@ with the kit's KLayout deck, lvs, pex, area 148,216 um2), and stability_csa on t
 csa_core alone with the detector attached, its bias lines fed by the bench: 59.7 / 56.7 / 62.9
 deg at tt / slow_cold / fast_hot (limit 45). The channel's run ended SIGNOFF PASS as well, with
 the faults check passed (the planted bias_enable_low turns the startup row red). The layout
-below is release 0.4's drawing (Miller compensation), not that run's: its own sign-off run,
-`signoff run signoff/csa_core.toml` into /work/runs/layout/core, ended SIGNOFF PASS at five
-corners (doc/csa_core.md, "Layout"):
+below is release 0.4's drawing (Miller compensation; C1 and C2 with their bottom plates on x and
+out), not that run's: its own sign-off run, `signoff run signoff/csa_core.toml` into
+/work/runs/layout2/core, ended SIGNOFF PASS at five corners (doc/csa_core.md, "Layout"):
 
 ![csa_core layout](doc/csa_core_layout.png)
 
