@@ -76,14 +76,6 @@ C {lab_pin.sym} -20 600 0 0 {name=l40 sig_type=std_logic lab=x}
 C {lab_pin.sym} 20 570 0 0 {name=l41 sig_type=std_logic lab=se_f}
 C {lab_pin.sym} 20 600 0 0 {name=l42 sig_type=std_logic lab=se_f}
 T {project standard PMOS follower (matches rt_bias's vrefb follower), body tied to its source, 200 uA} 70 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 600 0 0 {name=Rs w=1e-6 l=11.74u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 570 0 0 {name=l47 sig_type=std_logic lab=pz}
-C {lab_pin.sym} 1800 630 0 0 {name=l48 sig_type=std_logic lab=vg}
-T {R_s 3.10 kOhm: tau_d = C2 R_s = 74 ns; with the shaper capacitors scaled alike it centres tpeak at 247 ns at tt (amplifier delays included), so the R x C spread of -18 % to +20 % stays inside 200 to 300 ns. Release 0.2: R_s, C_i1 and fd_int's capacitors scaled by 0.991, as the extracted core and the wider fd_int pair had moved tpeak to 249 ns (slow_cold 298.3)} 1870 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 600 0 0 {name=Ri1 w=1e-6 l=67.33u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 570 0 0 {name=l49 sig_type=std_logic lab=se}
-C {lab_pin.sym} 2400 630 0 0 {name=l50 sig_type=std_logic lab=vg}
-T {R_i1 17.5 kOhm: gain R_i1/R_s = 5.5} 2470 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=Ci1 model=cap_cmim w=53.54u l=53.54u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l51 sig_type=std_logic lab=se}
 C {lab_pin.sym} 0 930 0 0 {name=l52 sig_type=std_logic lab=vg}
@@ -120,3 +112,106 @@ C {lab_pin.sym} 1180 1200 0 0 {name=l70 sig_type=std_logic lab=clamp}
 C {lab_pin.sym} 1220 1230 0 0 {name=l71 sig_type=std_logic lab=ibf}
 C {lab_pin.sym} 1220 1200 0 0 {name=l72 sig_type=std_logic lab=vssa}
 T {filter bypass: shorts R_f while clamp is high (held from enable until 2 us after the CSA reset's release, so also while the reset is held): ibf follows ib on wake-up and the 10 us wake stays; NMOS, ib sits near 1 V (Vgs >= 1.8 V at slow_cold); 1/0.45 for little charge at its release (~1 fC on 8 pF)} 1270 1140 0 0 0.2 0.2 {}
+T {Shaper resistors as series strings of short rppd units, each its own device: the two end contacts of each unit (-950 ppm/K, no process corner in the kit) cancel its body's +170 ppm/K when they are about 15 % of the unit (170/(170+950) = 15.2 %), so R x C holds over temperature (doc/shaper.md, Peaking time over five corners). Unit length from benches/shaper_rc.py.} 0 1440 0 0 0.25 0.25 {}
+T {R_s 3.09 kOhm: 7 units of rppd 1 x 1.445 um (contacts 15.9 %); tau_d = C2 R_s = 74 ns (C2 in csa_core). One 1 x 11.74 um bar before (contacts 2.3 %, +140 ppm/K)} 0 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1600 0 0 {name=Rs_1 w=1e-6 l=1.445u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1680 0 0 {name=Rs_2 w=1e-6 l=1.445u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1760 0 0 {name=Rs_3 w=1e-6 l=1.445u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1840 0 0 {name=Rs_4 w=1e-6 l=1.445u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1920 0 0 {name=Rs_5 w=1e-6 l=1.445u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 2000 0 0 {name=Rs_6 w=1e-6 l=1.445u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 2080 0 0 {name=Rs_7 w=1e-6 l=1.445u model=rppd body=vssa spiceprefix=X b=0 m=1}
+N 0 1630 0 1650 {}
+N 0 1710 0 1730 {}
+N 0 1790 0 1810 {}
+N 0 1870 0 1890 {}
+N 0 1950 0 1970 {}
+N 0 2030 0 2050 {}
+C {lab_pin.sym} 0 1570 0 0 {name=lRsa sig_type=std_logic lab=pz}
+C {lab_pin.sym} 0 2110 0 0 {name=lRsb sig_type=std_logic lab=vg}
+T {R_i1 17.35 kOhm: 38 units of rppd 1 x 1.505 um (contacts 15.3 %); gain R_i1/R_s = 5.6. One 1 x 67.33 um bar before} 600 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 1600 0 0 {name=Ri1_1 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 1680 0 0 {name=Ri1_2 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 1760 0 0 {name=Ri1_3 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 1840 0 0 {name=Ri1_4 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 1920 0 0 {name=Ri1_5 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 2000 0 0 {name=Ri1_6 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 2080 0 0 {name=Ri1_7 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 2160 0 0 {name=Ri1_8 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 2240 0 0 {name=Ri1_9 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 760 2240 0 0 {name=Ri1_10 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 760 2160 0 0 {name=Ri1_11 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 760 2080 0 0 {name=Ri1_12 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 760 2000 0 0 {name=Ri1_13 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 760 1920 0 0 {name=Ri1_14 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 760 1840 0 0 {name=Ri1_15 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 760 1760 0 0 {name=Ri1_16 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 760 1680 0 0 {name=Ri1_17 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 760 1600 0 0 {name=Ri1_18 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 920 1600 0 0 {name=Ri1_19 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 920 1680 0 0 {name=Ri1_20 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 920 1760 0 0 {name=Ri1_21 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 920 1840 0 0 {name=Ri1_22 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 920 1920 0 0 {name=Ri1_23 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 920 2000 0 0 {name=Ri1_24 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 920 2080 0 0 {name=Ri1_25 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 920 2160 0 0 {name=Ri1_26 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 920 2240 0 0 {name=Ri1_27 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 2240 0 0 {name=Ri1_28 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 2160 0 0 {name=Ri1_29 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 2080 0 0 {name=Ri1_30 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 2000 0 0 {name=Ri1_31 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 1920 0 0 {name=Ri1_32 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 1840 0 0 {name=Ri1_33 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 1760 0 0 {name=Ri1_34 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 1680 0 0 {name=Ri1_35 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 1600 0 0 {name=Ri1_36 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1240 1600 0 0 {name=Ri1_37 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1240 1680 0 0 {name=Ri1_38 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+N 600 1630 600 1650 {}
+N 600 1710 600 1730 {}
+N 600 1790 600 1810 {}
+N 600 1870 600 1890 {}
+N 600 1950 600 1970 {}
+N 600 2030 600 2050 {}
+N 600 2110 600 2130 {}
+N 600 2190 600 2210 {}
+N 600 2270 600 2290 {}
+N 600 2290 760 2290 {}
+N 760 2290 760 2270 {}
+N 760 2210 760 2190 {}
+N 760 2130 760 2110 {}
+N 760 2050 760 2030 {}
+N 760 1970 760 1950 {}
+N 760 1890 760 1870 {}
+N 760 1810 760 1790 {}
+N 760 1730 760 1710 {}
+N 760 1650 760 1630 {}
+N 760 1570 760 1550 {}
+N 760 1550 920 1550 {}
+N 920 1550 920 1570 {}
+N 920 1630 920 1650 {}
+N 920 1710 920 1730 {}
+N 920 1790 920 1810 {}
+N 920 1870 920 1890 {}
+N 920 1950 920 1970 {}
+N 920 2030 920 2050 {}
+N 920 2110 920 2130 {}
+N 920 2190 920 2210 {}
+N 920 2270 920 2290 {}
+N 920 2290 1080 2290 {}
+N 1080 2290 1080 2270 {}
+N 1080 2210 1080 2190 {}
+N 1080 2130 1080 2110 {}
+N 1080 2050 1080 2030 {}
+N 1080 1970 1080 1950 {}
+N 1080 1890 1080 1870 {}
+N 1080 1810 1080 1790 {}
+N 1080 1730 1080 1710 {}
+N 1080 1650 1080 1630 {}
+N 1080 1570 1080 1550 {}
+N 1080 1550 1240 1550 {}
+N 1240 1550 1240 1570 {}
+N 1240 1630 1240 1650 {}
+C {lab_pin.sym} 600 1570 0 0 {name=lRi1a sig_type=std_logic lab=se}
+C {lab_pin.sym} 1240 1710 0 0 {name=lRi1b sig_type=std_logic lab=vg}
