@@ -442,3 +442,25 @@ sample decks (same cells, seeds and fixture): `op`, or a transient to 2 us with 
   point without a falling crossing stops the deck with no figure and exit 1. On the way:
   `if $curplot eq $before` in ngspice's control language reads both words as vector names
   (warnings, no comparison); `strcmp` compares strings.
+
+## Peaking time over five corners (release 0.4)
+Each figure from `signoff sim signoff/oshin.toml pulse --corner C --schematic --samples 0 -j 2`
+(runs /work/runs/shaper/pN_C); the analysis is in doc/shaper.md, Peaking time over five corners.
+- **317.25 ns at slow_hot and 312.37 ns at slow_cold** (211.81 at fast_cold, 215.02 at
+  fast_hot, 261.77 at tt; runs p0_C), with the new corners slow_hot (ss, 3.0 V, 70 C) and
+  fast_cold (ff, 3.6 V, -30 C). Cause: the shaper's rppd resistors were single bars whose end
+  contacts were 0.1 to 2.3 % of R, so R rose 137 to 165 ppm/K; the slow process corner met the
+  hot end and the fast one the cold end, and R x C spread 1.51 to 1.52 over the corners
+  (benches/shaper_rc.py, run rc1) against the window's 1.5. Fix (attempt 1): each resistor a
+  series string of short units (1 or 2 um wide, 1.445 to 1.505 um long; 7, 38, 18, 22 and 126
+  units), contacts 15.3 to 15.9 % of each unit, whose -950 ppm/K cancels the body's +170 ppm/K;
+  and the contacts, having no process corner in the kit, narrow the process spread as well.
+- **Attempt 1 still missed: 311.75 ns at slow_hot, 310.91 at slow_cold** (216.44 at fast_cold,
+  216.43 at fast_hot; runs p1_C). The spread was down to 1.440, but the middle sat at 264 ns.
+  Cause: the capacitors still had the values centred for the old spread. Fix (attempt 2): the
+  three integrator capacitors (C_i1, fd_int's C2n/p and C1) 8.54 % smaller in area, from
+  (500 - 311.75 - 216.44) / 3.30 ns per %.
+- **Attempt 2 met the row, 0.5 ns off the middle**: 294.79 ns at slow_hot, 204.71 at fast_cold
+  (runs p2_C; sum 499.50 ns). Cause: the slope was 3.36 ns per %, not the estimated 3.30. Fix
+  (attempt 3): +0.15 % of area: 295.07 / 204.90 ns, and 247.68 (tt), 294.24 (slow_cold), 204.92
+  (fast_hot): 4.9 ns of margin at both ends (runs p3_C).

@@ -12,15 +12,22 @@ were not run here.
 
 | stage | element | value | time constant |
 |---|---|---|---|
-| se_int differentiator | C2 (CSA, 24 pF) x R_s (rppd 3.18 kOhm) | | tau_d = 76 ns |
-| se_int integrator | R_i1 (rppd 17.5 kOhm) \|\| C_i1 (MIM 4.42 pF) | gain R_i1/R_s = 5.5 | tau_1 = 77 ns |
-| fd_int MFB low-pass | R1 4.14 k, R2 10.0 k, R3 29.0 k, C2 1.42 pF, C1 7.25 pF across the sides (14.5 pF a side for DM) | gain R3/R1 = 7.0 | two real poles, tau_2 = tau_3 = 78 ns (C2 (R2 + R3 + R2 R3/R1) = 2 tau, C1 C2 R2 R3 = tau^2) |
+| se_int differentiator | C2 (csa_core, 24 pF) x R_s (7 rppd units 1 x 1.445 um, 3.09 kOhm) | | tau_d = 74 ns |
+| se_int integrator | R_i1 (38 rppd units 1 x 1.505 um, 17.35 kOhm) \|\| C_i1 (MIM 51.24 um, 3.95 pF) | gain R_i1/R_s = 5.6 | tau_1 = 68.5 ns |
+| fd_int MFB low-pass | R1 4.13 k (18 units 2 x 1.505 um), R2 9.93 k (22 units 1 x 1.485 um), R3 28.9 k (126 units 2 x 1.505 um), C2 1.27 pF, C1 6.48 pF across the sides (13.0 pF a side for DM) | gain R3/R1 = 126/18 = 7 | two real poles, tau_2 = tau_3 = 68.7 ns (C2 (R2 + R3 + R2 R3/R1) = 2 tau, 2 C1 C2 R2 R3 = tau^2) |
 | sf_buf | PMOS follower | 0.983 | pole 84 MHz |
 
+Values at tt (release 0.4; R from benches/shaper_rc.py's units, run /work/runs/shaper/rc_units, and
+C from the same tool's cap_cmim at tt, runs /work/runs/shaper/cap_51.24, cap_29.01, cap_65.67).
+The resistors are strings of short units and the three integrator capacitors are 8.4 % smaller
+in area than in release 0.3: section "Peaking time over five corners" below. tau_d is left at
+74 ns (C2 belongs to csa_core), so the four time constants are no longer equal.
+
+Release 0.2's figures (four equal time constants near 77 ns):
 DC gain product 5.5 x 7 x 0.983 = 37.8; with the CR-RC^3 factor 0.224 and 125 mV per pC the
 differential peak is 1.008 V for 1 pC at tt (full scale kept at 1.0 V).
 
-Measured (scratch chain, cell netlists from `make netlists`):
+Release 0.2, measured on a scratch chain (cell netlists from `make netlists`):
 
 | corner | vocm | tpeak (100 fC) | peak 1 pC | peak 100 fC | undershoot 1 pC | outp_i max / outn_i min at 1 pC |
 |---|---|---|---|---|---|---|
@@ -30,6 +37,129 @@ Measured (scratch chain, cell netlists from `make netlists`):
 
 The gain spread over corners comes largely from the stand-in: its C2 is ideal, so tau_d follows
 rppd alone while the other three follow rppd x MIM. With the real C2 (MIM) all four move together.
+
+## Peaking time over five corners (release 0.4)
+
+The peaking-time row (specification: 250 ns within 20 %, 200 to 300 ns) holds at all five
+corners of the locked limits: tt, slow_cold (ss, 3.0 V, -30 C), fast_hot (ff, 3.6 V, 70 C),
+slow_hot (ss, 3.0 V, 70 C) and fast_cold (ff, 3.6 V, -30 C). The window is a ratio of 1.5
+between its ends, so what counts is the spread of the shaper's R x C over the corners, then
+where its middle sits.
+
+### Where the spread comes from
+
+Every shaping time constant is an rppd resistor times a MIM capacitor (tau_d takes csa_core's
+C2, also a MIM). The kit's models (resistors_mod.lib, cornerRES.lib, cornerCAP.lib):
+
+- rppd = a body, rsh x L / W with rsh 234 / 260 / 286 Ohm/sq at bcs / typ / wcs (+-10 %),
+  tc1 +170 ppm/K, tc2 +0.4 ppm/K^2; and two end contacts, about 35 Ohm um / W each, tc1rc
+  -950 ppm/K, with no process corner (rzspec is the same in every section). The contacts' share
+  of a unit of length L is 2 rc / (2 rc + rsh L): it depends on L alone, not on W.
+- cap_cmim: +-10 % (bcs / wcs), no temperature coefficient.
+
+From process alone a resistor whose contacts are negligible spreads R x C by
+(1.1 x 1.1) / (0.9 x 0.9) = 1.494. The slow process corner meets the hot end (slow_hot) and
+the fast one the cold end (fast_cold), so a positive temperature coefficient adds to it: the
+release 0.3 resistors were single bars (R3 2 x 223.49 um, contacts 0.1 %, +164 to +165 ppm/K;
+R_s 1 x 11.74 um, contacts 2.3 %, +137 to +142 ppm/K) and spread R x C by 1.508 (R_s) to 1.518 (R3),
+wider than the window (benches/shaper_rc.py, run /work/runs/shaper/rc1). The pulse bench
+gave 317.25 ns at slow_hot and 211.81 ns at fast_cold, a ratio of 1.498, with release 0.3's
+resistors and capacitors and this release's csa_core (runs /work/runs/shaper/p0_slow_hot and
+p0_fast_cold).
+
+### What the resistor geometry does
+
+A series string of short units, each its own device, raises the contacts' share. At about
+170 / (170 + 950) = 15.2 % the contacts' -950 ppm/K cancels the body's +170 ppm/K; and as the
+contacts do not move with the res corner, the process spread of R shrinks as well, to
++-10 % x (1 - share). Units of width 1 um, R x C against tt at the five corners and the
+temperature coefficient between -30 and 70 C at each res corner (benches/shaper_rc.py, run
+/work/runs/shaper/rc_scan; the share depends on L only, so 2 um units behave alike):
+
+| unit L (um) | contacts at tt | TC wcs / bcs (ppm/K) | R x C spread, max / min |
+|---|---|---|---|
+| 0.5 (the kit's shortest: Rppd.e, SalBlock 0.5 um) | 35.3 % | -202 / -252 | 1.4222 |
+| 0.8 | 25.4 % | -98 / -140 | 1.4349 |
+| 1.0 | 21.4 % | -57 / -94 | 1.4401 |
+| 1.2 | 18.5 % | -26 / -60 | 1.4439 |
+| 1.5 | 15.4 % | +6 / -23 | 1.4495 |
+| 2.0 | 12.0 % | +42 / +18 | 1.4621 |
+| 3.0 | 8.3 % | +80 / +62 | 1.4791 |
+| 5.0 | 5.2 % | +112 / +101 | 1.4939 |
+
+The units chosen (run /work/runs/shaper/rc_units): R_s 7 x (1 x 1.445 um), contacts 15.9 %;
+R_i1 38 x (1 x 1.505 um), 15.3 %; fd_int's R2n/p 22 x (1 x 1.485 um), 15.5 %; R1n/p 18 and
+R3n/p 126 of one unit 2 x 1.505 um, 15.3 %, so that the gain R3/R1 is 7 by count. Each
+resistor keeps its release 0.3 value within 0.1 % (R_s 3088 Ohm, R_i1 17.35 k, R1 4.131 k, R2
+9.933 k, R3 28.92 k at tt). TC of the units: +1 to +8 ppm/K at wcs, -21 to -29 ppm/K at bcs;
+R x C spread 1.4481 to 1.4498.
+
+### Where the middle sits
+
+With the spread fixed, the capacitors set the middle. The three integrator capacitors (C_i1,
+fd_int's C2n/p and C1; not csa_core's C2, so tau_d stays 74 ns) were scaled in area by
+x = (500 - tpeak(slow_hot) - tpeak(fast_cold)) / slope. With an estimated slope of 3.30 ns
+per % of area, x = -8.54 % (p1 to p2 below); the sum of the two extremes then moved 3.36 ns per
+%, and a further +0.15 % put it at 499.97 ns (p3): -8.4 % of area in all.
+
+### Results
+
+Pulse bench on the schematic, `signoff sim signoff/oshin.toml pulse --corner C --schematic
+--samples 0 -j 2 --out DIR` (tpeak of the 100 fC pulse; gain from the same pulse):
+
+| design | tt | slow_cold | fast_hot | slow_hot | fast_cold | slow_hot / fast_cold |
+|---|---|---|---|---|---|---|
+| release 0.3 resistors and capacitors (/work/runs/shaper/p0_C) | 261.77 | 312.37 | 215.02 | 317.25 | 211.81 | 1.498 |
+| unit strings, capacitors as before (/work/runs/shaper/p1_C) | 261.65 | 310.91 | 216.43 | 311.75 | 216.44 | 1.440 |
+| capacitors -8.54 % (/work/runs/shaper/p2_C) | | | | 294.79 | 204.71 | 1.440 |
+| capacitors -8.4 %, the design (/work/runs/shaper/p3_C) | 247.68 | 294.24 | 204.92 | 295.07 | 204.90 | 1.440 |
+| gain, mV/fC, the design (p3_C) | 1.0513 | 0.9550 | 1.1555 | 0.9529 | 1.1711 | |
+
+All rows with this release's csa_core (Miller compensated). The margin is now 4.9 ns at
+slow_hot and 4.9 ns at fast_cold (1.7 % and 2.4 % of the figure). Slow_hot and
+slow_cold, and fast_hot and fast_cold, now differ by under 1 ns: the temperature no longer
+spreads the peaking time. The tempsweep bench at tt (`signoff sim signoff/oshin.toml tempsweep
+--corner tt --schematic --samples 0 -j 2`, run /work/runs/shaper/tempsweep_tt) gives 247.99 to
+248.30 ns from -30 to 70 C at 3.0 V and 246.92 to 247.36 ns at 3.6 V (+12 ppm/K and
++18 ppm/K), against the window's 200 to 300 ns.
+
+The peaking time spreads a little less than R x C (1.440 against 1.449): the amplifiers' own
+delays do not scale with rppd and MIM.
+
+The capacitors' cut shortens three of the four time constants by 8 % while tau_d stays, so
+the CR-RC^3 peak factor rises: the gain at tt went from 0.988 to 1.051 mV/fC (p0_tt, p3_tt), and
+to 1.171 mV/fC at fast_cold (full scale 1.17 V). Other rows after the change, each from its own
+command at the named corner (`signoff sim signoff/oshin.toml BENCH --corner C --schematic
+--samples 0 -j 2`, run /work/runs/shaper/BENCH_C):
+
+| figure | tt | slow_cold | fast_hot | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| stab_se.pm_deg | 67.74 | 64.92 | 70.30 | 70.22 | 64.33 |
+| stab_fd.pm_dm_deg | 57.71 | 61.76 | 54.84 | 60.23 | 55.29 |
+| stab_fd.pm_cm_deg | 65.33 | 65.30 | 66.33 | 70.58 | 60.07 |
+| noise.enc_fc (fC rms) | 0.6321 | | 0.6722 | | |
+| noise.enc_fc before (release 0.3 shaper, run /work/runs/shaper/noise0_C) | 0.6281 | | 0.6681 | | |
+| inl.inl_pct (% FS) | | | 0.117 | | 0.025 |
+| inl.fs_mv (mV) | | | 1163.9 | | 1172.8 |
+| undershoot.pct (nominal, no mismatch samples) | 0 | | | | |
+
+Blank cells were not run. The ENC rose by 0.6 % with the shorter integrators (the same CSA in
+both runs) and stays under the stretch row's 0.72 fC; the tempsweep bench's ENC at tt is 0.564
+to 0.682 fC from -30 to 70 C. The undershoot bench's mismatch rows (30 samples) were not run.
+
+### The best achievable
+
+- From the kit's models the R x C spread can be narrowed further by shorter units: at the
+  shortest unit (0.5 um, contacts 35 %) it is 1.4222 against 1.4495 at the chosen 1.5 um,
+  which would move each end about 1 % further inside. That rests on a model statement, that
+  the contacts carry no process corner, and it gives up the flat temperature behaviour
+  (-200 to -250 ppm/K), with three times the units (about 870 for the shaper). Not taken: the
+  row is met with 4.9 ns at both ends, and the near-zero temperature coefficient keeps the
+  peaking time flat between the corners as well.
+- No resistor geometry takes the MIM's +-10 % away: a ratio of 1.222 is the floor of R x C;
+  the rppd body's +-10 % on the rest of R (1 - share) and the amplifiers' delays come on top.
+- Mismatch between the sides and between the units is not in these figures (the corners are
+  nominal, `--samples 0`).
 
 ## se_int
 
@@ -368,3 +498,9 @@ it carries under 1e-7 of the mean square up to 100 GHz, which psrr_enc.py checks
 - The MFB networks' R1 and R3 are 2 um wide since release 0.3 (Output offset at rest, above);
   R2 and the CMFB sense stay 1 um wide (they carry no DC current).
 - The stand-in C2 is ideal; the corner gain spread above should shrink with the real csa_core.
+- se_int and fd_int are still drawn one device to a grid cell with a label on every pin; the
+  shaper's resistor strings (release 0.4) are drawn as meanders of units joined by wires, but
+  the cells are not yet drawn as readable circuits (stages wired, signal left to right).
+- After the strings and the capacitors' cut (release 0.4), these were not run: the undershoot
+  bench's 30 mismatch samples (undershoot_mismatch, gain_mismatch, offset_mismatch), clamp,
+  wake, psrr, and the model bench; the gain is 6 % higher than before (1.051 mV/fC at tt).
