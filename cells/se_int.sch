@@ -129,89 +129,89 @@ N 0 1950 0 1970 {}
 N 0 2030 0 2050 {}
 C {lab_pin.sym} 0 1570 0 0 {name=lRsa sig_type=std_logic lab=pz}
 C {lab_pin.sym} 0 2110 0 0 {name=lRsb sig_type=std_logic lab=vg}
-T {R_i1 17.35 kOhm: 38 units of rppd 1 x 1.505 um (contacts 15.3 %); gain R_i1/R_s = 5.6. One 1 x 67.33 um bar before} 600 1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 1600 0 0 {name=Ri1_1 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 600 1680 0 0 {name=Ri1_2 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 600 1760 0 0 {name=Ri1_3 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 600 1840 0 0 {name=Ri1_4 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 600 1920 0 0 {name=Ri1_5 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 600 2000 0 0 {name=Ri1_6 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 600 2080 0 0 {name=Ri1_7 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 600 2160 0 0 {name=Ri1_8 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 600 2240 0 0 {name=Ri1_9 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 760 2240 0 0 {name=Ri1_10 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 760 2160 0 0 {name=Ri1_11 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 760 2080 0 0 {name=Ri1_12 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 760 2000 0 0 {name=Ri1_13 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 760 1920 0 0 {name=Ri1_14 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 760 1840 0 0 {name=Ri1_15 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 760 1760 0 0 {name=Ri1_16 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 760 1680 0 0 {name=Ri1_17 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 760 1600 0 0 {name=Ri1_18 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 920 1600 0 0 {name=Ri1_19 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 920 1680 0 0 {name=Ri1_20 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 920 1760 0 0 {name=Ri1_21 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 920 1840 0 0 {name=Ri1_22 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 920 1920 0 0 {name=Ri1_23 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 920 2000 0 0 {name=Ri1_24 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 920 2080 0 0 {name=Ri1_25 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 920 2160 0 0 {name=Ri1_26 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 920 2240 0 0 {name=Ri1_27 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1080 2240 0 0 {name=Ri1_28 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1080 2160 0 0 {name=Ri1_29 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1080 2080 0 0 {name=Ri1_30 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1080 2000 0 0 {name=Ri1_31 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1080 1920 0 0 {name=Ri1_32 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1080 1840 0 0 {name=Ri1_33 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1080 1760 0 0 {name=Ri1_34 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1080 1680 0 0 {name=Ri1_35 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1080 1600 0 0 {name=Ri1_36 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1240 1600 0 0 {name=Ri1_37 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1240 1680 0 0 {name=Ri1_38 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
-N 600 1630 600 1650 {}
-N 600 1710 600 1730 {}
-N 600 1790 600 1810 {}
-N 600 1870 600 1890 {}
-N 600 1950 600 1970 {}
-N 600 2030 600 2050 {}
-N 600 2110 600 2130 {}
-N 600 2190 600 2210 {}
-N 600 2270 600 2290 {}
-N 600 2290 760 2290 {}
-N 760 2290 760 2270 {}
-N 760 2210 760 2190 {}
-N 760 2130 760 2110 {}
-N 760 2050 760 2030 {}
-N 760 1970 760 1950 {}
-N 760 1890 760 1870 {}
-N 760 1810 760 1790 {}
-N 760 1730 760 1710 {}
-N 760 1650 760 1630 {}
-N 760 1570 760 1550 {}
-N 760 1550 920 1550 {}
-N 920 1550 920 1570 {}
-N 920 1630 920 1650 {}
-N 920 1710 920 1730 {}
-N 920 1790 920 1810 {}
-N 920 1870 920 1890 {}
-N 920 1950 920 1970 {}
-N 920 2030 920 2050 {}
-N 920 2110 920 2130 {}
-N 920 2190 920 2210 {}
-N 920 2270 920 2290 {}
-N 920 2290 1080 2290 {}
-N 1080 2290 1080 2270 {}
-N 1080 2210 1080 2190 {}
-N 1080 2130 1080 2110 {}
-N 1080 2050 1080 2030 {}
-N 1080 1970 1080 1950 {}
-N 1080 1890 1080 1870 {}
-N 1080 1810 1080 1790 {}
-N 1080 1730 1080 1710 {}
-N 1080 1650 1080 1630 {}
-N 1080 1570 1080 1550 {}
-N 1080 1550 1240 1550 {}
-N 1240 1550 1240 1570 {}
-N 1240 1630 1240 1650 {}
-C {lab_pin.sym} 600 1570 0 0 {name=lRi1a sig_type=std_logic lab=se}
-C {lab_pin.sym} 1240 1710 0 0 {name=lRi1b sig_type=std_logic lab=vg}
+T {R_i1 17.35 kOhm: 38 units of rppd 1 x 1.505 um (contacts 15.3 %); gain R_i1/R_s = 5.6. One 1 x 67.33 um bar before} 1000 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 1600 0 0 {name=Ri1_1 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 1680 0 0 {name=Ri1_2 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 1760 0 0 {name=Ri1_3 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 1840 0 0 {name=Ri1_4 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 1920 0 0 {name=Ri1_5 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 2000 0 0 {name=Ri1_6 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 2080 0 0 {name=Ri1_7 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 2160 0 0 {name=Ri1_8 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 2240 0 0 {name=Ri1_9 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 2240 0 0 {name=Ri1_10 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 2160 0 0 {name=Ri1_11 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 2080 0 0 {name=Ri1_12 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 2000 0 0 {name=Ri1_13 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 1920 0 0 {name=Ri1_14 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 1840 0 0 {name=Ri1_15 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 1760 0 0 {name=Ri1_16 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 1680 0 0 {name=Ri1_17 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 1600 0 0 {name=Ri1_18 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1320 1600 0 0 {name=Ri1_19 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1320 1680 0 0 {name=Ri1_20 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1320 1760 0 0 {name=Ri1_21 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1320 1840 0 0 {name=Ri1_22 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1320 1920 0 0 {name=Ri1_23 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1320 2000 0 0 {name=Ri1_24 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1320 2080 0 0 {name=Ri1_25 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1320 2160 0 0 {name=Ri1_26 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1320 2240 0 0 {name=Ri1_27 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1480 2240 0 0 {name=Ri1_28 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1480 2160 0 0 {name=Ri1_29 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1480 2080 0 0 {name=Ri1_30 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1480 2000 0 0 {name=Ri1_31 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1480 1920 0 0 {name=Ri1_32 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1480 1840 0 0 {name=Ri1_33 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1480 1760 0 0 {name=Ri1_34 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1480 1680 0 0 {name=Ri1_35 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1480 1600 0 0 {name=Ri1_36 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1640 1600 0 0 {name=Ri1_37 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1640 1680 0 0 {name=Ri1_38 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+N 1000 1630 1000 1650 {}
+N 1000 1710 1000 1730 {}
+N 1000 1790 1000 1810 {}
+N 1000 1870 1000 1890 {}
+N 1000 1950 1000 1970 {}
+N 1000 2030 1000 2050 {}
+N 1000 2110 1000 2130 {}
+N 1000 2190 1000 2210 {}
+N 1000 2270 1000 2290 {}
+N 1000 2290 1160 2290 {}
+N 1160 2290 1160 2270 {}
+N 1160 2210 1160 2190 {}
+N 1160 2130 1160 2110 {}
+N 1160 2050 1160 2030 {}
+N 1160 1970 1160 1950 {}
+N 1160 1890 1160 1870 {}
+N 1160 1810 1160 1790 {}
+N 1160 1730 1160 1710 {}
+N 1160 1650 1160 1630 {}
+N 1160 1570 1160 1550 {}
+N 1160 1550 1320 1550 {}
+N 1320 1550 1320 1570 {}
+N 1320 1630 1320 1650 {}
+N 1320 1710 1320 1730 {}
+N 1320 1790 1320 1810 {}
+N 1320 1870 1320 1890 {}
+N 1320 1950 1320 1970 {}
+N 1320 2030 1320 2050 {}
+N 1320 2110 1320 2130 {}
+N 1320 2190 1320 2210 {}
+N 1320 2270 1320 2290 {}
+N 1320 2290 1480 2290 {}
+N 1480 2290 1480 2270 {}
+N 1480 2210 1480 2190 {}
+N 1480 2130 1480 2110 {}
+N 1480 2050 1480 2030 {}
+N 1480 1970 1480 1950 {}
+N 1480 1890 1480 1870 {}
+N 1480 1810 1480 1790 {}
+N 1480 1730 1480 1710 {}
+N 1480 1650 1480 1630 {}
+N 1480 1570 1480 1550 {}
+N 1480 1550 1640 1550 {}
+N 1640 1550 1640 1570 {}
+N 1640 1630 1640 1650 {}
+C {lab_pin.sym} 1000 1570 0 0 {name=lRi1a sig_type=std_logic lab=se}
+C {lab_pin.sym} 1640 1710 0 0 {name=lRi1b sig_type=std_logic lab=vg}
