@@ -142,10 +142,14 @@ command at the named corner (`signoff sim signoff/oshin.toml BENCH --corner C --
 | inl.inl_pct (% FS) | | | 0.117 | | 0.025 |
 | inl.fs_mv (mV) | | | 1163.9 | | 1172.8 |
 | undershoot.pct (nominal, no mismatch samples) | 0 | | | | |
+| undershoot bench, 30 mismatch samples (run /work/runs/shaper/undershoot_mm_tt): undershoot_mismatch worst % of peak | 0 | | | | |
+| the same: offset_mismatch, mean -/+ 3 sigma (% FS, row +-6) | -3.53 / +4.31 | | | | |
+| the same: gain_mismatch, sigma/mean (row 0.01) | 0.0031 | | | | |
 
 Blank cells were not run. The ENC rose by 0.6 % with the shorter integrators (the same CSA in
 both runs) and stays under the stretch row's 0.72 fC; the tempsweep bench's ENC at tt is 0.564
-to 0.682 fC from -30 to 70 C. The undershoot bench's mismatch rows (30 samples) were not run.
+to 0.682 fC from -30 to 70 C. The undershoot bench's mismatch rows were run at tt only (30 samples, `signoff sim
+signoff/oshin.toml undershoot --corner tt --schematic -j 2`).
 
 ### The best achievable
 
@@ -501,6 +505,7 @@ it carries under 1e-7 of the mean square up to 100 GHz, which psrr_enc.py checks
 - se_int and fd_int are still drawn one device to a grid cell with a label on every pin; the
   shaper's resistor strings (release 0.4) are drawn as meanders of units joined by wires, but
   the cells are not yet drawn as readable circuits (stages wired, signal left to right).
-- After the strings and the capacitors' cut (release 0.4), these were not run: the undershoot
-  bench's 30 mismatch samples (undershoot_mismatch, gain_mismatch, offset_mismatch), clamp,
-  wake, psrr, and the model bench; the gain is 6 % higher than before (1.051 mV/fC at tt).
+- After the strings and the capacitors' cut (release 0.4), these were not run: clamp, wake,
+  psrr, power, the model bench, enc_cdet, the mismatch rows away from tt, and any bench on the
+  extracted csa_core (all the figures of the section above are on the schematic); the gain is
+  6 % higher than before (1.051 mV/fC at tt).
