@@ -76,18 +76,10 @@ C {lab_pin.sym} -20 600 0 0 {name=l40 sig_type=std_logic lab=x}
 C {lab_pin.sym} 20 570 0 0 {name=l41 sig_type=std_logic lab=se_f}
 C {lab_pin.sym} 20 600 0 0 {name=l42 sig_type=std_logic lab=se_f}
 T {project standard PMOS follower (matches rt_bias's vrefb follower), body tied to its source, 200 uA} 70 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 600 0 0 {name=Rs w=1e-6 l=11.74u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 570 0 0 {name=l47 sig_type=std_logic lab=pz}
-C {lab_pin.sym} 1800 630 0 0 {name=l48 sig_type=std_logic lab=vg}
-T {R_s 3.10 kOhm: tau_d = C2 R_s = 74 ns; with the shaper capacitors scaled alike it centres tpeak at 247 ns at tt (amplifier delays included), so the R x C spread of -18 % to +20 % stays inside 200 to 300 ns. Release 0.2: R_s, C_i1 and fd_int's capacitors scaled by 0.991, as the extracted core and the wider fd_int pair had moved tpeak to 249 ns (slow_cold 298.3)} 1870 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 600 0 0 {name=Ri1 w=1e-6 l=67.33u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 570 0 0 {name=l49 sig_type=std_logic lab=se}
-C {lab_pin.sym} 2400 630 0 0 {name=l50 sig_type=std_logic lab=vg}
-T {R_i1 17.5 kOhm: gain R_i1/R_s = 5.5} 2470 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=Ci1 model=cap_cmim w=53.54u l=53.54u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=Ci1 model=cap_cmim w=51.24u l=51.24u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l51 sig_type=std_logic lab=se}
 C {lab_pin.sym} 0 930 0 0 {name=l52 sig_type=std_logic lab=vg}
-T {C_i1 4.34 pF: tau_1 = R_i1 C_i1 = 76 ns} 70 840 0 0 0.2 0.2 {}
+T {C_i1 3.95 pF (51.24 um square): tau_1 = R_i1 C_i1 = 68.5 ns. Release 0.4: scaled with fd_int's capacitors (area -8.4 %) so that slow_hot and fast_cold sit symmetrically in the 200 to 300 ns peaking window; tau_d (74 ns, C2 in csa_core) left as it is} 70 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 900 0 0 {name=Mi1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 930 0 0 {name=l53 sig_type=std_logic lab=clb}
 C {lab_pin.sym} 580 900 0 0 {name=l54 sig_type=std_logic lab=clamp}
@@ -120,3 +112,106 @@ C {lab_pin.sym} 1180 1200 0 0 {name=l70 sig_type=std_logic lab=clamp}
 C {lab_pin.sym} 1220 1230 0 0 {name=l71 sig_type=std_logic lab=ibf}
 C {lab_pin.sym} 1220 1200 0 0 {name=l72 sig_type=std_logic lab=vssa}
 T {filter bypass: shorts R_f while clamp is high (held from enable until 2 us after the CSA reset's release, so also while the reset is held): ibf follows ib on wake-up and the 10 us wake stays; NMOS, ib sits near 1 V (Vgs >= 1.8 V at slow_cold); 1/0.45 for little charge at its release (~1 fC on 8 pF)} 1270 1140 0 0 0.2 0.2 {}
+T {Shaper resistors as series strings of short rppd units, each its own device: the two end contacts of each unit (-950 ppm/K, no process corner in the kit) cancel its body's +170 ppm/K when they are about 15 % of the unit (170/(170+950) = 15.2 %), so R x C holds over temperature (doc/shaper.md, Peaking time over five corners). Unit length from benches/shaper_rc.py.} 0 1440 0 0 0.25 0.25 {}
+T {R_s 3.09 kOhm: 7 units of rppd 1 x 1.445 um (contacts 15.9 %); tau_d = C2 R_s = 74 ns (C2 in csa_core). One 1 x 11.74 um bar before (contacts 2.3 %, +140 ppm/K)} 0 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1600 0 0 {name=Rs_1 w=1e-6 l=1.445u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1680 0 0 {name=Rs_2 w=1e-6 l=1.445u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1760 0 0 {name=Rs_3 w=1e-6 l=1.445u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1840 0 0 {name=Rs_4 w=1e-6 l=1.445u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1920 0 0 {name=Rs_5 w=1e-6 l=1.445u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 2000 0 0 {name=Rs_6 w=1e-6 l=1.445u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 2080 0 0 {name=Rs_7 w=1e-6 l=1.445u model=rppd body=vssa spiceprefix=X b=0 m=1}
+N 0 1630 0 1650 {}
+N 0 1710 0 1730 {}
+N 0 1790 0 1810 {}
+N 0 1870 0 1890 {}
+N 0 1950 0 1970 {}
+N 0 2030 0 2050 {}
+C {lab_pin.sym} 0 1570 0 0 {name=lRsa sig_type=std_logic lab=pz}
+C {lab_pin.sym} 0 2110 0 0 {name=lRsb sig_type=std_logic lab=vg}
+T {R_i1 17.35 kOhm: 38 units of rppd 1 x 1.505 um (contacts 15.3 %); gain R_i1/R_s = 5.6. One 1 x 67.33 um bar before} 1000 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 1600 0 0 {name=Ri1_1 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 1680 0 0 {name=Ri1_2 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 1760 0 0 {name=Ri1_3 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 1840 0 0 {name=Ri1_4 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 1920 0 0 {name=Ri1_5 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 2000 0 0 {name=Ri1_6 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 2080 0 0 {name=Ri1_7 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 2160 0 0 {name=Ri1_8 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 2240 0 0 {name=Ri1_9 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 2240 0 0 {name=Ri1_10 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 2160 0 0 {name=Ri1_11 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 2080 0 0 {name=Ri1_12 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 2000 0 0 {name=Ri1_13 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 1920 0 0 {name=Ri1_14 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 1840 0 0 {name=Ri1_15 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 1760 0 0 {name=Ri1_16 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 1680 0 0 {name=Ri1_17 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 1600 0 0 {name=Ri1_18 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1320 1600 0 0 {name=Ri1_19 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1320 1680 0 0 {name=Ri1_20 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1320 1760 0 0 {name=Ri1_21 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1320 1840 0 0 {name=Ri1_22 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1320 1920 0 0 {name=Ri1_23 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1320 2000 0 0 {name=Ri1_24 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1320 2080 0 0 {name=Ri1_25 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1320 2160 0 0 {name=Ri1_26 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1320 2240 0 0 {name=Ri1_27 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1480 2240 0 0 {name=Ri1_28 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1480 2160 0 0 {name=Ri1_29 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1480 2080 0 0 {name=Ri1_30 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1480 2000 0 0 {name=Ri1_31 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1480 1920 0 0 {name=Ri1_32 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1480 1840 0 0 {name=Ri1_33 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1480 1760 0 0 {name=Ri1_34 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1480 1680 0 0 {name=Ri1_35 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1480 1600 0 0 {name=Ri1_36 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1640 1600 0 0 {name=Ri1_37 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1640 1680 0 0 {name=Ri1_38 w=1e-6 l=1.505u model=rppd body=vssa spiceprefix=X b=0 m=1}
+N 1000 1630 1000 1650 {}
+N 1000 1710 1000 1730 {}
+N 1000 1790 1000 1810 {}
+N 1000 1870 1000 1890 {}
+N 1000 1950 1000 1970 {}
+N 1000 2030 1000 2050 {}
+N 1000 2110 1000 2130 {}
+N 1000 2190 1000 2210 {}
+N 1000 2270 1000 2290 {}
+N 1000 2290 1160 2290 {}
+N 1160 2290 1160 2270 {}
+N 1160 2210 1160 2190 {}
+N 1160 2130 1160 2110 {}
+N 1160 2050 1160 2030 {}
+N 1160 1970 1160 1950 {}
+N 1160 1890 1160 1870 {}
+N 1160 1810 1160 1790 {}
+N 1160 1730 1160 1710 {}
+N 1160 1650 1160 1630 {}
+N 1160 1570 1160 1550 {}
+N 1160 1550 1320 1550 {}
+N 1320 1550 1320 1570 {}
+N 1320 1630 1320 1650 {}
+N 1320 1710 1320 1730 {}
+N 1320 1790 1320 1810 {}
+N 1320 1870 1320 1890 {}
+N 1320 1950 1320 1970 {}
+N 1320 2030 1320 2050 {}
+N 1320 2110 1320 2130 {}
+N 1320 2190 1320 2210 {}
+N 1320 2270 1320 2290 {}
+N 1320 2290 1480 2290 {}
+N 1480 2290 1480 2270 {}
+N 1480 2210 1480 2190 {}
+N 1480 2130 1480 2110 {}
+N 1480 2050 1480 2030 {}
+N 1480 1970 1480 1950 {}
+N 1480 1890 1480 1870 {}
+N 1480 1810 1480 1790 {}
+N 1480 1730 1480 1710 {}
+N 1480 1650 1480 1630 {}
+N 1480 1570 1480 1550 {}
+N 1480 1550 1640 1550 {}
+N 1640 1550 1640 1570 {}
+N 1640 1630 1640 1650 {}
+C {lab_pin.sym} 1000 1570 0 0 {name=lRi1a sig_type=std_logic lab=se}
+C {lab_pin.sym} 1640 1710 0 0 {name=lRi1b sig_type=std_logic lab=vg}
