@@ -380,11 +380,14 @@ C {sg13g2_pr/cap_cmim.sym} 5020 -380 2 0 {name=C2_10 model=cap_cmim w=36.5u l=36
 C {sg13g2_pr/cap_cmim.sym} 5100 -380 2 0 {name=C2_11 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 5180 -380 2 0 {name=C2_12 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 N 4300 -470 4300 -410 {lab=out}
+C {sg13g2_pr/cap_cmim.sym} 5280 -380 2 0 {name=C2T model=cap_cmim w=16.94u l=16.94u m=1 spiceprefix=X}
+N 5180 -410 5280 -410 {lab=out}
 N 4300 -410 5180 -410 {lab=out}
 N 4300 -350 5500 -350 {lab=pz}
 T {C2_1..C2_12: 12 MIM units of 2.0 pF, C2 = 24 pF = 3 C1 (R_T2 = R_T1/3): C2 R_T2 = C1 R_T1; one 4 x 4 common-centroid} 4300 -320 0 0 0.2 0.2 {}
-T {array with C1 at its centre. Driven by the follower outside the loop: tau_f = C1 R_T1/0.990, so the pole-zero error is +1.0 %} 4300 -300 0 0 0.2 0.2 {}
-T {pz 2.652 V (to se_int)} 5260 -330 0 0 0.2 0.2 {layer=4}
+T {array with C1 at its centre. C1 hangs on x, R_T1 and C2 on the follower's output (gain A below 1, outside the loop): the CSA's pole is A/(R_T1 C1), so C2 R_T2 = C1 R_T1 / A.} 4300 -300 0 0 0.2 0.2 {}
+T {pz 2.652 V (to se_int)} 5320 -330 0 0 0.2 0.2 {layer=4}
+T {C2T 16.94 x 16.94 um, 0.433 pF = 1.8 % of the 12 units: the trim for A. Read from the baseline's drift after the reset opens (model bench, tt): 100 uV in 3 us without it, 42 uV with 1.0 %, -5 uV with 1.8 %.} 4300 -240 0 0 0.2 0.2 {}
 T {Top plate (TopMetal1, the small parasitic) on pz, which R_s feeds into se_int; bottom plate (Metal5 over the substrate, the larger parasitic) on out,} 4300 -280 0 0 0.2 0.2 {}
 T {the follower's low-impedance output, which drives it (drawn upside down, as C1; issue 11).} 4300 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 500 0 0 {name=CD1 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
