@@ -480,3 +480,20 @@ Each figure from `signoff sim signoff/oshin.toml pulse --corner C --schematic --
   (runs p2_C; sum 499.50 ns). Cause: the slope was 3.36 ns per %, not the estimated 3.30. Fix
   (attempt 3): +0.15 % of area: 295.07 / 204.90 ns, and 247.68 (tt), 294.24 (slow_cold), 204.92
   (fast_hot): 4.9 ns of margin at both ends (runs p3_C).
+
+## Pole-zero match with the follower outside the loop (release 0.4)
+- **The model bench stopped at every corner: "the pulse does not fall below 1 % of its peak before
+  the run's end"** (`signoff sim signoff/oshin.toml model --corner tt,slow_cold,fast_hot,slow_hot,fast_cold
+  --schematic`, run /work/runs/lead/all, on the Miller-compensated CSA). The 2 fC pulse's tail
+  sat on a baseline that rose 100 uV in the 3 us after the charge (release 0.3's CSA, the same
+  bench at tt, run /work/runs/lead/r03model: 8 uV); the CSA output itself moved alike in both
+  (-4 mV in 3 us, the leakage settling through R_T1 after the reset opens at 0.2 us). Cause: C1
+  hangs on x, the amplifier's output, while R_T1 and C2 hang on the follower's output, whose gain
+  A (below 1) is now outside the loop: the CSA's pole is A/(R_T1 C1), the pole-zero network's zero
+  1/(R_T2 C2), so with C2 R_T2 = C1 R_T1 the slow settling passed to the shaper with an error of
+  1 - A (the schematic's own note had put it at +1.0 %). Fix: C2 R_T2 = C1 R_T1 / A, by a trim
+  capacitor C2T beside C2's twelve units (the unit array and R_T's units kept as they are).
+  Drift over the 3 us after the charge (model bench at tt, 2 fC and 20 fC runs solved for the
+  baseline): 101.8 uV without a trim, 42.3 uV with C2 1.0 % larger (run /work/runs/lead/pz1),
+  -4.6 uV with 1.8 % (run /work/runs/lead/pz2; undershoot 0.0016 %, model rows met): C2T is
+  16.94 um square, 0.433 pF, 1.8 % of the twelve units.
