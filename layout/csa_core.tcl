@@ -503,6 +503,29 @@ set yp2 [expr {$y0 + 180.0}]
 B metal5 [expr {$xp2 - 0.5}] [expr {$yp2 - 2.0}] [expr {$xp2 + 0.5}] [expr {$yp2 + 2.0}]
 V via5 $xp2 $yp2 0.9
 V via4 $xp2 $yp2 0.3
+# C2T: the pole-zero trim (16.94 um, 0.433 pF, 1.8 % of C2), outside the array above its top
+# dummy row, between columns 2 and 4, in C2's orientation: top plate (TopMetal1) on pz, bottom
+# plate (Metal5) on out. Both leave by tabs beside the MIM (no via over or under it) and cross
+# the dummy row in its column gaps: pz on TopMetal2 at x 465 down to a TopVia2 on the top-plate
+# bridge of C2 units (2,4)-(3,4); out on Metal4 at x 505 down to a Via4 on the bottom-plate
+# bridge of C2 units (3,4)-(4,4).
+set ct [magic::gencell_makecell sg13g2::cap_cmim w 16.94 l 16.94 wmax 75 lmax 75]
+set xT [expr {$x0 + 140.0}]
+set yT [expr {$y0 + 240.0 + 18.85 + 3.0 + 9.07}]
+place C2T $ct $xT $yT
+set xTp [expr {$x0 + 120.0}]
+set xTo [expr {$x0 + 160.0}]
+set yb4 [expr {$y0 + 180.0}]
+# pz: TopMetal1 tab left of the plate, TopVia2, TopMetal2 down, TopVia2 on the bridge
+B metal6 [expr {$xTp - 1.5}] [expr {$yT - 1.5}] [expr {$xT - 8.0}] [expr {$yT + 1.5}]
+V via6 $xTp $yT 1.9
+B metal7 [expr {$xTp - 1.5}] [expr {$yb4 - 1.5}] [expr {$xTp + 1.5}] [expr {$yT + 1.5}]
+V via6 $xTp $yb4 1.9
+# out: Metal5 tab right of the bottom plate, Via4, Metal4 down, Via4 on the bridge
+B metal5 [expr {$xT + 8.0}] [expr {$yT - 1.4}] [expr {$xTo + 1.4}] [expr {$yT + 1.4}]
+V via4 $xTo $yT 0.3
+Vw metal4 $xTo $yT $yb4
+V via4 $xTo $yb4 0.3
 # dummies: top and bottom rings shorted (TopVia1 on a bottom bridge), to vssa
 set xdd [expr {$x0 + 80.0}]
 set ydd [expr {$y0 + 20.0}]
