@@ -147,6 +147,7 @@ fast_hot Mfs's Vsd is 0.41 V against its Vdsat 0.22 V.
 | Mf source, body; Mfs drain | on fo (a port) | on out: the port fo is gone |
 | ports | in out fo pz vg_rt rstb vb1 nbf nbc pbc pbf pbs nb act vdda vssa | in ing out pz vg_rt rstb vb1 nbf nbc pbc pbf pbs nb act vdda vssa |
 | C2_1..C2_12 (2.0 pF MIM units) | top plate on out, bottom on pz | the same at first; then turned over (issue 11): top plate on pz, bottom on out, the follower's low-impedance output (`XC2_1 pz out cap_cmim`) |
+| C2T (new) | | MIM 16.94 x 16.94 um (0.433 pF, 1.8 % of C2's twelve units) beside them, in C2's orientation (`XC2T pz out cap_cmim`): the trim for the follower's gain A outside the loop, C2 R_T2 = C1 R_T1 / A |
 
 C2's top plates stayed on out in the first redraw, so the bridged top plate of the 16 inner MIM
 units split: the centre 2 x 2 (C1) to in, the ring of 12 (C2) to out; C1's bottom plates went to
@@ -419,8 +420,12 @@ redrew the cell for the Miller-compensated schematic (table "What changed in the
 
 ![csa_core layout](csa_core_layout.png)
 
-Floorplan (x to the right, 590 x 251 um bounding box, 148,216 um2 as `signoff run
-signoff/csa_core.toml` measures it; the MIM array is 0.058 mm2 of it):
+The plot: `make layout-png` on the GDS of commit 6dac38d (C2T drawn), the GDS signed off in
+/work/runs/layout3/core.
+
+Floorplan (x to the right, 590 x 292 um bounding box, 172,495 um2 as `signoff run
+signoff/csa_core.toml` measures it in /work/runs/layout3/core; 590 x 251 um, 148,216 um2, before
+C2T; the MIM array is 0.058 mm2 of it):
 - Left edge: vssa and vdda trunks on Metal2; a vssa rail (Metal3) along the bottom of the whole cell.
 - Row N: the folding sink Ms as four 23-finger devices (10 um fingers) and the NMOS cascode Mnc,
   rings joined by a Metal1 rail to vssa. Row P1: the input cascode M1c (four 50-finger devices)
@@ -465,14 +470,26 @@ signoff/csa_core.toml` measures it; the MIM array is 0.058 mm2 of it):
   (1,4)-(2,4): their bottom-plate link is left open, a Metal5 island (1 um wide, 0.65 um from
   each bottom plate) under the top-plate bridge carries TopVia1 and Via4 to the Metal4 riser up
   to the pz track; C2's bottom plates stay joined by the other eleven links of their ring.
+- C2T, the pole-zero trim (one 16.94 um cap_cmim, 0.433 pF): outside the 6 x 6 array, 3 um
+  above its top dummy row, centred over the gap of columns 2 and 3 (x 485, y 271); C2's
+  orientation, top plate on pz, bottom plate on out. Both plates leave by tabs beside the MIM (no
+  via over or under it) and cross the dummy row in its column gaps: pz as a TopMetal1 tab to the
+  left, TopVia2 and TopMetal2 down at x 465 (71 um) to a TopVia2 on the top-plate bridge of C2
+  units (2,4)-(3,4); out as a Metal5 tab to the right, Via4 and Metal4 down at x 505 (71 um) to a
+  Via4 on the bottom-plate bridge of units (3,4)-(4,4). The array itself is unchanged. It adds
+  41 um to the cell's height (the array's top row was its top edge).
 
-Sign-off: `signoff run signoff/csa_core.toml -j 2 --out /work/runs/layout2/core` ends SIGNOFF
-PASS: lock, drc (the kit's KLayout deck, no density rules: a block), lvs (netgen; the dummies
+Sign-off (with C2T): `signoff run signoff/csa_core.toml -j 2 --out /work/runs/layout3/core`
+(commit 6dac38d) ends SIGNOFF PASS; before C2T, the same command into /work/runs/layout2/core
+ended SIGNOFF PASS: lock, drc (the kit's KLayout deck, no density rules: a block), lvs (netgen; the dummies
 are dropped as shorted), pex (capacitance only) and the stability rows on the extracted cell at
 five corners:
 
-| stab_csa_core (extracted csa_core), /work/runs/layout2/core at commit f4ecddb | tt | slow_cold | fast_hot | slow_hot | fast_cold |
+| stab_csa_core (extracted csa_core) | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|
+| with C2T, /work/runs/layout3/core at commit 6dac38d: pm_deg, 280 pF (row stability_csa, at least 45) | 87.81 | 87.83 | 87.78 | 87.96 | 87.58 |
+| with C2T, the same run: pm0_deg, 0.001 pF (row stability_csa_0pf, at least 45) | 53.55 | 51.94 | 53.86 | 54.73 | 51.63 |
+| before C2T, /work/runs/layout2/core at commit f4ecddb: | | | | | |
 | pm_deg, 280 pF (row stability_csa, at least 45) | 87.81 | 87.83 | 87.78 | 87.96 | 87.58 |
 | pm0_deg, 0.001 pF (row stability_csa_0pf, at least 45) | 53.56 | 51.95 | 53.87 | 54.74 | 51.64 |
 
@@ -484,7 +501,12 @@ The extracted core reads 4.6 to 5.8 deg below the schematic at 0 pF (table "Figu
 foreseen from release 0.3's extraction with C1 moved (51.9 deg worst; the section "The loop by
 hand").
 
-Wiring capacitance from pex: 5.50 pF in all (`csa_core.wiring_fF` = 5497). The nets that
+With C2T (/work/runs/layout3/core, netlists/csa_core.spice, summed by net pair): wiring 5.53 pF
+in all (`csa_core.wiring_fF` = 5525); pz 0.154 pF (69 fF to vssa, 49 fF to out, 22 fF to in),
+out 0.434 pF (242 fF to vssa), in and x unchanged (81 and 262 fF): C2T's wiring adds 13-14 fF to
+pz and to out. The paragraphs below are the run before C2T.
+
+Wiring capacitance from pex (before C2T, /work/runs/layout2/core): 5.50 pF in all (`csa_core.wiring_fF` = 5497). The nets that
 matter (netlists/csa_core.spice of that run, summed by net pair): `in` 81 fF (30 fF to vssa,
 22 fF to pz, 17 fF to x; the 22 fF from pz, 0.27 % of C1's 8 pF, is in's TopMetal2 over C2's
 top plates, which carried 15 fF to out before C2 was turned over); `ing` 1.29 pF (972 fF to
@@ -495,7 +517,8 @@ before); pz 0.14 pF (56 fF to vssa, 47 fF to out, in parallel with C2's 24 pF: +
 with 168 fF to vssa before); tap 62 fF;
 vg_rt 0.18 pF (150 fF to vdda, the row's gates over their n-wells); d1 1.93 pF.
 
-Channel on the extracted core at tt (`signoff sim signoff/oshin.toml BENCH --corner tt -j 2`,
+Channel on the extracted core at tt, before C2T (the channel's benches on the drawing with C2T
+are the lead's runs; not run here) (`signoff sim signoff/oshin.toml BENCH --corner tt -j 2`,
 undershoot with `--samples 0`; schematic with `--schematic`, the same commit):
 
 | row | extracted | C2 as first drawn (extracted) | schematic | run folders (this drawing, schematic) |
