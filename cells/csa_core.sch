@@ -266,7 +266,7 @@ T {gm 4.8 mS, gain 0.990;} 3795 -290 0 0 0.2 0.2 {}
 T {out = x + 0.73 V} 3795 -270 0 0 0.2 0.2 {}
 T {out 2.801 V} 3820 -490 0 0 0.2 0.2 {layer=4}
 T {0.48 mA} 3795 -355 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/rppd.sym} 4100 -410 0 0 {name=Ra w=4u l=22.8u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4100 -410 0 0 {name=Ra w=4u l=15.2u model=rppd body=vssa spiceprefix=X b=0 m=1}
 N 4100 -470 4100 -440 {lab=out}
 N 4100 -380 4100 -350 {lab=tap}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4080 -320 0 0 {name=Ma l=2.5u w=48u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -280,8 +280,8 @@ N 4100 -200 4130 -200 {lab=vssa}
 N 4100 -365 4260 -365 {lab=tap}
 C {lab_wire.sym} 4200 -365 0 0 {name=l8 sig_type=std_logic lab=tap}
 N 4260 -365 4260 -720 {lab=tap}
-T {tap: Ra 1.5 kOhm (rppd 4/22.8 u) from out, sink Ma 48/2.5 u + Rsa 3.2 kOhm (1/15.8 u) on nb: 0.12 mA;} 4150 -180 0 0 0.2 0.2 {}
-T {tap = out - 0.18 V = the in potential; Ra < R_T2/100. Ra sets out's level: Mfs keeps 0.1 V of margin at fast_hot (gain 0.976)} 4150 -160 0 0 0.2 0.2 {}
+T {tap: Ra 1.0 kOhm (rppd 4/15.2 u) from out, sink Ma 48/2.5 u + Rsa 3.2 kOhm (1/15.8 u) on nb: 0.12 mA;} 4150 -180 0 0 0.2 0.2 {}
+T {tap = out - 0.12 V = the in potential; Ra < R_T2/100. Ra sets out's level: Mfs keeps 0.17 V over its Vdsat at fast_hot (gds 51 uS; 1.5 kOhm left 0.10 V and 105 uS), follower gain 0.991 tt / 0.985 fast_hot} 4150 -160 0 0 0.2 0.2 {}
 T {tap 2.623 V, 0.12 mA} 4140 -345 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4180 -650 0 0 {name=Mrs l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 4200 -680 4200 -720 {lab=tap}
