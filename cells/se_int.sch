@@ -76,10 +76,10 @@ C {lab_pin.sym} -20 600 0 0 {name=l40 sig_type=std_logic lab=x}
 C {lab_pin.sym} 20 570 0 0 {name=l41 sig_type=std_logic lab=se_f}
 C {lab_pin.sym} 20 600 0 0 {name=l42 sig_type=std_logic lab=se_f}
 T {project standard PMOS follower (matches rt_bias's vrefb follower), body tied to its source, 200 uA} 70 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=Ci1 model=cap_cmim w=51.24u l=51.24u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=Ci1 model=cap_cmim w=50.99u l=50.99u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l51 sig_type=std_logic lab=se}
 C {lab_pin.sym} 0 930 0 0 {name=l52 sig_type=std_logic lab=vg}
-T {C_i1 3.95 pF (51.24 um square): tau_1 = R_i1 C_i1 = 68.5 ns. Release 0.4: scaled with fd_int's capacitors (area -8.4 %) so that slow_hot and fast_cold sit symmetrically in the 200 to 300 ns peaking window; tau_d (74 ns, C2 in csa_core) left as it is} 70 840 0 0 0.2 0.2 {}
+T {C_i1 3.91 pF (50.99 um square): tau_1 = R_i1 C_i1 = 67.8 ns. Release 0.4: scaled with fd_int's capacitors (area -9.3 %: -8.4 %, then -1.0 % for csa_core's trim C2T) so that slow_hot and fast_cold sit symmetrically in the 200 to 300 ns peaking window; tau_d (74 ns, C2 in csa_core) left as it is} 70 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 900 0 0 {name=Mi1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 930 0 0 {name=l53 sig_type=std_logic lab=clb}
 C {lab_pin.sym} 580 900 0 0 {name=l54 sig_type=std_logic lab=clamp}

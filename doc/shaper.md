@@ -13,7 +13,7 @@ were not run here.
 | stage | element | value | time constant |
 |---|---|---|---|
 | se_int differentiator | C2 (csa_core, 24 pF) x R_s (7 rppd units 1 x 1.445 um, 3.09 kOhm) | | tau_d = 74 ns |
-| se_int integrator | R_i1 (38 rppd units 1 x 1.505 um, 17.35 kOhm) \|\| C_i1 (MIM 51.24 um, 3.95 pF) | gain R_i1/R_s = 5.6 | tau_1 = 68.5 ns |
+| se_int integrator | R_i1 (38 rppd units 1 x 1.505 um, 17.35 kOhm) \|\| C_i1 (MIM 50.99 um, 3.91 pF) | gain R_i1/R_s = 5.6 | tau_1 = 67.8 ns |
 | fd_int MFB low-pass | R1 4.13 k (18 units 2 x 1.505 um), R2 9.93 k (22 units 1 x 1.485 um), R3 28.9 k (126 units 2 x 1.505 um), C2 1.27 pF, C1 6.48 pF across the sides (13.0 pF a side for DM) | gain R3/R1 = 126/18 = 7 | two real poles, tau_2 = tau_3 = 68.7 ns (C2 (R2 + R3 + R2 R3/R1) = 2 tau, 2 C1 C2 R2 R3 = tau^2) |
 | sf_buf | PMOS follower | 0.983 | pole 84 MHz |
 
@@ -113,10 +113,14 @@ Pulse bench on the schematic, `signoff sim signoff/oshin.toml pulse --corner C -
 | unit strings, capacitors as before (/work/runs/shaper/p1_C) | 261.65 | 310.91 | 216.43 | 311.75 | 216.44 | 1.440 |
 | capacitors -8.54 % (/work/runs/shaper/p2_C) | | | | 294.79 | 204.71 | 1.440 |
 | capacitors -8.4 %, the design (/work/runs/shaper/p3_C) | 247.68 | 294.24 | 204.92 | 295.07 | 204.90 | 1.440 |
-| gain, mV/fC, the design (p3_C) | 1.0513 | 0.9550 | 1.1555 | 0.9529 | 1.1711 | |
+| capacitors -8.4 %, csa_core with C2T (C2 +1.8 %) and Ra 1.0 kOhm (/work/runs/lead/pk0) | 249.30 | | | 296.91 | 206.31 | 1.439 |
+| capacitors -9.3 % (C_i1 50.99 um, C2n/p 28.87 um, C1 65.35 um), the design (/work/runs/lead/pk1) | 247.80 | 294.29 | 205.05 | 295.13 | 205.07 | 1.439 |
+| gain, mV/fC, the design (pk1: 100 fC pulse's peak / 100) | 1.0693 | 0.9710 | 1.1838 | 0.9698 | 1.1905 | |
 
-All rows with this release's csa_core (Miller compensated). The margin is now 4.9 ns at
-slow_hot and 4.9 ns at fast_cold (1.7 % and 2.4 % of the figure). Slow_hot and
+All rows with this release's csa_core (Miller compensated). csa_core's pole-zero trim C2T makes
+C2 1.8 % larger and with it tau_d (Rs C2): +1.6 ns at slow_hot, so the capacitors moved a further
+-1.0 % (pk0 to pk1). The margin is now 4.9 ns at slow_hot and 5.1 ns at fast_cold (1.7 % and 2.5 %
+of the figure). Slow_hot and
 slow_cold, and fast_hot and fast_cold, now differ by under 1 ns: the temperature no longer
 spreads the peaking time. The tempsweep bench at tt (`signoff sim signoff/oshin.toml tempsweep
 --corner tt --schematic --samples 0 -j 2`, run /work/runs/shaper/tempsweep_tt) gives 247.99 to
