@@ -1,11 +1,12 @@
-# oshin-shaper datasheet (release 0.3)
+# oshin-shaper datasheet (release 0.4)
 
 oshin-shaper is a one-channel analog readout for avalanche photodiodes (APDs) on scintillators,
 on IHP SG13G2 (sg13_hv devices for the 3.3 V analog part, the kit's 1.2 V standard cells for the
-logic). A charge-sensitive amplifier (CSA) takes a 280 pF APD with 50 nA leakage; pole-zero
+logic). A charge-sensitive amplifier (CSA) takes a 280 pF APD with 50 nA leakage (any detector from 0
+to 400 pF holds its loop); pole-zero
 cancellation by matched transistor resistors (R_T1 x C1 = R_T2 x C2) feeds a CR-RC^3 shaper of
-250 ns peaking time; source followers drive a differential output of about 1 mV/fC (1 V full
-scale at 1 pC) into 10 pF || 20 kOhm each; a sequencer wakes the channel from power-down in
+250 ns peaking time; source followers drive a differential output of about 1 mV/fC (full scale
+at 1 pC in the table below) into 10 pF || 20 kOhm each; a sequencer wakes the channel from power-down in
 10 us.
 
 Every figure below comes from one run: the CI run of this release on a clean clone
@@ -18,9 +19,10 @@ same run (`doc/results_table.py`).
 
 ```
  APD          +------------------------- csa_core (drawn) ------------------------+
- 280 pF to    | PMOS input (20 units), folded cascode, PMOS follower; C1 = 8 pF    |
- vdda, -- in ->| feedback R_T1 (self-biased MOS) and reset switch; C2 || R_T2 (PZ)  |--pz--> se_int --> fd_int ==> sf_buf x2 --> outp, outn
- 50 nA        +--------------------------------------------------------------------+        (RC)      (RC^2)
+ 0 to 400 pF  | PMOS input (20 units), folded cascode to x, PMOS follower to out;  |
+ to vdda, ---in->| C1 = 8 pF from x (Miller); feedback R_T1 (MOS units) and reset;  |--pz--> se_int --> fd_int ==> sf_buf x2 --> outp, outn
+ 50 nA        | C2 (+ trim C2T) || R_T2 from out (pole-zero)                       |        (RC)      (RC^2)
+              +--------------------------------------------------------------------+
    csa_bias (core's mirrors, reset inverter), bias (10 uA lines, vocm, ready), rt_bias (vg_rt, vrefb)
 
  en, clk (1.2 V) --> oshin_seq --> level shifters --> pwr_en, csa_rst, out_clamp (3.3 V side)
@@ -54,8 +56,11 @@ shifters; ready from the bias through a level shifter to the sequencer.
 | clock | | 10 | MHz | the wake-up times scale with its period |
 | output load, each | | 10 pF with 20 kOhm | | in parallel, to ground |
 
-The three corners of every table: tt (typical models, 3.3 V, 1.2 V, 27 C), slow_cold (ss,
-3.0 V, 1.08 V, -30 C), fast_hot (ff, 3.6 V, 1.32 V, 70 C). Mismatch: 30 fixed-seed samples at
+The five corners of every table (specification, Definitions: Corners): tt (typical models,
+3.3 V, 1.2 V, 27 C), slow_cold (ss, 3.0 V, 1.08 V, -30 C), fast_hot (ff, 3.6 V, 1.32 V, 70 C),
+slow_hot (ss, 3.0 V, 1.08 V, 70 C) and fast_cold (ff, 3.6 V, 1.32 V, -30 C). Between the corners
+the tempsweep bench runs the pulse and the noise at tt from -30 to 70 C at 3.0 and 3.6 V (rows
+peaking_temp and enc_temp). Mismatch: 30 fixed-seed samples at
 tt.
 
 ## Application notes
