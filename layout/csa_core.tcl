@@ -338,10 +338,13 @@ Vw metal3 110.0 $yb [expr {$yR - 1.0}]
 S 1 4 110.0 [expr {$yt + 1.45}]
 Vw metal4 110.0 [expr {$yt + 1.45}] -12.0
 V via3 110.0 -12.0
-# Ra: 1.5 kOhm, out (top, to TopMetal2 below) to tap (bottom)
-res Ra 4 22.8 165.0 84.0
-set ytRa [expr {84.0 + 11.4 + 0.28}]
-set ybRa [expr {84.0 - 11.4 - 0.28}]
+# Ra: 1.0 kOhm (rppd 4/15.2 u), out (top, to TopMetal2 below) to tap (bottom); centred so
+# that its bottom contact lies on the tap track (y 76)
+set lRa 15.2
+set yRa [expr {$ytap + $lRa / 2.0 + 0.28}]
+res Ra 4 $lRa 165.0 $yRa
+set ytRa [expr {$yRa + $lRa / 2.0 + 0.28}]
+set ybRa [expr {$yRa - $lRa / 2.0 - 0.28}]
 S 2 4 165.0 $ybRa
 Vw metal4 165.0 $ybRa $ytap
 V via3 165.0 $ytap
@@ -505,29 +508,6 @@ set yp2 [expr {$y0 + 180.0}]
 B metal5 [expr {$xp2 - 0.5}] [expr {$yp2 - 2.0}] [expr {$xp2 + 0.5}] [expr {$yp2 + 2.0}]
 V via5 $xp2 $yp2 0.9
 V via4 $xp2 $yp2 0.3
-# C2T: the pole-zero trim (16.94 um, 0.433 pF, 1.8 % of C2), outside the array above its top
-# dummy row, between columns 2 and 4, in C2's orientation: top plate (TopMetal1) on pz, bottom
-# plate (Metal5) on out. Both leave by tabs beside the MIM (no via over or under it) and cross
-# the dummy row in its column gaps: pz on TopMetal2 at x 465 down to a TopVia2 on the top-plate
-# bridge of C2 units (2,4)-(3,4); out on Metal4 at x 505 down to a Via4 on the bottom-plate
-# bridge of C2 units (3,4)-(4,4).
-set ct [magic::gencell_makecell sg13g2::cap_cmim w 16.94 l 16.94 wmax 75 lmax 75]
-set xT [expr {$x0 + 140.0}]
-set yT [expr {$y0 + 240.0 + 18.85 + 3.0 + 9.07}]
-place C2T $ct $xT $yT
-set xTp [expr {$x0 + 120.0}]
-set xTo [expr {$x0 + 160.0}]
-set yb4 [expr {$y0 + 180.0}]
-# pz: TopMetal1 tab left of the plate, TopVia2, TopMetal2 down, TopVia2 on the bridge
-B metal6 [expr {$xTp - 1.5}] [expr {$yT - 1.5}] [expr {$xT - 8.0}] [expr {$yT + 1.5}]
-V via6 $xTp $yT 1.9
-B metal7 [expr {$xTp - 1.5}] [expr {$yb4 - 1.5}] [expr {$xTp + 1.5}] [expr {$yT + 1.5}]
-V via6 $xTp $yb4 1.9
-# out: Metal5 tab right of the bottom plate, Via4, Metal4 down, Via4 on the bridge
-B metal5 [expr {$xT + 8.0}] [expr {$yT - 1.4}] [expr {$xTo + 1.4}] [expr {$yT + 1.4}]
-V via4 $xTo $yT 0.3
-Vw metal4 $xTo $yT $yb4
-V via4 $xTo $yb4 0.3
 # dummies: top and bottom rings shorted (TopVia1 on a bottom bridge), to vssa
 set xdd [expr {$x0 + 80.0}]
 set ydd [expr {$y0 + 20.0}]
@@ -625,6 +605,34 @@ V via3 $xinr $yRin
 Vw metal4 $xp2 $yp2 $yRpz
 V via3 $xp2 $yRpz
 Vw metal2 $vddx [rb M1ca] $yRvd
+
+# ---------------------------------------------------------------- C2T
+# C2T: the pole-zero trim (16.94 um, 0.433 pF, 1.8 % of C2), inside the cell's outline: left of
+# the array, right of Rc, in the free column between Rc's ring (x 297.6) and the tap riser
+# (x 326), just under the R_T row (its n-wells from y 190.1) and the pz track (y 200). C2's
+# orientation: top plate (TopMetal1) on pz, bottom plate (Metal5) on out. Both leave by tabs
+# beside the MIM (no via over or under it; no wire under it): pz, the node fed through R_s
+# into se_int, takes the short way, a TopMetal1 tab up to a stack (TopVia1, Via4, Via3) onto
+# the pz track, 16 um; out, the follower's low-impedance output, the long one, a Metal5 tab
+# down to TopVia1 and TopVia2 and TopMetal2 down to out's TopMetal2 line (y 80), 85 um.
+set ct [magic::gencell_makecell sg13g2::cap_cmim w 16.94 l 16.94 wmax 75 lmax 75]
+set xT 312.0
+set yT 176.0
+place C2T $ct $xT $yT
+# pz: top-plate tab up to the stack on the pz track
+B metal6 [expr {$xT - 1.5}] [expr {$yT + 8.0}] [expr {$xT + 1.5}] [expr {$yRpz + 1.5}]
+V via5 $xT $yRpz 0.9
+B metal5 [expr {$xT - 1.4}] [expr {$yRpz - 1.4}] [expr {$xT + 1.4}] [expr {$yRpz + 1.4}]
+V via4 $xT $yRpz 0.3
+B metal4 [expr {$xT - 0.3}] [expr {$yRpz - 0.3}] [expr {$xT + 0.3}] [expr {$yRpz + 0.3}]
+V via3 $xT $yRpz
+# out: bottom-plate tab down to TopVia1, TopMetal1 pad, TopVia2, TopMetal2 down to y 80
+set yTo [expr {$yT - 13.0}]
+B metal5 [expr {$xT - 1.4}] [expr {$yTo - 1.4}] [expr {$xT + 1.4}] [expr {$yT - 8.0}]
+V via5 $xT $yTo 0.9
+B metal6 [expr {$xT - 1.5}] [expr {$yTo - 1.5}] [expr {$xT + 1.5}] [expr {$yTo + 1.5}]
+V via6 $xT $yTo 1.9
+B metal7 [expr {$xT - 1.5}] 78.5 [expr {$xT + 1.5}] [expr {$yTo + 1.5}]
 
 # ---------------------------------------------------------------- ports
 label_port in metal3 300.0 [expr {$yin - 0.3}] 303.0 [expr {$yin + 0.3}] 1
