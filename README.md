@@ -100,9 +100,10 @@ csa_core alone with the detector attached, its bias lines fed by the bench: 59.7
 deg at tt / slow_cold / fast_hot (limit 45). The channel's run ended SIGNOFF PASS as well, with
 the faults check passed (the planted bias_enable_low turns the startup row red). The layout
 below is release 0.4's drawing (Miller compensation; C1 and C2 with their bottom plates on x and
-out; C2T, the pole-zero trim, above the MIM array), not that run's: its own sign-off run,
-`signoff run signoff/csa_core.toml -j 2` into /work/runs/layout3/core (commit 6dac38d), ended
-SIGNOFF PASS at five corners (doc/csa_core.md, "Layout"):
+out; C2T, the pole-zero trim, inside the cell's outline left of the MIM array; Ra 1.0 kOhm,
+rppd 4/15.2 u), not that run's: its own sign-off run, `signoff run signoff/csa_core.toml -j 2
+--out /work/runs/layout4/core` (commit a401e92), ended SIGNOFF PASS at five corners, area
+148,216 um2 (590 x 251 um; "csa_core, csa_bias and rt_bias: design notes", section "Layout"):
 
 ![csa_core layout](doc/csa_core_layout.png)
 

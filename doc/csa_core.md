@@ -17,7 +17,8 @@ compensation, the prototype's choice: "Development of a charge-sensitive preampl
 readout of avalanche photodiodes", chapter 7.2.3, where C_f is tied to the node between the
 cascode and the follower), so the follower leaves the loop; x is loaded by Cc 5.0 pF in series
 with Rc 100 Ohm. csa_bias filters the follower source's gate pbs (it is outside the loop now).
-Ra is 1.5 kOhm (was 2.5) so that the follower's source keeps its headroom at fast_hot.
+Ra is 1.5 kOhm (was 2.5) so that the follower's source keeps its headroom at fast_hot (1.0 kOhm
+since: table "What changed in the circuit").
 
 ### The loop by hand (tt)
 
@@ -141,13 +142,13 @@ fast_hot Mfs's Vsd is 0.41 V against its Vdsat 0.22 V.
 | C1_1..C1_4 (2.0 pF MIM units) | top plate on out, bottom on in | top plate on in, bottom on x (the bottom plate, the larger parasitic, on the driven node; the netlist's first pin is the top plate) |
 | Cc | 44.7 x 44.7 um (3.0 pF) from x to vssa | 57.7 x 57.7 um (5.0 pF) from cz to vssa |
 | Rc (new) | | rppd w 10 u, l 3.6 u (100 Ohm), body vssa, from x to cz |
-| Ra | rppd w 4 u, l 38 u (2.5 kOhm) | rppd w 4 u, l 22.8 u (1.5 kOhm) |
+| Ra | rppd w 4 u, l 38 u (2.5 kOhm) | rppd w 4 u, l 22.8 u (1.5 kOhm) at first; then l 15.2 u (1.0 kOhm, `XRa out tap vssa rppd w=4u l=15.2u`): Mfs keeps 0.17 V over its Vdsat at fast_hot (0.10 V with 1.5 kOhm), so the follower's gain, outside the loop, holds 0.985-0.991 and C2T's trim holds at every corner (the schematic's note). Drawn with its bottom contact on the tap track; connections unchanged |
 | R_T row | 1/13 u units: D T2 T1 T2 T2 D | 1/26 u units: D T2 T2 T1 T2 T2 T1 T2 T2 D (R_T1 two in parallel, R_T2 six) |
 | M1_1..M1_20 gates | on in | on ing, a new port (the level above joins it to in) |
 | Mf source, body; Mfs drain | on fo (a port) | on out: the port fo is gone |
 | ports | in out fo pz vg_rt rstb vb1 nbf nbc pbc pbf pbs nb act vdda vssa | in ing out pz vg_rt rstb vb1 nbf nbc pbc pbf pbs nb act vdda vssa |
 | C2_1..C2_12 (2.0 pF MIM units) | top plate on out, bottom on pz | the same at first; then turned over (issue 11): top plate on pz, bottom on out, the follower's low-impedance output (`XC2_1 pz out cap_cmim`) |
-| C2T (new) | | MIM 16.94 x 16.94 um (0.433 pF, 1.8 % of C2's twelve units) beside them, in C2's orientation (`XC2T pz out cap_cmim`): the trim for the follower's gain A outside the loop, C2 R_T2 = C1 R_T1 / A |
+| C2T (new) | | MIM 16.94 x 16.94 um (0.433 pF, 1.8 % of C2's twelve units), drawn left of the C1/C2 array inside the cell's outline (section "Layout"), in C2's orientation (`XC2T pz out cap_cmim`): the trim for the follower's gain A outside the loop, C2 R_T2 = C1 R_T1 / A |
 
 C2's top plates stayed on out in the first redraw, so the bridged top plate of the 16 inner MIM
 units split: the centre 2 x 2 (C1) to in, the ring of 12 (C2) to out; C1's bottom plates went to
@@ -209,7 +210,7 @@ about 92 dB (scratch, tt), PMOS follower (body at its source) to `out`.
 | PMOS load + cascode | Mpl 300/3 u (Vov 0.33), Mpc 400/1 u | 0.30 mA | low gm (1.2 mS) for noise; gate filtered |
 | compensation (release 0.4) | C1 from x (Miller); Cc 5.0 pF cap_cmim (57.7 um) in series with Rc 100 Ohm (rppd 10/3.6 u) from x to vssa | | crossover 10 MHz at 280 pF, 130-160 MHz with no detector (section "Compensation for any detector"); release 0.3: Cc 3.0 pF alone, C1 from out |
 | follower | Mf 400/0.4 u, fed by Mfs 600/1 u (0.6 mA) | 0.48 mA | gm 4.8 mS; out = x + 0.73 V; outside the loop since release 0.4: gain 0.990 (tt) |
-| tap | Ra 1.5 kOhm (rppd 4/22.8 u; release 0.3: 2.5 kOhm) from out, Ma + Rsa sink | 0.12 mA | tap = out - 0.18 V at the in potential; out low enough for Mfs's headroom at fast_hot |
+| tap | Ra 1.0 kOhm (rppd 4/15.2 u; 1.5 kOhm, 4/22.8 u, earlier in release 0.4; release 0.3: 2.5 kOhm) from out, Ma + Rsa sink | 0.12 mA | tap = out - 0.12 V at the in potential; out low enough for Mfs's headroom at fast_hot |
 | R_T1, R_T2 | PMOS units W 1 u L 26 u, body vdda: R_T1 two in parallel, R_T2 six (release 0.3: 1/13 u units, one and three) | | R_T1 563 kOhm at its operating point (tt, the schematic's note; 594 kOhm with release 0.3's unit) |
 | C1, C2 | cap_cmim 36.5 x 36.5 um (2.0 pF) units: C1 four, C2 twelve (release 0.1: 73 x 73 um, one and three) | | 1 pC gives -125 mV |
 | reset | Mrs PMOS 1.2/0.45 u tap-in, gate rstb (inverter from rst in csa_bias) | | R_on 5.6 k tt (4.35 k fast_hot, 7.3 k slow_cold) |
@@ -420,12 +421,13 @@ redrew the cell for the Miller-compensated schematic (table "What changed in the
 
 ![csa_core layout](csa_core_layout.png)
 
-The plot: `make layout-png` on the GDS of commit 6dac38d (C2T drawn), the GDS signed off in
-/work/runs/layout3/core.
+The plot: `make layout-png` on the GDS of commit a401e92 (C2T inside the outline, Ra 4/15.2 u),
+the GDS signed off in /work/runs/layout4/core.
 
-Floorplan (x to the right, 590 x 292 um bounding box, 172,495 um2 as `signoff run
-signoff/csa_core.toml` measures it in /work/runs/layout3/core; 590 x 251 um, 148,216 um2, before
-C2T; the MIM array is 0.058 mm2 of it):
+Floorplan (x to the right, 590 x 251 um bounding box, 148,216 um2 as `signoff run
+signoff/csa_core.toml` measures it in /work/runs/layout4/core: the same as before C2T, in
+/work/runs/layout2/core; 590 x 292 um, 172,495 um2, with C2T above the MIM array, in
+/work/runs/layout3/core; the MIM array is 0.058 mm2 of it):
 - Left edge: vssa and vdda trunks on Metal2; a vssa rail (Metal3) along the bottom of the whole cell.
 - Row N: the folding sink Ms as four 23-finger devices (10 um fingers) and the NMOS cascode Mnc,
   rings joined by a Metal1 rail to vssa. Row P1: the input cascode M1c (four 50-finger devices)
@@ -438,8 +440,8 @@ C2T; the MIM array is 0.058 mm2 of it):
   ring around and between them; each row's vdda, d1 and gate straps run through its units; the
   `ing` trunk runs up the centre column (Metal4, the port) and the two d1 trunks at both sides,
   symmetric about it. `ing` touches nothing of `in`: the level above joins them.
-- Between the array and the MIM array: R_sa, Ma, R_a, Mrs and Mxu on two Metal3 tracks, tap
-  (y 76) and in (y 80); above them Cc (57.7 um MIM: top plate cz, bottom plate to vssa through a
+- Between the array and the MIM array: R_sa, Ma, R_a (rppd 4/15.2 u, its bottom contact on the
+  tap track), Mrs and Mxu on two Metal3 tracks, tap (y 76) and in (y 80); above them Cc (57.7 um MIM: top plate cz, bottom plate to vssa through a
   tab at its left edge, no via under the MIM) and Rc (rppd 10/3.6 u) at its right, bottom contact
   on the x trunk (Metal4), top contact bridged to Cc's top plate on TopMetal1. R_s at the bottom
   right.
@@ -470,25 +472,34 @@ C2T; the MIM array is 0.058 mm2 of it):
   (1,4)-(2,4): their bottom-plate link is left open, a Metal5 island (1 um wide, 0.65 um from
   each bottom plate) under the top-plate bridge carries TopVia1 and Via4 to the Metal4 riser up
   to the pz track; C2's bottom plates stay joined by the other eleven links of their ring.
-- C2T, the pole-zero trim (one 16.94 um cap_cmim, 0.433 pF): outside the 6 x 6 array, 3 um
-  above its top dummy row, centred over the gap of columns 2 and 3 (x 485, y 271); C2's
-  orientation, top plate on pz, bottom plate on out. Both plates leave by tabs beside the MIM (no
-  via over or under it) and cross the dummy row in its column gaps: pz as a TopMetal1 tab to the
-  left, TopVia2 and TopMetal2 down at x 465 (71 um) to a TopVia2 on the top-plate bridge of C2
-  units (2,4)-(3,4); out as a Metal5 tab to the right, Via4 and Metal4 down at x 505 (71 um) to a
-  Via4 on the bottom-plate bridge of units (3,4)-(4,4). The array itself is unchanged. It adds
-  41 um to the cell's height (the array's top row was its top edge).
+- C2T, the pole-zero trim (one 16.94 um cap_cmim, 0.433 pF), inside the cell's outline: in the
+  free column left of the MIM array and right of Rc, between Rc's ring (x 297.6) and the tap
+  riser (x 326), just under the R_T row (its n-wells from y 190.1), centred at x 312, y 176;
+  C2's orientation, top plate on pz, bottom plate on out. Both plates leave by tabs beside the
+  MIM; no via and no wire lies over or under it (the nearest Metal4, the tap riser, is 5.2 um
+  from its edge). pz, which R_s (3.4 kOhm) feeds into se_int and where capacitance to vssa
+  makes a pole, takes the short way: a TopMetal1 tab up 16 um to a stack (TopVia1, Via4, Via3)
+  onto the pz track (Metal3, y 200). out, the follower's low-impedance output, takes the long
+  one: a Metal5 tab down to TopVia1 and TopVia2 (4 um below the MIM's edge), then TopMetal2 down
+  85 um to out's TopMetal2 line (y 80), 21 um left of the in riser (x 333). In the previous drawing
+  (commit 6dac38d, /work/runs/layout3/core) C2T sat 3 um above the array's top dummy row, with
+  71 um of wiring to each net, and grew the cell's height by 41 um (the area by 16 % for a
+  0.43 pF trim); the move returns the area to 148,216 um2.
 
-Sign-off (with C2T): `signoff run signoff/csa_core.toml -j 2 --out /work/runs/layout3/core`
-(commit 6dac38d) ends SIGNOFF PASS; before C2T, the same command into /work/runs/layout2/core
+Sign-off (C2T inside the outline, Ra 4/15.2 u): `signoff run signoff/csa_core.toml -j 2 --out
+/work/runs/layout4/core` (commit a401e92) ends SIGNOFF PASS at five corners (lock, drc, lvs,
+pex, spec; area 148,216 um2); with C2T above the array, the same command into
+/work/runs/layout3/core (commit 6dac38d) ended SIGNOFF PASS; before C2T, the same command into /work/runs/layout2/core
 ended SIGNOFF PASS: lock, drc (the kit's KLayout deck, no density rules: a block), lvs (netgen; the dummies
 are dropped as shorted), pex (capacitance only) and the stability rows on the extracted cell at
 five corners:
 
 | stab_csa_core (extracted csa_core) | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| with C2T, /work/runs/layout3/core at commit 6dac38d: pm_deg, 280 pF (row stability_csa, at least 45) | 87.81 | 87.83 | 87.78 | 87.96 | 87.58 |
-| with C2T, the same run: pm0_deg, 0.001 pF (row stability_csa_0pf, at least 45) | 53.55 | 51.94 | 53.86 | 54.73 | 51.63 |
+| C2T inside the outline, Ra 4/15.2 u, /work/runs/layout4/core at commit a401e92: pm_deg, 280 pF (row stability_csa, at least 45) | 87.80 | 87.83 | 87.78 | 87.96 | 87.58 |
+| the same run: pm0_deg, 0.001 pF (row stability_csa_0pf, at least 45) | 53.51 | 51.90 | 53.82 | 54.68 | 51.60 |
+| with C2T above the array, /work/runs/layout3/core at commit 6dac38d: pm_deg, 280 pF (row stability_csa, at least 45) | 87.81 | 87.83 | 87.78 | 87.96 | 87.58 |
+| with C2T above the array, the same run: pm0_deg, 0.001 pF (row stability_csa_0pf, at least 45) | 53.55 | 51.94 | 53.86 | 54.73 | 51.63 |
 | before C2T, /work/runs/layout2/core at commit f4ecddb: | | | | | |
 | pm_deg, 280 pF (row stability_csa, at least 45) | 87.81 | 87.83 | 87.78 | 87.96 | 87.58 |
 | pm0_deg, 0.001 pF (row stability_csa_0pf, at least 45) | 53.56 | 51.95 | 53.87 | 54.74 | 51.64 |
@@ -501,10 +512,15 @@ The extracted core reads 4.6 to 5.8 deg below the schematic at 0 pF (table "Figu
 foreseen from release 0.3's extraction with C1 moved (51.9 deg worst; the section "The loop by
 hand").
 
-With C2T (/work/runs/layout3/core, netlists/csa_core.spice, summed by net pair): wiring 5.53 pF
-in all (`csa_core.wiring_fF` = 5525); pz 0.154 pF (69 fF to vssa, 49 fF to out, 22 fF to in),
-out 0.434 pF (242 fF to vssa), in and x unchanged (81 and 262 fF): C2T's wiring adds 13-14 fF to
-pz and to out. The paragraphs below are the run before C2T.
+C2T inside the outline (/work/runs/layout4/core, netlists/csa_core.spice, summed by net pair):
+wiring 5.51 pF in all (`csa_core.wiring_fF` = 5510); pz 0.146 pF (60 fF to vssa, 49 fF to out,
+22 fF to in, 9 fF to tap), out 0.430 pF (239 fF to vssa), in, x and tap unchanged (81, 262 and
+62 fF). With C2T above the array (/work/runs/layout3/core): wiring 5.53 pF (5525); pz 0.154 pF
+(69 fF to vssa, 49 fF to out, 22 fF to in), out 0.434 pF (242 fF to vssa): its wiring added
+13-14 fF to pz and to out, the new one 5 fF to pz (4 fF to vssa) and 2 fF to out. The
+stability rows moved by at most 0.05 deg (the 0 pF margin 0.03-0.05 deg lower at every corner):
+pz and out lie outside the loop; the part of that shift due to Ra against C2T's move was not
+separated (no run with one change alone). The paragraphs below are the run before C2T.
 
 Wiring capacitance from pex (before C2T, /work/runs/layout2/core): 5.50 pF in all (`csa_core.wiring_fF` = 5497). The nets that
 matter (netlists/csa_core.spice of that run, summed by net pair): `in` 81 fF (30 fF to vssa,
@@ -517,8 +533,8 @@ before); pz 0.14 pF (56 fF to vssa, 47 fF to out, in parallel with C2's 24 pF: +
 with 168 fF to vssa before); tap 62 fF;
 vg_rt 0.18 pF (150 fF to vdda, the row's gates over their n-wells); d1 1.93 pF.
 
-Channel on the extracted core at tt, before C2T (the channel's benches on the drawing with C2T
-are the lead's runs; not run here) (`signoff sim signoff/oshin.toml BENCH --corner tt -j 2`,
+Channel on the extracted core at tt, before C2T (the channel's benches on the drawings with C2T,
+above the array and inside the outline, are the lead's runs; not run here) (`signoff sim signoff/oshin.toml BENCH --corner tt -j 2`,
 undershoot with `--samples 0`; schematic with `--schematic`, the same commit):
 
 | row | extracted | C2 as first drawn (extracted) | schematic | run folders (this drawing, schematic) |
