@@ -22,8 +22,8 @@
 #                  amplifier's driven output; C2 likewise turned over: top plates on pz, bottom
 #                  plates on out, the follower's low-impedance output. The netlist's first pin of
 #                  a MIM is its top plate.
-#   y = 271        C2T (16.94 um MIM, the pole-zero trim) above the array, at x 485; top plate
-#                  pz, bottom plate out, as C2
+#   x = 312        C2T (16.94 um MIM, the pole-zero trim) at y 176, left of the array between Rc
+#                  and the tap riser, under the R_T row: top plate pz, bottom plate out, as C2
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 #      layout/csa_core.tcl   (from build/layout; writes csa_core.mag and csa_core.gds there)
 if {[file exists csa_core.mag]} {file delete csa_core.mag}
