@@ -11,7 +11,7 @@ T {(Mpl, Mpc); Mnc carries the difference to the high-impedance node x (about 90
 T {Compensation (review of release 0.3, G1: the loop holds for any detector, 0 to 400 pF): C1 from x to in is the Miller capacitor, so the follower leaves the loop;} -300 -1255 0 0 0.25 0.25 {}
 T {Cc + Rc load x with a zero at 1/(2 pi Rc Cc) = 320 MHz. Loop factor C1/(C1 + Cin): 0.41 with no detector (Cin ~11 pF, the input array), 0.027 at 280 pF.} -300 -1230 0 0 0.25 0.25 {}
 T {Feedback and pole-zero network: C1 (x to in, 8 pF) and R_T1 (tap to in), C2 (out to pz, 24 pF) and R_T2 (tap to pz, three units): C1 R_T1 = C2 R_T2. The tap sits at} -300 -1205 0 0 0.25 0.25 {}
-T {the in potential (tap = out - I_a R_a), so R_T1 and R_T2 share one bias. The follower's gain (0.985-0.991) is outside the loop; C2T trims C2 for it (C2 R_T2 = C1 R_T1 / A). Reset: Mrs, tap to in.} -300 -1180 0 0 0.25 0.25 {}
+T {the in potential (tap = out - I_a R_a), so R_T1 and R_T2 share one bias. The follower's gain (0.984-0.992) is outside the loop; C2T trims C2 for it (C2 R_T2 = C1 R_T1 / A). Reset: Mrs, tap to in.} -300 -1180 0 0 0.25 0.25 {}
 T {in and ing are two ports: the level above joins them (the CSA loop); benches/stab_csa.spice opens them for its probe. Bias lines from csa_bias. No ideal element.} -300 -1155 0 0 0.25 0.25 {}
 T {Blue figures: operating point at tt (3.3 V, 27 C), 280 pF, 50 nA, rst low, the stab_csa bench's DC point (signoff sim signoff/oshin.toml stab_csa --corner tt --schematic).} -300 -1130 0 0 0.25 0.25 {layer=4}
 C {iopin.sym} 3360 -220 0 1 {name=p1 lab=in}
@@ -281,7 +281,7 @@ N 4100 -365 4260 -365 {lab=tap}
 C {lab_wire.sym} 4200 -365 0 0 {name=l8 sig_type=std_logic lab=tap}
 N 4260 -365 4260 -720 {lab=tap}
 T {tap: Ra 1.0 kOhm (rppd 4/15.2 u) from out, sink Ma 48/2.5 u + Rsa 3.2 kOhm (1/15.8 u) on nb: 0.12 mA;} 4150 -180 0 0 0.2 0.2 {}
-T {tap = out - 0.12 V = the in potential; Ra < R_T2/100. Ra sets out's level: Mfs keeps 0.17 V over its Vdsat at fast_hot (gds 51 uS; 1.5 kOhm left 0.10 V and 105 uS), follower gain 0.991 tt / 0.985 fast_hot} 4150 -160 0 0 0.2 0.2 {}
+T {tap = out - 0.12 V = the in potential; Ra < R_T2/100. Ra sets out's level: Mfs keeps 0.17 V over its Vdsat at fast_hot (gds 51 uS; 1.5 kOhm left 0.10 V and 105 uS), follower gain 0.991 tt / 0.984 fast_hot} 4150 -160 0 0 0.2 0.2 {}
 T {tap 2.623 V, 0.12 mA} 4140 -345 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4180 -650 0 0 {name=Mrs l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 4200 -680 4200 -720 {lab=tap}
