@@ -151,6 +151,106 @@ Headroom at slow_cold with Ra 1.0 kOhm: x 1.519 V against f + Vdsat(Mnc) = 0.942
 1.109 V (release 0.3's figures for f and Mnc), 0.41 V of room (release 0.3: 0.57 V): 1 pC and the
 leakage take 0.156 V, so about 1.6 pC more fit.
 
+### What changed in the circuit (for the layout)
+
+| device or net | release 0.3 | release 0.4 |
+|---|---|---|
+| C1_1..C1_4 (2.0 pF MIM units) | top plate on out, bottom on in | top plate on in, bottom on x (the bottom plate, the larger parasitic, on the driven node; the netlist's first pin is the top plate) |
+| Cc | 44.7 x 44.7 um (3.0 pF) from x to vssa | 57.7 x 57.7 um (5.0 pF) from cz to vssa |
+| Rc (new) | | rppd w 10 u, l 3.6 u (100 Ohm), body vssa, from x to cz |
+| Ra | rppd w 4 u, l 38 u (2.5 kOhm) | rppd w 4 u, l 22.8 u (1.5 kOhm) at first; then l 15.2 u (1.0 kOhm, `XRa out tap vssa rppd w=4u l=15.2u`): Mfs keeps 0.17 V over its Vdsat at fast_hot (0.10 V with 1.5 kOhm), so the follower's gain, outside the loop, holds 0.984-0.992 and C2T's trim holds at every corner (the schematic's note). Drawn with its bottom contact on the tap track; connections unchanged |
+| R_T row | 1/13 u units: D T2 T1 T2 T2 D | 1/26 u units: D T2 T2 T1 T2 T2 T1 T2 T2 D (R_T1 two in parallel, R_T2 six) |
+| M1_1..M1_20 gates | on in | on ing, a new port (the level above joins it to in) |
+| Mf source, body; Mfs drain | on fo (a port) | on out: the port fo is gone |
+| ports | in out fo pz vg_rt rstb vb1 nbf nbc pbc pbf pbs nb act vdda vssa | in ing out pz vg_rt rstb vb1 nbf nbc pbc pbf pbs nb act vdda vssa |
+| C2_1..C2_12 (2.0 pF MIM units) | top plate on out, bottom on pz | the same at first; then turned over (issue 11): top plate on pz, bottom on out, the follower's low-impedance output (`XC2_1 pz out cap_cmim`) |
+| C2T (new) | | MIM 16.94 x 16.94 um (0.433 pF, 1.8 % of C2's twelve units), drawn left of the C1/C2 array inside the cell's outline (section "Layout"), in C2's orientation (`XC2T pz out cap_cmim`): the trim for the follower's gain A outside the loop, C2 R_T2 = C1 R_T1 / A |
+
+C2's top plates stayed on out in the first redraw, so the bridged top plate of the 16 inner MIM
+units split: the centre 2 x 2 (C1) to in, the ring of 12 (C2) to out; C1's bottom plates went to
+x. C2 was turned over afterwards (last row above; section "Layout"). x now carries
+C1's plates: keep its wiring short (the 0 pF margin counts x's capacitance, 0.7 pF today, in
+D0), and keep `ing` (the gate straps) apart from `in` (C1's top plates, R_T1, Mrs) but at the
+ports. The section "Layout" says how the drawing does it. csa_bias (schematic
+only) gets Mff 0.3/100 u, Mbf 1/0.45 u and Cgf 200/10 u on pbs, and its diode node is `ps`.
+
+## Release 0.2: the split (review R5)
+
+The drawn cell `csa_core` holds the core only: the input array, the input cascode and folding
+branch, the second stage (NMOS and PMOS cascodes, load) with its compensation Cc, the follower and
+its source, C1, R_T1, the tap (R_a and its sink Ma + R_sa), the reset switch Mrs, R_T2 and C2, and
+the standby pull-up Mxu of x (a switch on x; its gate `act` comes from csa_bias). Everything else
+moved unchanged into `csa_bias`: the ib diode and every mirror branch, the RC filters of nbf and
+pbf with their bypass switches, the cascode-gate bypass capacitors, the rst inverter (csa_core
+takes `rstb`), the standby detector and its inverter (`act`), and at first the saturation flag `sat`,
+since retired (below).
+No ideal element is left in csa_core: the loop-break probes Vlp/Ilp are gone (the loop break is
+the port pair `fo`, the follower's output, and `out`, the node of C1, C2 and the divider top;
+spice/oshin_channel.spice joins them, benches/stab_csa.spice puts its probe between them), and
+the estimated wire loads Cwin (2 pF on in) and Cwf (0.3 pF on f) are replaced by the extraction.
+
+| cell | ports, in order |
+|---|---|
+| csa_core | in out fo pz vg_rt rstb vb1 nbf nbc pbc pbf pbs nb act vdda vssa (release 0.4: in ing out pz ...; below) |
+| csa_bias | ib rst rstb vb1 nbf nbc pbc pbf pbs act vdda vssa |
+
+csa_core's `nb` is the gate of csa_bias's ib diode, i.e. the ib_csa line itself (the tap sink Ma
+mirrors it). C1 and C2 are now 4 and 12 equal units of 36.5 x 36.5 um (2.0 pF each: C1 = 8.0 pF,
+C2/C1 = 3 exactly) with 20 shorted dummy units; the R_T row has two shorted dummies (all
+terminals at vdda). Both appear in the schematic so that LVS matches.
+
+(Retired later in release 0.2, kept here for the record.) In the split the saturation flag
+sensed `out` (a core port) in place of the inner node x: x at vdda is
+the output at its upper rail, `out` within about 0.04 V of vdda (the follower off, Mfs in
+triode). Mdx (20/1 u) has its source at `out` and its gate at vr, the drain of a diode Mdr (2/1 u)
+fed 2 x the sink current (Mwr); xs rises once vdda - out < Vsg(Mdr) - Vsg(Mdx): 0.155 V at tt,
+0.145 V at slow_cold, 0.155 V at fast_hot (scratch DC sweep of csa_bias alone, ib 10 uA), against
+`out` at 0.38 / 0.47 / 0.30 V below vdda in operation: 0.11 V of margin or more on both sides.
+An inverter gives xa (low = saturated, as before); sat = NOR(xa, not na) is unchanged, and so is
+the `in` comparator Md. In standby Mvr (gate act) pulls vr to vdda and Mdr's source is cut by Mde,
+so Mdx draws nothing from `out`; in operation it draws from `out` only while saturated (at most the
+0.65 uA sink). The flag was not re-run through the wake bench's ramp cases by this change
+(see Open).
+
+## csa_core: what it is
+
+Folded cascode with a wide PMOS common-source input (source at vdda, gate = `in`), open loop
+about 92 dB (scratch, tt), PMOS follower (body at its source) to `out`.
+
+| block | devices | current (tt) | why |
+|---|---|---|---|
+| input | M1_1..M1_20, each W 500 u, L 0.5 u, ng 20 (25 um fingers): 10 mm | 2.01 mA | gm 32.5 mS tt, 30.2 mS fast_hot (gm/ID 15-18) |
+| input cascode | M1c 2000/0.5 u, ng 200, gate vb1 | (2.01 mA) | holds d1 at vdda - 0.25 V: no Miller gain on Cgd of M1 (1.7 pF) |
+| folding sink | Ms 920/2.5 u + Rs 217 Ohm (0.5 V) | 2.31 mA | gm_eff 3.6 mS, gm_eff/gm_in = 0.11 (DR4); area 2300 um2 for its 1/f |
+| NMOS cascode | Mnc 200/1 u | 0.30 mA | gm+gmb 3.7 mS; folding node 2.5 pF: pole > 200 MHz |
+| PMOS load + cascode | Mpl 300/3 u (Vov 0.33), Mpc 400/1 u | 0.30 mA | low gm (1.2 mS) for noise; gate filtered |
+| compensation (release 0.4) | C1 from x (Miller); Cc 5.0 pF cap_cmim (57.7 um) in series with Rc 100 Ohm (rppd 10/3.6 u) from x to vssa | | crossover 10 MHz at 280 pF, 130-160 MHz with no detector (section "Compensation for any detector"); release 0.3: Cc 3.0 pF alone, C1 from out |
+| follower | Mf 400/0.4 u, fed by Mfs 600/1 u (0.6 mA) | 0.48 mA | gm 4.8 mS; out = x + 0.74 V; outside the loop since release 0.4: gain 0.991 (tt), 0.984 (fast_hot) |
+| tap | Ra 1.0 kOhm (rppd 4/15.2 u; 1.5 kOhm, 4/22.8 u, earlier in release 0.4; release 0.3: 2.5 kOhm) from out, Ma + Rsa sink | 0.12 mA | tap = out - 0.12 V at the in potential; out low enough for Mfs's headroom at fast_hot |
+| R_T1, R_T2 | PMOS units W 1 u L 26 u, body vdda: R_T1 two in parallel, R_T2 six (release 0.3: 1/13 u units, one and three) | | R_T1 563 kOhm at its operating point (tt, the schematic's note; 594 kOhm with release 0.3's unit) |
+| C1, C2 | cap_cmim 36.5 x 36.5 um (2.0 pF) units: C1 four, C2 twelve (release 0.1: 73 x 73 um, one and three) | | 1 pC gives -125 mV |
+| reset | Mrs PMOS 1.2/0.45 u tap-in, gate rstb (inverter from rst in csa_bias) | | R_on 5.6 k tt (4.35 k fast_hot, 7.3 k slow_cold) |
+| bias (csa_bias) | ib 10 uA into Mib + Rr 50 k; 10-20 uA branches; a 50 uA sink reference (Mp7, Mrefs + Rrefs) | 0.17 mA | every current is a ratio of ib |
+| standby detector (csa_bias; Mxu in csa_core) | Msd, Mhl, inverter (act), Mxu | ~1 uA | ib = 0: x to vdda, follower off (see wake-up) |
+| saturation flag `sat` (csa_bias; retired in release 0.2) | Mde 1/0.45 u (supply switch, gate h), Mdx 20/1 u (source out, gate vr) with Mdr 2/1 u and Mwr 0.6/20 u, Md 25/0.5 u (gate in, one M1 finger), two 0.3/20 u sinks from ib, two inverters, NOR | 2.6 uA | to bias: ready held low while the output is saturated high with `in` not parked high (vdda ramp); off in standby |
+
+Supply current of csa_core at tt: 3.05 mA (input 2.01, cascode branch 0.30, follower and tap 0.60,
+bias 0.14), 10.1 mW at 3.3 V; budget 2.9 mA (architecture, Budgets): 0.15 mA over. rt_bias:
+0.32 mA (budget 0.5). Both with ib from ideal 10 uA sources (not counted).
+
+Noise-driven choices beyond the plan:
+- The input device is 20 separate instances. The kit's PSP cards put a gate resistance (rgo) and
+  bulk and well resistances (rbulko, rwello scale with ng/w) on each instance; one 10 mm instance
+  with 1000 fingers gave 1.32 nV/rtHz at the input instead of 0.56 (channel alone), 20 units
+  0.69 (scratch, single device, 1 MHz).
+- The sink gate (nbf) and the load gate (pbf) are RC-filtered: NMOS/PMOS in triode (0.3/100 u,
+  about 10 MOhm) and MOS gate caps (5 pF each, plus the mirror's own Cgs). Unfiltered, the 46x and
+  15x mirrors copy their reference noise into the folding node at about the level of M1 itself.
+  Bypass switches close the filters while rst is high, so they settle in the reset time.
+- Cascode gates nbc, pbc, vb1 are bypassed (7.5, 2.5, 10 pF MOS caps). Without them the cascode
+  gates followed their sources through the 50 k bias nodes, the folding node stayed high
+  impedance and the phase margin fell.
+
 ## Operating points (scratch; stab_csa's DC point: rt_bias, pz through 3.4 k to a copy of vrefb)
 
 Release 0.2 figures. Since release 0.4 (Ra 1.0 kOhm) x and out sit lower at tt (x 2.036 V,
