@@ -38,45 +38,62 @@ Rlp  outp 0 20k
 Clp  outp 0 10p
 Rln  outn 0 20k
 Cln  outn 0 10p
-.nodeset v(in)={vdd-0.65} v(xch.csa_out)={vdd-0.5}
+* No nodeset on in or the CSA output: ngspice applies nodesets at every operating point, and the
+* AC's (reset open) was pulled from the settled state into the CSA's second DC state (x and out
+* near vssa, R_T1 off, in floating up) at slow_cold on the extracted core (doc/failures.md,
+* "The supply-rejection bench's operating point"). The reset-closed point needs none.
 .nodeset v(xch.pwr_en_a)={vdd} v(xch.rst_a)={vdd} v(xch.clamp_a)=0
 .control
 set num_threads=1
-save v(outp) v(outn)
+save v(outp) v(outn) v(xch.csa_out)
 tran 0.5n 4u 0 2n
 let vd = v(outp) - v(outn)
 meas tran vb avg vd from=1u to=2u
 meas tran vm max vd from=2u to=4u
+meas tran vcsa_set avg v(xch.csa_out) from=3.5u to=4u
+let vcs = vcsa_set
+set vcsaset = "$&vcs"
 let gain_mv_fc = (vm - vb)*1e3/10
 echo "gain_mv_fc = $&gain_mv_fc"
 echo "$&gain_mv_fc" > gain_mv_fc.txt
-* AC transfer from vdda with the reset open
+* AC transfer from vdda with the reset open. Its operating point must be the settled state of
+* the transient: the CSA output within 0.1 V of its mean over 3.5-4 us (8-16 mV away, the leakage
+* still settling through R_T1; the CSA's second DC state is about 2 V away). Otherwise neither the
+* density nor the step runs, and the post stops on the missing file.
 alter @vrst[pwl] = [ 0 0 1 0 ]
-alter @vdda[acmag] = 1
-ac dec 20 1 100g
-let vdac = v(outp) - v(outn)
-let dens = 10e-9*mag(vdac)
-wrdata psrr_onoise.txt dens
-let hm = mag(vdac)
-meas ac h_1mhz find hm at=1e6
-* the 1 mV step, from the open-reset operating point
-alter @vdda[acmag] = 0
-tran 0.5n 41.5u 0 2n
-let vd = v(outp) - v(outn)
-meas tran vb0 avg vd from=5u to=6u
-meas tran smax max vd from=6u to=40u
-meas tran smin min vd from=6u to=40u
-meas tran vb1 avg vd from=39u to=40u
-meas tran vpk max vd from=40u to=41.5u
-let fs = vpk - vb1
-let fs_mv = 1e3*fs
-let err = abs(smax - vb0)
-if abs(smin - vb0) > err
-  let err = abs(smin - vb0)
+op
+let dop = abs(v(xch.csa_out) - $vcsaset)
+let dop_mv = 1e3*dop
+echo "op_csa_diff_mv = $&dop_mv"
+if dop > 0.1
+  echo "psrr: error: the reset-open operating point is not the settled state (CSA output $&dop_mv mV away)"
+else
+  alter @vdda[acmag] = 1
+  ac dec 20 1 100g
+  let vdac = v(outp) - v(outn)
+  let dens = 10e-9*mag(vdac)
+  wrdata psrr_onoise.txt dens
+  let hm = mag(vdac)
+  meas ac h_1mhz find hm at=1e6
+  * the 1 mV step, from the open-reset operating point
+  alter @vdda[acmag] = 0
+  tran 0.5n 41.5u 0 2n
+  let vd = v(outp) - v(outn)
+  meas tran vb0 avg vd from=5u to=6u
+  meas tran smax max vd from=6u to=40u
+  meas tran smin min vd from=6u to=40u
+  meas tran vb1 avg vd from=39u to=40u
+  meas tran vpk max vd from=40u to=41.5u
+  let fs = vpk - vb1
+  let fs_mv = 1e3*fs
+  let err = abs(smax - vb0)
+  if abs(smin - vb0) > err
+    let err = abs(smin - vb0)
+  end
+  let step_pct = 100*err/fs
+  echo "fs_mv = $&fs_mv"
+  echo "step_pct = $&step_pct"
+  wrdata psrr_step.txt vd
 end
-let step_pct = 100*err/fs
-echo "fs_mv = $&fs_mv"
-echo "step_pct = $&step_pct"
-wrdata psrr_step.txt vd
 .endc
 .end

@@ -497,3 +497,21 @@ Each figure from `signoff sim signoff/oshin.toml pulse --corner C --schematic --
   baseline): 101.8 uV without a trim, 42.3 uV with C2 1.0 % larger (run /work/runs/lead/pz1),
   -4.6 uV with 1.8 % (run /work/runs/lead/pz2; undershoot 0.0016 %, model rows met): C2T is
   16.94 um square, 0.433 pF, 1.8 % of the twelve units.
+
+## The supply-rejection bench's operating point (release 0.4)
+- **psrr_enc 0.0961 fC at slow_cold (limit 0.1), seven times the other corners**, in the
+  clean-clone CI run at commit ee61e8e (build/signoff/oshin/spec/psrr/slow_cold; the same bench
+  on the schematic: 0.0129 fC). Cause: the AC analysis's operating point (reset open) was not the
+  channel's: ngspice applies the deck's nodesets (in at vdd - 0.65 V, the CSA output at
+  vdd - 0.5 V) at every operating point, and from them the solver fell into the CSA's second DC
+  state (x and out near vssa, R_T1 off, in floating up to 2.89 V), which the transient never
+  visits (scratch decks in /work/runs/lead/psop: with the reset closed the point is right; opened
+  from it, wrong with the CSA output's nodeset at vdd - 0.5 or vdd - 0.6 V, right at vdd - 0.55 V
+  and right with no nodeset). Ra 1.0 kOhm had moved the CSA output 0.06 V lower, away from the
+  nodeset. Fix: benches/psrr.spice sets no nodeset on in or the CSA output, and checks the
+  reset-open operating point against the transient's settled CSA output (within 0.1 V) before the
+  AC and the step run; otherwise it writes nothing and the rows fail. psrr_enc 0.0134-0.0144 fC at
+  the five corners on the extracted core (run /work/runs/lead/psrr_e). The noise bench and the
+  decks on benches/fixture_active.spice keep the same nodesets and reach their AC and noise
+  operating points the same way; their figures at the five corners agree with the schematic's
+  (the README's table), but they carry no such check yet (release 0.4.1).
