@@ -513,5 +513,6 @@ Each figure from `signoff sim signoff/oshin.toml pulse --corner C --schematic --
   AC and the step run; otherwise it writes nothing and the rows fail. psrr_enc 0.0134-0.0144 fC at
   the five corners on the extracted core (run /work/runs/lead/psrr_e). The noise bench and the
   decks on benches/fixture_active.spice keep the same nodesets and reach their AC and noise
-  operating points the same way; their figures at the five corners agree with the schematic's
-  (the README's table), but they carry no such check yet (release 0.4.1).
+  operating points the same way; in the same CI run their figures show no outlier (ENC 0.552 to
+  0.679 fC over the five corners), but no operating-point check was run on them: they get one in
+  release 0.4.1.
