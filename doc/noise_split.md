@@ -19,6 +19,13 @@ the devices with their gate on nbf; the bias core; the bias outputs) are root su
 the devices' figures in each run's noise_split.csv, summed by a few lines of Python at the
 prompt (not kept).
 
+Release 0.4 (Miller-compensated CSA, its drawing redrawn, the shaper's resistors as strings of
+short units) runs the same bench at fast_hot in every sign-off run (row noise_split_sum, met in
+the CI run that the README names); its tables stay in that run's folder
+(build/signoff/oshin/spec/noise_split/fast_hot/noise_split.md) and were not copied here, since
+the sections "Reading" and "Open" are written on release 0.3's tables below and were not
+redone for release 0.4.
+
 ## How the tables are made
 
 `benches/noise_split.py` is a command bench (one ngspice run a corner, in its run folder). Its
