@@ -104,57 +104,63 @@ from the run named below; "bench" is the sign-off bench that made each. Rows wit
 are run at that corner only.
 
 <!-- datasheet:characteristics -->
-| figure | limit | bench | unit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|---|---|
-| enc | <= 1 | noise | fC rms | 0.6041 | 0.5438 | 0.643 |
-| peaking | 200 to 300 | pulse | ns | 245.6 | 294 | 202 |
-| undershoot | <= 1 | undershoot | % of peak | 0 | 0 | 0.002107 |
-| inl | <= 1 | inl | % of full scale | 0.02398 | 0.02857 | 0.01476 |
-| wake_baseline | <= 1 | wake | % of full scale | 0.003266 | 0.003221 | 0.002092 |
-| wake_gain | <= 1 | wake | % | 0.0302 | 0.02605 | 0.05068 |
-| power | <= 25 | power | mW | 20.78 | - | - |
-| standby | <= 10 | standby | uA | - | - | 2.278 |
-| stability_csa | >= 45 | stab_csa | deg | 59.56 | 56.46 | 62.83 |
-| stability_se | >= 45 | stab_se | deg | 66.28 | 63.49 | 68.88 |
-| stability_dm | >= 45 | stab_fd | deg | 56.06 | 60.24 | 53.07 |
-| stability_cm | >= 45 | stab_fd | deg | 65.65 | 65.58 | 66.77 |
-| startup | <= 10 | startup | us | 0.4753 | 0.5346 | 0.4131 |
-| model_peak | <= 3 | model | % | 0.2134 | 0.2092 | 0.2659 |
-| seq_bench | <= 0 | seq_tb |  | 0 | - | - |
-| seq_setup | >= 0 | seq_flow | ns | 48.25 | - | - |
-| seq_hold | >= 0 | seq_flow | ns | 0.1326 | - | - |
-| seq_drc | <= 0 | seq_flow |  | 0 | - | - |
-| enc_stretch | <= 0.72 (stretch) | noise | fC rms | 0.6041 | 0.5438 | 0.643 |
-| rate_baseline | <= 0.5 (stretch) | rate | % of full scale | 0.001364 | 0.002145 | 0.001052 |
-| stability_rep | >= 45 | stab_rep | deg | 64.79 | 66.2 | 62.8 |
-| apd_shot_noise | 0.99 to 1.01 | apd_noise |  | 1 | 1 | 1 |
-| wake_csa_settled | <= 100 | wake | mV | 8.765 | 12 | 5.896 |
-| wake_ramp10 | <= 1 | ramp10 | % of full scale | 0.0006809 | 0.000712 | 0.0005452 |
-| wake_ramp100 | <= 1 | ramp100 | % of full scale | 0.1386 | 0.02874 | 0.2183 |
-| wake_ramp1000 | <= 1 | ramp1000 | % of full scale | 0.07151 | 0.0353 | 0.06673 |
-| clamp_release | <= 5 | clamp | % of full scale | 1.149 | 1.443 | 0.9491 |
-| clamp_vrefb | <= 1 | clamp | % | 0.007694 | 0.006138 | 0.008842 |
-| clamp_vg_rt | <= 1 | clamp | % | 0.06359 | 0.0703 | 0.06407 |
-| psrr_enc | <= 0.1 | psrr | fC rms | 0.008676 | 0.00834 | 0.008854 |
-| psrr_step | <= 1 | psrr | % of full scale | 0.02623 | 0.0277 | 0.02432 |
-| power_corners | <= 25 (stretch) | power | mW | 20.78 | 14.03 | 30 |
-| model_tpeak | <= 2.5 | model | ns | 0.09895 | 0.1671 | 0.3027 |
-| model_shape | <= 1 | model | % of peak | 0.166 | 0.1617 | 0.2402 |
-| small-charge gain (10 fC) | (not a row) | noise | mV/fC | 1.029 | 0.9393 | 1.145 |
-| full scale A(1 pC) | (not a row) | inl | mV | 1028 | 932.8 | 1145 |
-| ENC from 0.1 Hz | (not a row) | noise | fC rms | 0.6088 | 0.5487 | 0.6472 |
-| CSA loop unity-gain frequency | (not a row) | stab_csa | MHz | 33.04 | 36.66 | 29.94 |
-| ready after en (wake) | (not a row) | wake | us | 0.5399 | 0.5832 | 0.4476 |
-| csa_rst release after en | (not a row) | wake | us | 4.651 | 4.751 | 4.551 |
-| out_clamp release after en | (not a row) | wake | us | 6.651 | 6.751 | 6.551 |
+| figure | limit | bench | unit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
+|---|---|---|---|---|---|---|---|---|
+| enc | <= 1 | noise | fC rms | 0.6233 | 0.5655 | 0.6601 | 0.6785 | 0.5517 |
+| peaking | 200 to 300 | pulse | ns | 248.1 | 294.6 | 205.3 | 295.5 | 205.3 |
+| undershoot | <= 1 | undershoot | % of peak | 0.01407 | 0.01168 | 0.0003264 | 0.007285 | 0.01584 |
+| inl | <= 1 | inl | % of full scale | 0.02032 | 0.01749 | 0.05965 | 0.01661 | 0.01701 |
+| wake_baseline | <= 1 | wake | % of full scale | 0.005195 | 0.007099 | 0.00183 | 0.007526 | 0.005473 |
+| wake_gain | <= 1 | wake | % | 0.002209 | 0.006369 | 0.01613 | 0.0007525 | 0.0008148 |
+| power | <= 25 | power | mW | 20.79 | - | - | - | - |
+| standby | <= 10 | standby | uA | - | - | 2.292 | - | - |
+| stability_csa | >= 45 | stab_csa | deg | 87.77 | 87.79 | 87.75 | 87.93 | 87.54 |
+| stability_se | >= 45 | stab_se | deg | 67.91 | 65.08 | 70.49 | 70.38 | 64.52 |
+| stability_dm | >= 45 | stab_fd | deg | 57.9 | 61.92 | 55.04 | 60.4 | 55.49 |
+| stability_cm | >= 45 | stab_fd | deg | 65.3 | 65.27 | 66.29 | 70.54 | 60.04 |
+| startup | <= 10 | startup | us | 0.4753 | 0.5346 | 0.4131 | 0.5828 | 0.3762 |
+| model_peak | <= 3 | model | % | 0.2058 | 0.2121 | 0.2086 | 0.1639 | 0.1994 |
+| seq_bench | <= 0 | seq_tb |  | 0 | - | - | - | - |
+| seq_setup | >= 0 | seq_flow | ns | 48.25 | - | - | - | - |
+| seq_hold | >= 0 | seq_flow | ns | 0.1326 | - | - | - | - |
+| seq_drc | <= 0 | seq_flow |  | 0 | - | - | - | - |
+| enc_stretch | <= 0.72 (stretch) | noise | fC rms | 0.6233 | 0.5655 | 0.6601 | 0.6785 | 0.5517 |
+| rate_baseline | <= 0.5 (stretch) | rate | % of full scale | 0.004232 | 0.006405 | 0.0006611 | 0.004425 | 0.003846 |
+| noise_split_sum | -1 to 1 | noise_split | % | - | - | -0.03 | - | - |
+| ls_up_default | <= 100 | ls_up | mV | 3.592 | 3.733 | 6.308 | 4.384 | 3.021 |
+| stability_csa_0pf | >= 45 | stab_csa | deg | 53.2 | 51.31 | 53.66 | 54.38 | 51.18 |
+| stability_csa_sweep | >= 45 | stab_csa | deg | 53.2 | 51.31 | 53.66 | 54.38 | 51.18 |
+| stability_csa_reset | >= 45 | stab_csa | deg | 53.41 | 51.6 | 53.69 | 54.6 | 51.37 |
+| csa_open_input | <= 1 | open_input | mV | 0.1572 | 0.09964 | 0.2346 | 0.1025 | 0.2371 |
+| stability_rep | >= 45 | stab_rep | deg | 60.65 | 62.28 | 58.4 | 63.98 | 56.17 |
+| apd_shot_noise | 0.99 to 1.01 | apd_noise |  | 1 | 1 | 1 | 1 | 1 |
+| wake_csa_settled | <= 100 | wake | mV | 8.631 | 11.88 | 5.827 | 12.54 | 5.406 |
+| wake_ramp10 | <= 1 | ramp10 | % of full scale | 0.002202 | 0.00413 | 0.0006158 | 0.004053 | 0.00278 |
+| wake_ramp100 | <= 1 | ramp100 | % of full scale | 0.1358 | 0.03008 | 0.2141 | 0.0007031 | 0.3385 |
+| wake_ramp1000 | <= 1 | ramp1000 | % of full scale | 0.06981 | 0.03512 | 0.06562 | 0.001334 | 0.05042 |
+| clamp_release | <= 5 | clamp | % of full scale | 1.131 | 1.392 | 0.9624 | 1.385 | 0.9396 |
+| clamp_vrefb | <= 1 | clamp | % | 0.01426 | 0.01165 | 0.01604 | 0.01076 | 0.01867 |
+| clamp_vg_rt | <= 1 | clamp | % | 0.06235 | 0.07183 | 0.05942 | 0.06998 | 0.06269 |
+| psrr_enc | <= 0.1 | psrr | fC rms | 0.01395 | 0.01336 | 0.01435 | 0.01356 | 0.01417 |
+| psrr_step | <= 1 | psrr | % of full scale | 0.04356 | 0.04549 | 0.04087 | 0.04631 | 0.04023 |
+| power_corners | <= 25 (stretch) | power | mW | 20.79 | 14.04 | 30.15 | 18.37 | 22.98 |
+| model_tpeak | <= 2.5 | model | ns | 1.01 | 0.9685 | 0.9739 | 1.019 | 0.9382 |
+| model_shape | <= 1 | model | % of peak | 0.3841 | 0.3985 | 0.3455 | 0.3781 | 0.3795 |
+| small-charge gain (10 fC) | (not a row) | noise | mV/fC | 1.068 | 0.9732 | 1.182 | 0.9719 | 1.188 |
+| full scale A(1 pC) | (not a row) | inl | mV | 1071 | 972.7 | 1188 | 971.3 | 1193 |
+| ENC from 0.1 Hz | (not a row) | noise | fC rms | 0.6275 | 0.5699 | 0.664 | 0.6844 | 0.5545 |
+| CSA loop unity-gain frequency | (not a row) | stab_csa | MHz | 9.916 | 11.09 | 9.107 | 8.868 | 11.47 |
+| ready after en (wake) | (not a row) | wake | us | 0.5399 | 0.5832 | 0.4476 | 0.6154 | 0.4359 |
+| csa_rst release after en | (not a row) | wake | us | 4.651 | 4.751 | 4.551 | 4.751 | 4.551 |
+| out_clamp release after en | (not a row) | wake | us | 6.651 | 6.751 | 6.551 | 6.751 | 6.551 |
 
 | mismatch figure | samples | mean | sigma | min | max | row |
 |---|---|---|---|---|---|---|
-| offset_mismatch (% of full scale) | tt, 3sigma of 30 samples | | | | | -4.379, 5.738 |
-| gain_mismatch (sigma/mean) | tt, sigma/mean of 30 samples | | | | | 0.002077 |
-| undershoot (% of peak) | 30 at tt | 0.003164 | 0.008435 | 0 | 0.03656 | undershoot bench |
-| output offset (% of FS) | 30 at tt | 0.6793 | 1.686 | -2.544 | 3.823 | undershoot bench |
-| full scale A(1 pC) (mV) | 30 at tt | 1027 | 2.132 | 1020 | 1030 | undershoot bench |
+| offset_mismatch (% of full scale) | tt, 3sigma of 30 samples | | | | | -3.741, 4.792 |
+| gain_mismatch (sigma/mean) | tt, sigma/mean of 30 samples | | | | | 0.002885 |
+| undershoot (% of peak) | 30 at tt | 0.01402 | 0.009148 | 0 | 0.02988 | undershoot bench |
+| output offset (% of FS) | 30 at tt | 0.5255 | 1.422 | -2.276 | 3.625 | undershoot bench |
+| full scale A(1 pC) (mV) | 30 at tt | 1072 | 3.094 | 1066 | 1080 | undershoot bench |
 <!-- /datasheet:characteristics -->
 
 ## Detector capacitance
@@ -176,18 +182,19 @@ the reset open). The channel is specified for any detector from 0 to 400 pF. The
 stops, and prints no figure, at the first capacitance whose pulse or spectrum fails its checks.
 
 <!-- datasheet:cdet -->
-| Cdet (pF) | ENC tt (fC) | ENC slow_cold (fC) | ENC fast_hot (fC) | PM tt (deg) | PM slow_cold (deg) | PM fast_hot (deg) |
-|---|---|---|---|---|---|---|
-| 0 | (0.317) | (0.477) | (0.292) | -23.5 | -25.4 | -21.3 |
-| 25 | - | - | - | 2.78 | -0.024 | 5.91 |
-| 50 | (0.396) | (0.375) | (0.4) | 16.9 | 13.7 | 20.5 |
-| 100 | (0.424) | (0.397) | (0.433) | 33.8 | 30.3 | 37.8 |
-| 150 | (0.463) | (0.429) | 0.48 | 44.4 | 40.8 | 48.3 |
-| 200 | 0.512 | 0.468 | 0.537 | 51.6 | 48.2 | 55.4 |
-| 250 | 0.568 | 0.514 | 0.602 | 57 | 53.8 | 60.4 |
-| 300 | 0.629 | 0.564 | 0.672 | 61.1 | 58 | 64.2 |
-| 350 | 0.694 | 0.618 | 0.745 | 64.2 | 61.4 | 67.1 |
-| 400 | 0.761 | 0.674 | 0.822 | 66.8 | 64.2 | 69.4 |
+| Cdet (pF) | ENC -20 C (fC) | ENC -20 C (e-) | prototype (e-) | ratio | PM tt (deg) | PM slow_cold (deg) | PM fast_hot (deg) | PM slow_hot (deg) | PM fast_cold (deg) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 0.378 | 2362 | 2486 | 0.95 | 53.2 | 51.3 | 53.7 | 54.4 | 51.2 |
+| 25 | - | - | - | - | 74.8 | 74.7 | 74.7 | 75.7 | 73.4 |
+| 50 | 0.389 | 2426 | 2811 | 0.863 | 80.4 | 80.4 | 80.3 | 81 | 79.5 |
+| 100 | 0.412 | 2572 | 3136 | 0.82 | 84.5 | 84.5 | 84.4 | 84.8 | 83.9 |
+| 150 | 0.446 | 2786 | 3461 | 0.805 | 86.1 | 86.1 | 86.1 | 86.3 | 85.7 |
+| 200 | 0.489 | 3053 | 3786 | 0.807 | 87 | 87 | 87 | 87.2 | 86.7 |
+| 250 | 0.538 | 3359 | 4111 | 0.817 | 87.5 | 87.5 | 87.5 | 87.7 | 87.3 |
+| 280 | 0.57 | 3557 | 4306 | 0.826 | - | - | - | - | - |
+| 300 | 0.592 | 3694 | 4436 | 0.833 | 87.9 | 87.9 | 87.9 | 88.1 | 87.7 |
+| 350 | 0.649 | 4048 | 4761 | 0.85 | 88.2 | 88.2 | 88.2 | 88.3 | 88 |
+| 400 | 0.708 | 4416 | 5086 | 0.868 | 88.4 | 88.4 | 88.4 | 88.5 | 88.2 |
 <!-- /datasheet:cdet -->
 
 ![ENC at -20 C beside the prototype's line, and the CSA loop's phase margin, against detector capacitance](cdet.png)
@@ -216,20 +223,20 @@ the pile-up mean that arriving events see (design review DR8). The rate bench ru
 slow_cold and fast_hot; its events: see the table.
 
 <!-- datasheet:model -->
-| figure | bench | unit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|---|
-| peak amplitude, worst test charge | model | % | 0.2134 | 0.2092 | 0.2659 |
-| peaking-time difference, worst | model | ns | 0.09895 | 0.1671 | 0.3027 |
-| rms shape difference, worst | model | % of peak | 0.166 | 0.1617 | 0.2402 |
-| fitted C1 | model | pF | 8.018 | 8.824 | 7.205 |
-| fitted R_T1 (incremental) | model | kOhm | 602.2 | 677.3 | 535 |
-| fitted pole-zero error eps | model | % | -0.161 | -0.1952 | -0.1689 |
-| fitted shaper time constant | model | ns | 75.9 | 91.17 | 61.65 |
-| output shift per mean input current | model | mV/nA | 0.3513 | 0.3826 | 0.3191 |
-| rate: baseline shift in quiet gaps | rate | % of FS | 0.001364 | 0.002145 | 0.001052 |
-| rate: pile-up mean seen by events | rate | % of FS | 1.199 | 1.431 | 0.9867 |
-| rate: mean output shift | rate | % of FS | 1.199 | 1.439 | 0.9769 |
-| rate: events simulated | rate |  | 2e+04 | 2e+04 | 2e+04 |
+| figure | bench | unit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
+|---|---|---|---|---|---|---|---|
+| peak amplitude, worst test charge | model | % | 0.2058 | 0.2121 | 0.2086 | 0.1639 | 0.1994 |
+| peaking-time difference, worst | model | ns | 1.01 | 0.9685 | 0.9739 | 1.019 | 0.9382 |
+| rms shape difference, worst | model | % of peak | 0.3841 | 0.3985 | 0.3455 | 0.3781 | 0.3795 |
+| fitted C1 | model | pF | 8.16 | 9.02 | 7.336 | 9.029 | 7.298 |
+| fitted R_T1 (incremental) | model | kOhm | 596.9 | 671.6 | 530.2 | 670 | 521.5 |
+| fitted pole-zero error eps | model | % | 0.5194 | 0.6099 | -0.1088 | 0.4204 | 0.6398 |
+| fitted shaper time constant | model | ns | 79.28 | 106.1 | 67.97 | 103.7 | 69 |
+| output shift per mean input current | model | mV/nA | 0.3508 | 0.3801 | 0.3214 | 0.3806 | 0.3219 |
+| rate: baseline shift in quiet gaps | rate | % of FS | 0.004232 | 0.006405 | 0.0006611 | 0.004425 | 0.003846 |
+| rate: pile-up mean seen by events | rate | % of FS | 1.149 | 1.363 | 0.9587 | 1.366 | 0.957 |
+| rate: mean output shift | rate | % of FS | 1.15 | 1.372 | 0.949 | 1.375 | 0.9474 |
+| rate: events simulated | rate |  | 2e+04 | 2e+04 | 2e+04 | 2e+04 | 2e+04 |
 <!-- /datasheet:model -->
 
 ![Model against transistors at 1 pC](model.png)
@@ -246,21 +253,21 @@ figure is bound at fast_hot: the routed netlist as SPICE with the 10 MHz clock r
 low, beside the channel's transistors.
 
 <!-- datasheet:logic -->
-| figure | bench | unit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|---|
-| setup slack, slow library | seq_flow | ns | 48.25 | - | - |
-| hold slack, fast library | seq_flow | ns | 0.1326 | - | - |
-| DRC violations, routed block | seq_flow |  | 0 | - | - |
-| sequencer bench failures (RTL and gates) | seq_tb |  | 0 | - | - |
-| standby: sequencer's vddd current | standby | uA | - | - | 2.201 |
-| standby: channel's own (larger run) | standby | uA | - | - | 0.07618 |
-| standby: total (row) | standby | uA | - | - | 2.278 |
+| figure | bench | unit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
+|---|---|---|---|---|---|---|---|
+| setup slack, slow library | seq_flow | ns | 48.25 | - | - | - | - |
+| hold slack, fast library | seq_flow | ns | 0.1326 | - | - | - | - |
+| DRC violations, routed block | seq_flow |  | 0 | - | - | - | - |
+| sequencer bench failures (RTL and gates) | seq_tb |  | 0 | - | - | - | - |
+| standby: sequencer's vddd current | standby | uA | - | - | 2.201 | - | - |
+| standby: channel's own (larger run) | standby | uA | - | - | 0.0904 | - | - |
+| standby: total (row) | standby | uA | - | - | 2.292 | - | - |
 <!-- /datasheet:logic -->
 
 ## Source of the figures
 
 <!-- datasheet:source -->
-`signoff run signoff/oshin.toml` in `.ci/run` on a clean clone at commit 904ba86, its report written 2026-12-23 06:59 UTC: SIGNOFF PASS (only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed stands in signoff/pending).
+`signoff run signoff/oshin.toml` in `.ci/run` on a clean clone at commit 0864938, its report written 2026-12-23 22:39 UTC: SIGNOFF PASS (only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed stands in signoff/pending).
 <!-- /datasheet:source -->
 
 The drawn core's own sign-off (`signoff run signoff/csa_core.toml`, the same CI run) and the

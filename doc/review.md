@@ -58,6 +58,6 @@ gives it (csa_core extracted, the other blocks' schematics).
 
 | id | fault | answered by | present figure | state |
 |---|---|---|---|---|
-| G1 | no detector, reset open, tt: an 86 MHz limit cycle of 0.47 V at the CSA output; margin -23.5 deg at 0 pF, under 45 deg below 150-200 pF | Miller compensation: C1 from x, the follower out of the loop, Cc 5.0 pF with Rc 100 Ohm from x; pbs filtered in csa_bias; Ra 1.5 kOhm for the follower's headroom (doc/csa_core.md, "Compensation for any detector"; doc/failures.md); rows stability_csa_0pf, stability_csa_sweep, stability_csa_reset (stab_csa bench, 0.001 to 400 pF, every point its own figure, a failed run or a missing crossing gives no figure) and csa_open_input (open_input bench: 0 pF, reset open, 2 us), every corner; csa_core.toml's stability_csa_0pf | schematic, five corners: 56.6 deg worst at 0 pF, 87.1 deg worst at 280 pF, reset loop 55.7 deg worst, 0.26 mV peak to peak worst with no detector; ENC 0.680 fC worst (stretch 0.72 met); peaking 211.8-317.3 ns (the CSA adds 14-19 ns: the shaper's centre must move) | met on the schematic; on the redrawn layout's extraction: signoff/csa_core.toml SIGNOFF PASS at five corners, stability_csa_0pf 51.6 deg and stability_csa 87.6 deg worst (`signoff run signoff/csa_core.toml -j 2 --out /work/runs/layout/core`), csa_open_input 0.236 mV worst at five corners (`signoff sim signoff/oshin.toml open_input`, /work/runs/layout/open_input_ext and open_input_ext4); the channel's other G1 rows on the extraction not run here; peaking missed at slow_cold and slow_hot until re-centred |
-| G3 | at tt and -20 C every transient of the noise bench stopped at the reset release ("timestep too small"; the named node, xch.xlsrst.ab or `in`, is only the first to fail ngspice's test) | cause: ls_up's vddd-absent chain of ten 0.3/10 PMOS hung on the latch node x; the kit's quasi-static model put each 10 um channel's charge on joints of 0.2 fF, which swung to -5 V at every edge of x, and the Newton iteration failed on that wave at some temperatures and step sequences (doc/failures.md, "Temperature between the corners"). Fix: the chain drives a static node d, and Mnd pulls xb low when vddd is absent (cells/ls_up.sch, doc/logic.md). Tests: the tempsweep bench (rows peaking_temp and enc_temp: the pulse and the noise at tt from -30 to 70 C at 3.0 and 3.6 V, twelve points; a point that stops has no figure and fails its rows); the enc_cdet bench (rows enc_cdet and enc_cdet_prototype: ENC from 0 to 400 pF at -20 C beside the prototype's measured line, the datasheet's curve; the sweep stops at a failed point; tools/tests/test_enc_cdet.py); the ls_up bench (row ls_up_default: the standby state with vddd absent) | `signoff sim signoff/oshin.toml noise --corner tt --at temp=-20`: runs through, ENC 0.5538 fC. `signoff sim signoff/oshin.toml tempsweep -j 2`: all twelve points run through, peaking 243.3 to 247.8 ns, ENC 0.541 to 0.647 fC. `signoff sim signoff/oshin.toml enc_cdet`: stops at 0 pF (the CSA loop oscillates without a detector, G1); from 50 to 400 pF ENC 0.363 to 0.698 fC, 0.766 to 0.856 of the prototype's line (benches/enc_cdet.py on that run's files without the 0 pF point). `signoff sim signoff/oshin.toml ls_up --corner tt,slow_cold,fast_hot,slow_hot,fast_cold -j 2`: y 3.0 to 6.3 mV during a vdda ramp with vddd absent | met, but enc_cdet and enc_cdet_prototype pending until the CSA holds at 0 pF (G1) |
-| G7 | the signed corners paired slow with cold and fast with hot, but rppd's resistance rises with temperature: at ff / 3.6 V / -30 C the peaking time was 198.1 ns (limit 200), at ss / 3.0 V / 70 C 298.6 ns; the shaper's R x C spread (1.507) was wider than the window (1.5) | slow_hot and fast_cold in both configurations (the locked limits' five corners), every row run at all five; each shaper resistor a series string of short rppd units whose end contacts are about 15.5 % of the unit, so their -950 ppm/K cancels the body's +170 ppm/K (R x C spread over the kit's corners 1.448-1.450, from 1.508-1.518; benches/shaper_rc.py and its tool test), then the three integrator capacitors 8.4 % smaller to centre the window (doc/shaper.md, "Peaking time over five corners"; three attempts in doc/failures.md) | schematic, pulse bench, runs /work/runs/shaper/p3_C: 247.68 (tt), 294.24 (slow_cold), 204.92 (fast_hot), 295.07 (slow_hot), 204.90 (fast_cold) ns; tempsweep at tt 246.9-248.3 ns from -30 to 70 C at 3.0 and 3.6 V. The channel's figures at five corners on the extracted core: the README's table | met on the schematic; the sign-off run's figures in the README's table |
+| G1 | no detector, reset open, tt: an 86 MHz limit cycle of 0.47 V at the CSA output; margin -23.5 deg at 0 pF, under 45 deg below 150-200 pF | Miller compensation: C1 from x, the follower out of the loop, Cc 5.0 pF with Rc 100 Ohm from x; pbs filtered in csa_bias; Ra 1.5 kOhm for the follower's headroom (doc/csa_core.md, "Compensation for any detector"; doc/failures.md); rows stability_csa_0pf, stability_csa_sweep, stability_csa_reset (stab_csa bench, 0.001 to 400 pF, every point its own figure, a failed run or a missing crossing gives no figure) and csa_open_input (open_input bench: 0 pF, reset open, 2 us), every corner; csa_core.toml's stability_csa_0pf | release 0.4's CI run on a clean clone at commit 0864938 (`.ci/run`, the README's table), extracted csa_core, five corners: stability_csa_0pf 51.18 deg worst (fast_cold), stability_csa_reset 51.37 deg worst, stability_csa 87.54 deg worst at 280 pF, csa_open_input 0.237 mV worst (limit 1); ENC 0.552-0.678 fC; the drawn core alone (csa_core.toml, same run): SIGNOFF PASS, 0 pF 51.60 deg worst. Earlier figures: schematic 56.6 deg worst at 0 pF | met at five corners, SIGNOFF PASS |
+| G3 | at tt and -20 C every transient of the noise bench stopped at the reset release ("timestep too small"; the named node, xch.xlsrst.ab or `in`, is only the first to fail ngspice's test) | cause: ls_up's vddd-absent chain of ten 0.3/10 PMOS hung on the latch node x; the kit's quasi-static model put each 10 um channel's charge on joints of 0.2 fF, which swung to -5 V at every edge of x, and the Newton iteration failed on that wave at some temperatures and step sequences (doc/failures.md, "Temperature between the corners"). Fix: the chain drives a static node d, and Mnd pulls xb low when vddd is absent (cells/ls_up.sch, doc/logic.md). Tests: the tempsweep bench (rows peaking_temp and enc_temp: the pulse and the noise at tt from -30 to 70 C at 3.0 and 3.6 V, twelve points; a point that stops has no figure and fails its rows); the enc_cdet bench (rows enc_cdet and enc_cdet_prototype: ENC from 0 to 400 pF at -20 C beside the prototype's measured line, the datasheet's curve; the sweep stops at a failed point; tools/tests/test_enc_cdet.py); the ls_up bench (row ls_up_default: the standby state with vddd absent) | release 0.4's CI run on a clean clone at commit 0864938 (`.ci/run`, the README's table): tempsweep, twelve points at tt from -30 to 70 C at 3.0 and 3.6 V, all run through: peaking 247.3-248.7 ns, ENC 0.558-0.670 fC; enc_cdet at -20 C from 0 to 400 pF runs through: ENC 0.708 fC worst, 0.950 of the prototype's line worst (enc_cdet_prototype, stretch); ls_up_default 6.3 mV worst at five corners. Earlier: `signoff sim signoff/oshin.toml noise --corner tt --at temp=-20` ran through, ENC 0.5538 fC | met; enc_cdet and enc_cdet_prototype off signoff/pending |
+| G7 | the signed corners paired slow with cold and fast with hot, but rppd's resistance rises with temperature: at ff / 3.6 V / -30 C the peaking time was 198.1 ns (limit 200), at ss / 3.0 V / 70 C 298.6 ns; the shaper's R x C spread (1.507) was wider than the window (1.5) | slow_hot and fast_cold in both configurations (the locked limits' five corners), every row run at all five; each shaper resistor a series string of short rppd units whose end contacts are about 15.5 % of the unit, so their -950 ppm/K cancels the body's +170 ppm/K (R x C spread over the kit's corners 1.448-1.450, from 1.508-1.518; benches/shaper_rc.py and its tool test), then the three integrator capacitors 8.4 % smaller to centre the window (doc/shaper.md, "Peaking time over five corners"; three attempts in doc/failures.md) | release 0.4's CI run on a clean clone at commit 0864938 (`.ci/run`, the README's table): peaking 248.1 (tt), 294.6 (slow_cold), 205.3 (fast_hot), 295.5 (slow_hot), 205.3 (fast_cold) ns; tempsweep at tt 247.3-248.7 ns from -30 to 70 C. The shaper's runs on the schematic: /work/runs/shaper/p3_C, and after csa_core's trim C2T /work/runs/lead/pk1 (doc/shaper.md) | met at five corners, SIGNOFF PASS |
