@@ -119,10 +119,10 @@ def read_instances(path):
     return inst
 
 
-def read_netlist(path):
-    """(items, groups): items are text lines or group keys in the netlist's order."""
+def read_subckt(path, what):
+    """The netlist's lines with '+' continuations joined; refused without a .subckt or .ends."""
     joined = []
-    for line in read_lines(path, "extracted netlist"):
+    for line in read_lines(path, what):
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:].strip()
         else:
@@ -132,6 +132,12 @@ def read_netlist(path):
         raise Refused(f"{path}: no .subckt")
     if not any(l.startswith(".ends") for l in low):
         raise Refused(f"{path}: cut off: no .ends")
+    return joined
+
+
+def read_netlist(path):
+    """(items, groups): items are text lines or group keys in the netlist's order."""
+    joined = read_subckt(path, "extracted netlist")
     groups = OrderedDict()
     items = []
     for line in joined:
@@ -163,18 +169,7 @@ def read_netlist(path):
 
 def read_schematic(path):
     """[(name, model, g, b, l_nm, (d, s) sorted)] of the schematic netlist's MOS devices."""
-    lines = read_lines(path, "schematic netlist")
-    joined = []
-    for line in lines:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
-    low = [l.strip().lower() for l in joined]
-    if not any(l.startswith(".subckt") for l in low):
-        raise Refused(f"{path}: no .subckt")
-    if not any(l.startswith(".ends") for l in low):
-        raise Refused(f"{path}: cut off: no .ends")
+    joined = read_subckt(path, "schematic netlist")
     devs = []
     for line in joined:
         tok = line.split()

@@ -143,6 +143,9 @@ Open or thin (doc/review.md; the figures from the table above):
 - The architecture's csa_core row still names C1 from out to in; the design follows its section
   "After the review of release 0.3" (Miller compensation: C1 from x, the follower outside the
   loop, trimmed by C2T).
+- cells/rt_bias.sch (its replica now 20 units of R_T's unit) is still a grid of devices joined
+  by labels, with no wire; it is not yet drawn as a circuit, nor are se_int, fd_int and the other
+  leaves (csa_core and csa_bias are).
 - The rest of the review of release 0.3 (G2, G4, G5, G6) is release 0.4.1's. Only csa_core is
   drawn; the other blocks run from schematics with estimated wire loads.
 
