@@ -20,7 +20,8 @@ folder on a clean clone) and writes, into doc/:
 
 and replaces the text between the `datasheet:NAME` markers of doc/datasheet.md with the tables
 made here (characteristics at every corner, ENC and phase margin against Cdet, the model and
-rate benches' figures, the logic's figures). Every value comes from the run. The script reads
+rate benches' figures, the logic's figures) and with the figures set into its prose (the largest
+differential output swing of the wake-up, before the wake bench's charge, and its corner). Every value comes from the run. The script reads
 and checks every input (the run's files and doc/datasheet.md's markers) before it writes any
 file: a missing, empty, cut or unreadable input stops it (exit 1) with nothing written, and no
 curve or row is left out in silence. The README's table (doc/results_table.py) reads the same
@@ -64,6 +65,7 @@ PROTO = (2486.0, 72.0, 6.5, 0.8)
 CDET_HEADER = "cdet_pf,gain_mv_fc,enc_fc,enc_e,proto_e,ratio"
 CDET_STAB = ["0.001", "25", "50", "100", "150", "200", "250", "300", "350", "400"]
 T_SIG = 2e-6          # the inl bench's charge starts at 2 us, its baseline is 1-2 us
+T_WAKE_Q = 10e-6      # the wake bench's 1 pC starts 10 us after en (benches/wake.py, T_PULSE)
 DPI = 90
 
 
@@ -321,6 +323,22 @@ def fig_wake(data, out):
     plt.close(fig)
 
 
+def wake_swing(data):
+    """The largest |outp - outn| from en (t = 0) to the wake bench's charge, over every corner,
+    and its corner: the power-up swing a downstream input must take or blank."""
+    worst = None
+    for c in CORNERS:
+        a = data[c]
+        win = (a[:, 0] >= 0) & (a[:, 0] < T_WAKE_Q)
+        if a[-1, 0] < T_WAKE_Q or np.count_nonzero(win) < 100:
+            raise Missing(f"datasheet: wake bench at {c}: wake_wave.txt does not cover 0 to "
+                          f"{T_WAKE_Q * 1e6:g} us after en")
+        v = float(np.max(np.abs(a[win, 1])))
+        if worst is None or v > worst[0]:
+            worst = (v, c)
+    return f"{worst[0]:.1f} V ({worst[1]})"
+
+
 def read_model(run):
     return {c: (load(path(run, "model", c, "pulse_1000_vd.txt")),
                 load(path(run, "model", c, "model_1000fc.txt"))) for c in CORNERS}
@@ -529,6 +547,18 @@ def replace_block(text, name, body):
     return a + start + "\n" + body + "\n" + end + b
 
 
+def replace_inline(text, name, body):
+    """A figure set into a sentence: its markers stay within the line, no line break added."""
+    start, end = f"<!-- datasheet:{name} -->", f"<!-- /datasheet:{name} -->"
+    if text.count(start) != 1 or text.count(end) != 1:
+        raise Missing(f"datasheet: doc/datasheet.md has not exactly one {start} ... {end} pair")
+    a, rest = text.split(start, 1)
+    old, b = rest.split(end, 1)
+    if "\n" in old:
+        raise Missing(f"datasheet: doc/datasheet.md's {start} ... {end} spans lines")
+    return a + start + body + end + b
+
+
 def main(argv):
     run = argv[1] if len(argv) > 1 else os.path.join(ROOT, "build", "signoff", "oshin")
     out = os.path.join(ROOT, "doc")
@@ -537,7 +567,8 @@ def main(argv):
     try:
         figs = [(fig_pulses, read_pulses(run)), (fig_noise, read_noise(run))]
         cdet = cdet_data(run)
-        figs += [(fig_cdet, cdet), (fig_inl, read_inl(run)), (fig_wake, read_wake(run)),
+        wake = read_wake(run)
+        figs += [(fig_cdet, cdet), (fig_inl, read_inl(run)), (fig_wake, wake),
                  (fig_model, read_model(run))]
         text = open(md).read()
         text = replace_block(text, "characteristics", table_characteristics(run))
@@ -545,6 +576,7 @@ def main(argv):
         text = replace_block(text, "model", table_printed(run, MODEL_ROWS))
         text = replace_block(text, "logic", table_printed(run, LOGIC_ROWS))
         text = replace_block(text, "source", table_source(run))
+        text = replace_inline(text, "wake_swing", wake_swing(wake))
     except (Missing, OSError, ValueError, UnicodeDecodeError, IndexError) as e:
         sys.exit(f"{e}\ndatasheet: nothing written")
     try:

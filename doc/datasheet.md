@@ -11,7 +11,7 @@ at 1 pC in the table below) into 10 pF || 20 kOhm each; a sequencer wakes the ch
 
 Every figure below comes from one run: the CI run of this release on a clean clone
 (`.ci/run`, which runs `signoff run signoff/oshin.toml`), named in the section "Source of the
-figures". The tables between the `datasheet:` markers and the curves are made from that run by
+figures". The tables and figures between the `datasheet:` markers and the curves are made from that run by
 `python3 doc/datasheet.py` (a committed script); the README's results table comes from the
 same run (`doc/results_table.py`).
 
@@ -85,8 +85,8 @@ settled; 40 clocks after that the CSA reset opens, 60 clocks after it the output
 and 10 us after en the baseline and the gain are within 1 % (the wake rows). A vdda drop below
 the threshold drops ready and re-runs the sequence (rows wake_ramp10/100/1000). Events arriving
 before the clamps open are lost. While the channel powers up, before the clamps have taken hold,
-the differential output swings by up to about 0.8 V for a microsecond or two (wake-up curve
-below): a system ignores the outputs until out_clamp's release (6.6 to 6.8 us after en).
+the differential output swings by up to about <!-- datasheet:wake_swing -->0.8 V<!-- /datasheet:wake_swing --> for a microsecond or two (wake-up
+curve below): a system ignores the outputs until out_clamp's release (6.6 to 6.8 us after en).
 
 **Clock.** 10 MHz, 1.2 V, from the system; its jitter does not reach the analog path (the
 sequencer only times the releases). In standby it keeps running: its current is part of the
