@@ -34,8 +34,8 @@ the datasheet (`doc/datasheet.md`).
 
 ## Results
 
-The table below is release 0.4's CI run on a clean clone at commit 0864938 (SIGNOFF PASS for
-both configurations; `.ci/run` took 39 minutes on this machine's 8 cores), the same run as the datasheet's figures and curves. The table is made by `python3 doc/results_table.py` from the per-corner values that the whole
+The table below is release 0.4's CI run on a clean clone at commit 6344630 (SIGNOFF PASS for
+both configurations; `.ci/run` took 64 minutes on this machine's 8 cores), the same run as the datasheet's figures and curves. The table is made by `python3 doc/results_table.py` from the per-corner values that the whole
 sign-off run, `signoff run signoff/oshin.toml` (as CI runs it, on a clean clone), leaves in
 `build/signoff/oshin/spec/values.csv`. Each row names the bench that made its figure. The
 channel's figures come from csa_core's extracted layout (capacitance only; Magic's extraction

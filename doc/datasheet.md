@@ -85,7 +85,7 @@ settled; 40 clocks after that the CSA reset opens, 60 clocks after it the output
 and 10 us after en the baseline and the gain are within 1 % (the wake rows). A vdda drop below
 the threshold drops ready and re-runs the sequence (rows wake_ramp10/100/1000). Events arriving
 before the clamps open are lost. While the channel powers up, before the clamps have taken hold,
-the differential output swings by up to about <!-- datasheet:wake_swing -->0.8 V<!-- /datasheet:wake_swing --> for a microsecond or two (wake-up
+the differential output swings by up to about <!-- datasheet:wake_swing -->1.1 V (slow_hot)<!-- /datasheet:wake_swing --> for a microsecond or two (wake-up
 curve below): a system ignores the outputs until out_clamp's release (6.6 to 6.8 us after en).
 
 **Clock.** 10 MHz, 1.2 V, from the system; its jitter does not reach the analog path (the
@@ -267,7 +267,7 @@ low, beside the channel's transistors.
 ## Source of the figures
 
 <!-- datasheet:source -->
-`signoff run signoff/oshin.toml` in `.ci/run` on a clean clone at commit 0864938, its report written 2026-12-23 22:39 UTC: SIGNOFF PASS (only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed stands in signoff/pending).
+`signoff run signoff/oshin.toml` in `.ci/run` on a clean clone at commit 6344630, its report written 2026-12-24 15:47 UTC: SIGNOFF PASS (only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed stands in signoff/pending).
 <!-- /datasheet:source -->
 
 The drawn core's own sign-off (`signoff run signoff/csa_core.toml`, the same CI run) and the

@@ -3,7 +3,8 @@
 Each fault found by the plan's design review (design review of the plan, its table), by the
 review of release 0.1 (the same document, its second table) and by the project's second review
 of the plan (doc/design_review.rst, cases 1 to 3) is listed with the test or run that answers it
-and its present figure; the last table holds what release 0.3's own runs found. Figures come
+and its present figure; the tables after them hold what releases 0.3 and 0.4 found and the
+review of release 0.3 (G1 to G7). Figures come
 from the whole sign-off run of release 0.3 on a clean clone (`.ci/run`: `signoff run signoff/oshin.toml`, the README's results table, and
 `signoff run signoff/csa_core.toml`) unless another command is named. "Worst" is over tt,
 slow_cold and fast_hot. The channel runs on csa_core's extracted layout (capacitance only) and
@@ -61,3 +62,9 @@ gives it (csa_core extracted, the other blocks' schematics).
 | G1 | no detector, reset open, tt: an 86 MHz limit cycle of 0.47 V at the CSA output; margin -23.5 deg at 0 pF, under 45 deg below 150-200 pF | Miller compensation: C1 from x, the follower out of the loop, Cc 5.0 pF with Rc 100 Ohm from x; pbs filtered in csa_bias; Ra 1.5 kOhm for the follower's headroom (doc/csa_core.md, "Compensation for any detector"; doc/failures.md); rows stability_csa_0pf, stability_csa_sweep, stability_csa_reset (stab_csa bench, 0.001 to 400 pF, every point its own figure, a failed run or a missing crossing gives no figure) and csa_open_input (open_input bench: 0 pF, reset open, 2 us), every corner; csa_core.toml's stability_csa_0pf | release 0.4's CI run on a clean clone at commit 0864938 (`.ci/run`, the README's table), extracted csa_core, five corners: stability_csa_0pf 51.18 deg worst (fast_cold), stability_csa_reset 51.37 deg worst, stability_csa 87.54 deg worst at 280 pF, csa_open_input 0.237 mV worst (limit 1); ENC 0.552-0.678 fC; the drawn core alone (csa_core.toml, same run): SIGNOFF PASS, 0 pF 51.60 deg worst. Earlier figures: schematic 56.6 deg worst at 0 pF | met at five corners, SIGNOFF PASS |
 | G3 | at tt and -20 C every transient of the noise bench stopped at the reset release ("timestep too small"; the named node, xch.xlsrst.ab or `in`, is only the first to fail ngspice's test) | cause: ls_up's vddd-absent chain of ten 0.3/10 PMOS hung on the latch node x; the kit's quasi-static model put each 10 um channel's charge on joints of 0.2 fF, which swung to -5 V at every edge of x, and the Newton iteration failed on that wave at some temperatures and step sequences (doc/failures.md, "Temperature between the corners"). Fix: the chain drives a static node d, and Mnd pulls xb low when vddd is absent (cells/ls_up.sch, doc/logic.md). Tests: the tempsweep bench (rows peaking_temp and enc_temp: the pulse and the noise at tt from -30 to 70 C at 3.0 and 3.6 V, twelve points; a point that stops has no figure and fails its rows); the enc_cdet bench (rows enc_cdet and enc_cdet_prototype: ENC from 0 to 400 pF at -20 C beside the prototype's measured line, the datasheet's curve; the sweep stops at a failed point; tools/tests/test_enc_cdet.py); the ls_up bench (row ls_up_default: the standby state with vddd absent) | release 0.4's CI run on a clean clone at commit 0864938 (`.ci/run`, the README's table): tempsweep, twelve points at tt from -30 to 70 C at 3.0 and 3.6 V, all run through: peaking 247.3-248.7 ns, ENC 0.558-0.670 fC; enc_cdet at -20 C from 0 to 400 pF runs through: ENC 0.708 fC worst, 0.950 of the prototype's line worst (enc_cdet_prototype, stretch); ls_up_default 6.3 mV worst at five corners. Earlier: `signoff sim signoff/oshin.toml noise --corner tt --at temp=-20` ran through, ENC 0.5538 fC | met; enc_cdet and enc_cdet_prototype off signoff/pending |
 | G7 | the signed corners paired slow with cold and fast with hot, but rppd's resistance rises with temperature: at ff / 3.6 V / -30 C the peaking time was 198.1 ns (limit 200), at ss / 3.0 V / 70 C 298.6 ns; the shaper's R x C spread (1.507) was wider than the window (1.5) | slow_hot and fast_cold in both configurations (the locked limits' five corners), every row run at all five; each shaper resistor a series string of short rppd units whose end contacts are about 15.5 % of the unit, so their -950 ppm/K cancels the body's +170 ppm/K (R x C spread over the kit's corners 1.448-1.450, from 1.508-1.518; benches/shaper_rc.py and its tool test), then the three integrator capacitors 8.4 % smaller to centre the window (doc/shaper.md, "Peaking time over five corners"; three attempts in doc/failures.md) | release 0.4's CI run on a clean clone at commit 0864938 (`.ci/run`, the README's table): peaking 248.1 (tt), 294.6 (slow_cold), 205.3 (fast_hot), 295.5 (slow_hot), 205.3 (fast_cold) ns; tempsweep at tt 247.3-248.7 ns from -30 to 70 C. The shaper's runs on the schematic: /work/runs/shaper/p3_C, and after csa_core's trim C2T /work/runs/lead/pk1 (doc/shaper.md) | met at five corners, SIGNOFF PASS |
+
+## Found in release 0.4
+
+| id | finding | answered by | present figure | state |
+|---|---|---|---|---|
+| W1 | the datasheet's power-up swing, "about 0.8 V", predated slow_hot | doc/datasheet.py sets it from the wake bench's waveforms, five corners | 1.1 V (slow_hot), CI run at 6344630 | answered |
