@@ -20,11 +20,11 @@ folder on a clean clone) and writes, into doc/:
 
 and replaces the text between the `datasheet:NAME` markers of doc/datasheet.md with the tables
 made here (characteristics at every corner, ENC and phase margin against Cdet, the model and
-rate benches' figures, the logic's figures) and with the figures set into its prose (the largest
-differential output swing of the wake-up, before the wake bench's charge, and its corner). Every value comes from the run. The script reads
-and checks every input (the run's files and doc/datasheet.md's markers) before it writes any
-file: a missing, empty, cut or unreadable input stops it (exit 1) with nothing written, and no
-curve or row is left out in silence. The README's table (doc/results_table.py) reads the same
+rate benches' figures, the logic's figures) and with the figure set into its prose (the wake-up's
+largest differential output swing before the wake bench's charge, and its corner). Every value
+comes from the run. The script reads and checks every input (the run's files and
+doc/datasheet.md's markers) before it writes any file: a missing, empty, cut or unreadable input
+stops it (exit 1) with nothing written, and no curve or row is left out in silence. The README's table (doc/results_table.py) reads the same
 run.
 """
 import csv
@@ -330,6 +330,7 @@ def wake_swing(data):
     for c in CORNERS:
         a = data[c]
         win = (a[:, 0] >= 0) & (a[:, 0] < T_WAKE_Q)
+        # the run's time steps are at most 5 ns: a window of 10 us with under 100 points is cut
         if a[-1, 0] < T_WAKE_Q or np.count_nonzero(win) < 100:
             raise Missing(f"datasheet: wake bench at {c}: wake_wave.txt does not cover 0 to "
                           f"{T_WAKE_Q * 1e6:g} us after en")
@@ -538,25 +539,18 @@ def table_source(run):
             f"signoff/pending).")
 
 
-def replace_block(text, name, body):
-    start, end = f"<!-- datasheet:{name} -->", f"<!-- /datasheet:{name} -->"
-    if start not in text or end not in text:
-        raise Missing(f"datasheet: doc/datasheet.md has no {start} ... {end} markers")
-    a, rest = text.split(start, 1)
-    _, b = rest.split(end, 1)
-    return a + start + "\n" + body + "\n" + end + b
-
-
-def replace_inline(text, name, body):
-    """A figure set into a sentence: its markers stay within the line, no line break added."""
+def replace_block(text, name, body, inline=False):
+    """The text between doc/datasheet.md's `datasheet:NAME` markers, replaced by body: a table
+    on lines of its own, or (inline) a figure set into a sentence, its markers within the line."""
     start, end = f"<!-- datasheet:{name} -->", f"<!-- /datasheet:{name} -->"
     if text.count(start) != 1 or text.count(end) != 1:
         raise Missing(f"datasheet: doc/datasheet.md has not exactly one {start} ... {end} pair")
     a, rest = text.split(start, 1)
     old, b = rest.split(end, 1)
-    if "\n" in old:
+    if inline and "\n" in old:
         raise Missing(f"datasheet: doc/datasheet.md's {start} ... {end} spans lines")
-    return a + start + body + end + b
+    sep = "" if inline else "\n"
+    return a + start + sep + body + sep + end + b
 
 
 def main(argv):
@@ -576,7 +570,7 @@ def main(argv):
         text = replace_block(text, "model", table_printed(run, MODEL_ROWS))
         text = replace_block(text, "logic", table_printed(run, LOGIC_ROWS))
         text = replace_block(text, "source", table_source(run))
-        text = replace_inline(text, "wake_swing", wake_swing(wake))
+        text = replace_block(text, "wake_swing", wake_swing(wake), inline=True)
     except (Missing, OSError, ValueError, UnicodeDecodeError, IndexError) as e:
         sys.exit(f"{e}\ndatasheet: nothing written")
     try:

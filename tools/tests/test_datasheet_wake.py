@@ -1,5 +1,5 @@
 """Tests of the datasheet's power-up swing figure (doc/datasheet.py, wake_swing and
-replace_inline): the largest |outp - outn| from en to the wake bench's charge over every corner,
+replace_block with inline=True): the largest |outp - outn| from en to the wake bench's charge over every corner,
 with its corner, set into a sentence of doc/datasheet.md; a waveform that does not cover that
 window, or markers that are missing, doubled or span lines, give no figure.
 """
@@ -25,10 +25,7 @@ def wave(peak, t_peak=0.4e-6, t_end=14e-6, pulse=1.0):
     larger step (`pulse`), which the figure must leave out."""
     t = np.linspace(0, t_end, 3000)
     vd = peak * np.exp(-((t - t_peak) / 0.1e-6) ** 2) + pulse * (t >= 10e-6)
-    cols = []
-    for v in (vd, vd, vd, vd, vd, vd):
-        cols += [t, v]
-    return np.column_stack(cols)
+    return np.column_stack([t, vd] * 6)
 
 
 def test_largest_swing_and_its_corner():
@@ -62,12 +59,12 @@ def test_a_cut_waveform_gives_no_figure():
 def test_broken_markers_give_no_figure(text):
     ds = datasheet()
     with pytest.raises(ds.Missing):
-        ds.replace_inline(text, "wake_swing", "1.0 V (slow_hot)")
+        ds.replace_block(text, "wake_swing", "1.0 V (slow_hot)", inline=True)
 
 
 def test_figure_set_into_its_sentence():
     ds = datasheet()
     text = "by up to about <!-- datasheet:wake_swing -->0.8 V<!-- /datasheet:wake_swing --> for"
-    assert ds.replace_inline(text, "wake_swing", "1.0 V (slow_hot)") == (
+    assert ds.replace_block(text, "wake_swing", "1.0 V (slow_hot)", inline=True) == (
         "by up to about <!-- datasheet:wake_swing -->1.0 V (slow_hot)"
         "<!-- /datasheet:wake_swing --> for")

@@ -11,9 +11,9 @@ at 1 pC in the table below) into 10 pF || 20 kOhm each; a sequencer wakes the ch
 
 Every figure below comes from one run: the CI run of this release on a clean clone
 (`.ci/run`, which runs `signoff run signoff/oshin.toml`), named in the section "Source of the
-figures". The tables and figures between the `datasheet:` markers and the curves are made from that run by
-`python3 doc/datasheet.py` (a committed script); the README's results table comes from the
-same run (`doc/results_table.py`).
+figures". The tables and figures between the `datasheet:` markers and the curves are made
+from that run by `python3 doc/datasheet.py` (a committed script); the README's results table
+comes from the same run (`doc/results_table.py`).
 
 ## Block diagram
 
